@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from sar import measure  # noqa: E402
+
+DC_COUNT = 16
+
+
+def nanoseconds(value):
+    return "-" if value is None else f"{value * 1e9:.2f}"
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, waves = measure.load(folder / "converter.txt")
+    records = measure.conversions(time, waves)
+    if len(records) < DC_COUNT + 1:
+        raise SystemExit(f"only {len(records)} conversions in the run, expected a warm-up and {DC_COUNT}")
+    dc_set = records[1:DC_COUNT + 1]
+    inputs = measure.dc_inputs(DC_COUNT)
+
+    print("conversion  input_mv  code  done_ns  margin_ns  moves_high  worst_decision_ns  worst_valid_to_switch_ns  least_window_ns")
+    for number, (record, value) in enumerate(zip(dc_set, inputs), start=1):
+        cycles = measure.cycle_timing(time, waves, record)
+        decisions = [cycle["decision"] for cycle in cycles if cycle["decision"] is not None]
+        to_switch = [cycle["to_switch"] for cycle in cycles if cycle["to_switch"] is not None]
+        windows = [cycle["settle_window"] for cycle in cycles if cycle["settle_window"] is not None]
+        done = None if record["done"] is None else record["done"] - record["start"]
+        print(f"{number:10d}  {value * 1e3:8.1f}  {record['code'] if record['code'] is not None else '-':>4}  "
+              f"{nanoseconds(done):>7}  {nanoseconds(record['margin']):>9}  {record['moves_high']:10d}  "
+              f"{nanoseconds(max(decisions) if decisions else None):>17}  "
+              f"{nanoseconds(max(to_switch) if to_switch else None):>24}  "
+              f"{nanoseconds(min(windows) if windows else None):>15}")
+
+    codes = [record["code"] for record in dc_set]
+    errors = measure.function_errors(dc_set)
+    print(f"end_margin_ns = {measure.end_margin(dc_set) * 1e9:.3f}")
+    print(f"function_errors = {errors}")
+    if any(code is None for code in codes):
+        print("fit_error_lsb not computed: a conversion gave no code")
+        return
+    print(f"fit_error_lsb = {measure.fit_error(inputs / measure.LSB, codes):.3f}")
+
+
+if __name__ == "__main__":
+    main()

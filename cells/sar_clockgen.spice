@@ -1,0 +1,60 @@
+.subckt sar_clockgen CLKS VALID DONE RST_N VREF CLKC STEP VDD VSS
+
+* start delay, lets the bootstrap switch open before the first comparison
+xstart1 CLKS VSS VSS VDD VDD clks1 sky130_fd_sc_hd__buf_1
+xstart2 clks1 VSS VSS VDD VDD clks2 sky130_fd_sc_hd__buf_1
+xstart3 clks2 VSS VSS VDD VDD clks3 sky130_fd_sc_hd__buf_1
+xstart4 clks3 VSS VSS VDD VDD clks_late sky130_fd_sc_hd__buf_1
+
+* loop enable
+xreset RST_N VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_1
+xenable CLKS clks_late DONE reset VSS VSS VDD VDD enable sky130_fd_sc_hd__nor4_1
+xenable_n enable VSS VSS VDD VDD enable_n sky130_fd_sc_hd__inv_1
+
+* request: a decision or the timeout
+xrequest VALID timeout VSS VSS VDD VDD request sky130_fd_sc_hd__or2_1
+
+* minimum VALID width, so the logic latches see a full pulse
+xhold1 request VSS VSS VDD VDD hold1 sky130_fd_sc_hd__buf_1
+xhold2 hold1 VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_1
+
+* settling replica, fast on the rising edge of request and slow on its falling edge
+xgate request VSS VSS VDD VDD gate_copy sky130_fd_sc_hd__buf_1
+xdrive1 gate_copy VSS VSS VDD VDD drive1 sky130_fd_sc_hd__inv_1
+XPPRE1 sink drive1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge, well ahead of the replica
+XNSW1 sink drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vss switch copy
+XCS1_0 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xsense1 sink VSS VSS VDD VDD sensed1 sky130_fd_sc_hd__inv_1
+xdrive2 sensed1 VSS VSS VDD VDD drive2 sky130_fd_sc_hd__inv_1
+XPSW2 source drive2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well at vref
+XNPRE2 source drive2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharge, well ahead of the replica
+XCS2_0 source VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* sensed on the vref supply, so it trips at half of vref and draws nothing while source rests at vref
+XPSENSE2 settled source VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNSENSE2 settled source VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbusy hold settled VSS VSS VDD VDD busy sky130_fd_sc_hd__or2_1
+
+* comparator clock and sequencer step
+xclock busy enable_n VSS VSS VDD VDD clock_n sky130_fd_sc_hd__nor2_1
+xclock_buf clock_n VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_4
+xbusy_n busy VSS VSS VDD VDD busy_n sky130_fd_sc_hd__inv_1
+xstep busy_n request VSS VSS VDD VDD step_n sky130_fd_sc_hd__nor2_1
+xstep_buf step_n VSS VSS VDD VDD STEP sky130_fd_sc_hd__buf_2
+
+* timeout line, cleared within one gate when CLKC falls
+xtimeout1 CLKC CLKC VSS VSS VDD VDD late1 sky130_fd_sc_hd__and2_0
+xtimeout2 CLKC late1 VSS VSS VDD VDD late2 sky130_fd_sc_hd__and2_0
+xtimeout3 CLKC late2 VSS VSS VDD VDD late3 sky130_fd_sc_hd__and2_0
+xtimeout4 CLKC late3 VSS VSS VDD VDD late4 sky130_fd_sc_hd__and2_0
+xtimeout5 CLKC late4 VSS VSS VDD VDD late5 sky130_fd_sc_hd__and2_0
+xtimeout6 CLKC late5 VSS VSS VDD VDD late6 sky130_fd_sc_hd__and2_0
+xtimeout7 CLKC late6 VSS VSS VDD VDD late7 sky130_fd_sc_hd__and2_0
+xtimeout8 CLKC late7 VSS VSS VDD VDD late8 sky130_fd_sc_hd__and2_0
+xtimeout9 CLKC late8 VSS VSS VDD VDD late9 sky130_fd_sc_hd__and2_0
+xtimeout10 CLKC late9 VSS VSS VDD VDD late10 sky130_fd_sc_hd__and2_0
+xtimeout11 CLKC late10 VSS VSS VDD VDD late11 sky130_fd_sc_hd__and2_0
+xtimeout12 CLKC late11 VSS VSS VDD VDD late12 sky130_fd_sc_hd__and2_0
+xtimeout13 CLKC late12 VSS VSS VDD VDD late13 sky130_fd_sc_hd__and2_0
+xtimeout14 CLKC late13 VSS VSS VDD VDD timeout sky130_fd_sc_hd__and2_0
+
+.ends sar_clockgen

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and a second set of cases was read against it later. Each finding has its failing case, its severity, the fix in the design and the run that covers it. A covering run marked as later work has not been run yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - settle-hot
+     - The settling delay was budgeted at ss and -40 C only, while the NMOS switch to VSS is about 1.3 times slower at ss and 85 C, leaving about 2 LSB of the 96C step unsettled at comparison 4, where there is no redundancy.
+     - serious
+     - The settling delay of ``sar_clockgen`` is a replica of the bit buffer, driver and both switch types into MIM units, so it slows down with the switches.
+     - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion (README, cycle timing), and ``dac_settle`` at every corner.
+   * - vref-high-vdd
+     - No corner combines slow devices with a high supply, where the logic and comparator are fast and the VREF switch is not, so the window can shrink to about 1.2 ns against 1.5 ns needed.
+     - serious
+     - Replica timing, a ``pfet_01v8_lvt`` VREF switch with its well at VREF.
+     - Crossing runs (ss -40 C 1.98 V high rc, ff 85 C 1.62 V, ss low rc, ff high rc), later work.
+   * - sampler-switches
+     - Holding the bottom plates at an ideal VCM hides the VCM switches' share of the tracking resistance, 0.4 to 2.5 LSB at ss and -40 C.
+     - serious
+     - ``sampler`` holds the bottom plates through ``sar_dac_switches`` with VREF and VCM through 20 ohm, and prints the VCM switches' share of the tracking time constant.
+     - ``sampler`` at ss_1v62_m40c (row ``sampled_error``).
+   * - logic-power
+     - A register per step clocks about 34 flops on each of eleven steps, about 210 uW for the logic alone.
+     - serious
+     - A one-hot sequencer is the only part clocked on every step, and the decisions sit in set-only latches.
+     - ``power`` at tt with the synthesised netlist as kit transistors, printing each block's share beside the total.
+   * - step-path
+     - Capturing decisions on STEP puts about 2.1 ns between STEP and the switch at ss_n40C_1v60, and a fixed delay long enough for that leaves 7 to 9 ns of margin.
+     - serious
+     - UP and DN latches open on VALID, so a decision reaches the switch through one latch and a buffer.
+     - ``converter`` end_margin_ns at every corner and its VALID to switch column. The flow's slacks are later work.
+   * - switch-overdrive
+     - At ss and -40 C a regular-threshold VREF switch has about 0.18 V of overdrive and an ``nfet_01v8`` VCM switch about 0.12 V, so the 96C step needs about 2.3 ns against 1.5 ns.
+     - serious
+     - Low-threshold VREF and VCM switches sized for the 96C step at ss and -40 C.
+     - ``dac_settle`` at ss_1v62_m40c (recorded in the README) and ``converter`` at every corner.
+   * - reversal-blind
+     - 16 DC codes about 65 LSB apart cannot show a sub-LSB code reversal from a layout weight error.
+     - serious
+     - A noiseless ramp in eighth-LSB steps in the model bench, and a bound on each extracted bit weight in ``signoff/sar_cdac.toml``.
+     - Model bench and CDAC layout, later work.
+   * - loop-start
+     - What starts and stops the loop was unstated, so a CLKS rising edge in mid conversion could move the DAC while tracking.
+     - minor
+     - A conversion starts only at a CLKS falling edge seen with RST_N high. A late conversion freezes while CLKS is high and is cleared at the next falling edge.
+     - Directed cases in the logic testbench (late conversion, RST_N in mid conversion).
+   * - hd3-budget
+     - A -64 dBc distortion budget cannot meet the 68 dB SFDR stretch row.
+     - minor
+     - Distortion budget of -70 dBc for the bootstrap switch and the DAC together.
+     - Model sfdr_db and a bootstrap distortion run, later work.
+   * - margin-estimate
+     - The first margin estimate of 20 ns at ss and -40 C was 10 to 14 ns with the first timing.
+     - minor
+     - Per-corner timing budget with latches and replica.
+     - ``converter`` end_margin_ns at every corner.
+   * - side-cap
+     - The tracking budget used the nominal array, while a side is about 5.9 pF at the high cap corner.
+     - minor
+     - Tracking resistance budget of 530 ohm at 5.9 pF.
+     - ``sampler`` at ss_1v62_m40c.
+   * - pmos-pair-overdrive
+     - A regular-threshold PMOS pair at 0.6 V common mode has about 0.09 V of overdrive at ss and -40 C.
+     - minor
+     - ``pfet_01v8_lvt`` input pair.
+     - ``comparator`` decision time at 1 LSB at every corner.
