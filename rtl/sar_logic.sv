@@ -14,10 +14,11 @@ module sar_logic (input CLKS, RST_N, STEP, VALID, OUTP, OUTN,
     if (!RST_N) armed <= 1'b0;
     else armed <= 1'b1;
 
-  // a conversion frozen by CLKS rising leaves decisions set, and the low phase that follows is then held clear
+  // a conversion frozen by CLKS rising can still set a latch just after the edge, so any conversion
+  // that had not reached DONE marks the low phase that follows as stale, and that phase is held clear
   always_ff @(posedge CLKS or negedge RST_N)
     if (!RST_N) stale <= 1'b0;
-    else stale <= |{up_state, dn_state};
+    else stale <= armed & ~stale & ~pointer[11];
 
   wire hold = CLKS | ~armed | stale;
   wire active = ~hold;

@@ -11,7 +11,7 @@ import kit  # noqa: E402
 CORNERS = ["tt_1v80_25c", "ss_1v62_m40c", "ss_1v62_85c", "ff_1v98_85c"]
 VCM = 0.6
 LSB = 2.34e-3
-NOISE_AIM = 0.5e-3
+NOISE_AIM = 0.66e-3
 NOISE_LIMIT = 0.7e-3
 INPUT_BUDGET = 40e-15
 POWER_AIM = 50e-6
@@ -20,13 +20,15 @@ DECISION = {"tt_1v80_25c": 0.8e-9, "ss_1v62_m40c": 1.5e-9, "ss_1v62_85c": 1.3e-9
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0
 WIRE = 1e-15
+X_CAP_SIDE = 3.0
+X_CAP = 2e-15 * (X_CAP_SIDE + 0.15) ** 2
 
 L_INPUT = 0.35
 L_MIN = 0.15
 FINGERS = 2
 INPUT_WIDTHS = [8, 10, 12, 14, 16]
 TAIL_RATIOS = [0.5, 2 / 3, 1.0]
-INTEGRATION_SHARE = 0.15
+INTEGRATION_SHARE = 0.3
 
 CROSS_P = 3.0
 CROSS_N = 0.7
@@ -108,7 +110,7 @@ def main():
         worst_noise, fits = 0.0, True
         for corner in CORNERS:
             point = results[corner][index]
-            c_x = point["cx"] + WIRE
+            c_x = point["cx"] + WIRE + X_CAP
             t_int = c_x * levels[corner] / point["id"]
             noise = math.sqrt(4 * BOLTZMANN * temperature(corner) * GAMMA / (point["gm"] * t_int))
             point.update(c_x=c_x, t_int=t_int, noise=noise)
@@ -123,7 +125,7 @@ def main():
     if chosen is None:
         raise SystemExit("no candidate meets the noise aim, the integration share and the input budget")
     w_in, w_tail = candidates[chosen]
-    print(f"\nfirst candidate inside the noise aim ({NOISE_AIM * 1e3:.1f} mV, gamma {GAMMA}), "
+    print(f"\nfirst candidate inside the noise aim ({NOISE_AIM * 1e3:.2f} mV, gamma {GAMMA}), "
           f"integration within {INTEGRATION_SHARE:.0%} of the decision budget and C_in under "
           f"{INPUT_BUDGET * 1e15:.0f} fF: pair {w_in} um, tail {w_tail} um")
 
@@ -163,6 +165,8 @@ def main():
     print(f"\nenergy at tt: about {switched * 1e15:.0f} fF switched a comparison (X nodes, latch, clock, logic), "
           f"{switched * vdd ** 2 * RATE * 1e6:.0f} uW at 11 comparisons in 100 ns (aim {POWER_AIM * 1e6:.0f} uW)")
 
+    print(f"\nx-node capacitors: cap_mim_m3_1 {X_CAP_SIDE} um a side, {X_CAP * 1e15:.0f} fF, which sets the integration "
+          "time and with it the noise, since the noise power goes as 1/(gm/ID C_X V_turn-on) whatever the pair width")
     print("\nsizes")
     print(f"  tail        pfet_01v8     w={w_tail} l={L_MIN} nf={FINGERS}")
     print(f"  pair        pfet_01v8_lvt w={w_in} l={L_INPUT} nf={FINGERS}")
