@@ -15,9 +15,12 @@ VCLKS clks_source 0 PWL(0 0 1n 0 1.2n {vdd} 20n {vdd} 20.2n 0)
 xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
 xsample vin top clks vdd 0 sar_bootstrap
 
-* array with its termination unit at vcm, comparator input as a lumped load
+* array with its termination unit at vcm
 xdac top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vcm 0 sar_cdac
-CCOMP top 0 30f
+
+* comparator load, held in reset with its other input at vcm
+xclkc low 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
+xcompare top vcm clkc outp outn valid vdd 0 sar_comparator
 
 * B7 to VREF at 25 ns, back to VCM at 40 ns, to VSS at 55 ns
 VUP up_source 0 PWL(0 0 25n 0 25.1n {vdd} 40n {vdd} 40.1n 0)

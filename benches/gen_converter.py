@@ -63,6 +63,8 @@ xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd 0 sar_logic_cos
 
 .tran 20p {stop_ns:g}n
 .control
+* ngspice lowers the case of the d_cosim file name, so the compiled logic is linked in under a lower-case one
+shell ln -sf $ROOT/build/logic/sar_logic_cosim.vvp sar_logic_cosim.vvp
 save {saves}
 run
 let half = mean(v(vdd)) / 2
