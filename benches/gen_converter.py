@@ -88,8 +88,11 @@ def power_deck(period_ns=100.0, high_ns=25.0):
     window = f"from={start_ns:g}n to={stop_ns:g}n"
     shares = "\n".join(f"meas tran i_{name} avg i(VDD_{name.upper()}) {window}" for name in supplies)
     prints = "\n".join(f"let p_{name} = -i_{name} * v(vdd)[0] * 1e6\necho \"{name}_uw = $&p_{name}\"" for name in supplies)
-    saves = " ".join([f"vdd_{name}#branch" for name in supplies] + ["vref#branch vcm#branch v(vdd)"]
-                     + [f"v(d{bit})" for bit in BITS])
+    saves = " ".join([f"vdd_{name}#branch" for name in supplies]
+                     + ["vref#branch vcm#branch v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc)"]
+                     + [f"v(d{bit})" for bit in BITS] + [f"v(up{bit}) v(dn{bit})" for bit in BITS])
+    switches = " + ".join(
+        [f"(v(up{bit}) gt half) * {2**(bit + 10)}" for bit in BITS] + [f"(v(dn{bit}) gt half) * {2**bit}" for bit in BITS])
     codes = "\n".join(
         f"meas tran code{number} find code at={FIRST_RISE_NS + (number + 1) * period_ns - 1:g}n" for number in range(1, len(levels)))
     code = " + ".join(f"(v(d{bit}) gt half) * {2**bit}" for bit in BITS)
@@ -140,6 +143,8 @@ let half = v(vdd)[0] / 2
 let code = {code}
 {codes}
 echo "codes at -75, -25, 25 and 75 percent: $&code1 $&code2 $&code3 $&code4"
+let switches = {switches}
+wrdata power_waves.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) code switches
 .endc
 .end
 """

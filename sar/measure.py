@@ -137,3 +137,36 @@ def cycle_timing(time, waves, record):
             "settle_window": next_clock - moved[-1] if len(moved) and next_clock is not None else None,
         })
     return cycles
+
+
+def unset_bits(switches):
+    """Bits of a switch word, UP of bit k at 2**(k + 10) and DN at 2**k, that hold neither or both of UP and DN."""
+    word = int(round(float(switches)))
+    if word < 0 or word >= 2**(2 * BITS):
+        raise ValueError(f"switch word {word} is out of range")
+    up, dn = word >> BITS, word & (2**BITS - 1)
+    return bin((~(up ^ dn)) & (2**BITS - 1)).count("1")
+
+
+def lost_decisions(time, waves, records, lead=50e-12):
+    """Bits left at VCM or driven both ways just before DONE rises, over all conversions; a missed DONE counts all ten."""
+    lost = 0
+    for record in records:
+        if record["done"] is None:
+            lost += BITS
+            continue
+        lost += unset_bits(np.interp(record["done"] - lead, time, waves["switches"]))
+    return lost
+
+
+def valid_widths(time, waves, record):
+    """Widths of the VALID pulses that start within one conversion."""
+    half = float(np.median(waves["supply"])) / 2
+    rises = crossings(time, waves["valid"], half, rising=True)
+    falls = crossings(time, waves["valid"], half, rising=False)
+    widths = []
+    for rise in rises[(rises > record["start"]) & (rises < record["next_rise"])]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    return widths

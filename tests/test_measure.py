@@ -131,3 +131,46 @@ def test_load_rejects_garbled_files(tmp_path):
     garbled.write_text("0 1 x 2\n")
     with pytest.raises(ValueError):
         measure.load(garbled)
+
+
+def test_unset_bits_known_words():
+    all_up = (2**10 - 1) << 10
+    assert measure.unset_bits(all_up) == 0
+    assert measure.unset_bits(2**10 - 1) == 0
+    # bit 9 up, bit 3 down, the rest at VCM
+    assert measure.unset_bits((1 << 19) | (1 << 3)) == 8
+    # bit 4 driven both ways, every other bit down
+    assert measure.unset_bits((1 << 14) | (2**10 - 1)) == 1
+    assert measure.unset_bits(0) == 10
+
+
+@pytest.mark.parametrize("word", [-1, 2**20, float("nan")])
+def test_unset_bits_rejects_garbled_words(word):
+    with pytest.raises(ValueError):
+        measure.unset_bits(word)
+
+
+def test_lost_decisions_read_before_done():
+    time, waves = waveforms([100, 700])
+    # the fake switch word holds 1 (bit 0 down, bits 1..9 at VCM) until DONE, then clears
+    records = measure.conversions(time, waves)
+    assert measure.lost_decisions(time, waves, records) == 9 * len(records)
+    waves["switches"] = np.where(waves["switches"] > 0, 2**10 - 1, 0.0)
+    assert measure.lost_decisions(time, waves, records) == 0
+
+
+def test_lost_decisions_count_a_missed_done():
+    time, waves = waveforms([100, 700, 900, 950], late=(1,))
+    waves["switches"] = np.where(waves["switches"] > 0, (2**10 - 1) << 10, 0.0)
+    records = measure.conversions(time, waves)
+    assert [record["done"] is None for record in records] == [False, True, False]
+    assert measure.lost_decisions(time, waves, records) == 10
+
+
+def test_valid_widths_measure_each_pulse():
+    time, waves = waveforms([100, 200])
+    start = 5e-9 + HIGH
+    waves["valid"] = square(time, start + 3e-9, start + 3.4e-9) + square(time, start + 6e-9, start + 7e-9)
+    record = measure.conversions(time, waves)[0]
+    widths = measure.valid_widths(time, waves, record)
+    assert widths == pytest.approx([0.4e-9, 1.0e-9], abs=0.02e-9)

@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and its fix. Figures name the run that
+gave them; all come from schematic simulations under ``signoff sim`` with no mismatch sample.
+
+Comparator decision time over budget
+------------------------------------
+
+The budgets of the comparator decision at 1 LSB are 0.8 ns at tt, 1.5 ns at ss and -40 C, 1.3 ns
+at ss and 85 C and 0.5 ns at ff. Three attempts were run with ``signoff sim signoff/sar_adc.toml
+comparator`` at the four corners:
+
+1. MIM integration capacitors of 4.5 um a side on the X nodes, input pair of 10 um, tail of 5 um:
+   decision 0.87, 1.64, 1.35 and 0.59 ns (tt, ss -40 C, ss 85 C, ff), over every budget.
+   Cause: the integration capacitors, added to bring the noise under 0.7 mV, set the time to reach
+   the latch's trip point.
+2. Capacitors of 3.5 um, pair 8 um, tail 4 um: 0.83, 1.54, 1.28 and 0.56 ns, noise at most 0.44 mV.
+3. Capacitors of 3 um (about 20 fF a side), pair 8 um, tail 4 um: 0.77, 1.41, 1.19 and 0.53 ns;
+   reset 0.21, 0.31, 0.32 and 0.17 ns; noise 0.36, 0.21, 0.36 and 0.49 mV; 40.8 uW at tt; no sign
+   error at any corner.
+
+The third attempt stands. It meets the tt and both ss budgets and the specification's noise row
+with room, and stays 6% over the 0.5 ns budget at ff. That budget is a share of the cycle, not a
+row of the specification: at ff the cycle has the most room of all corners, and the converter's
+end margin at ff is what is judged.
+
+A decision latched twice in one comparison
+------------------------------------------
+
+The gate-level logic bench found UP9 and DN9 both set after a conversion frozen by CLKS rising.
+Cause: a DN latch set by a VALID that arrived 0.1 ns before CLKS rose was not seen by the stale
+flag, which looked at the latch outputs before they had changed; the low phase that followed then
+ran on top of a set latch. Fix: the stale flag is taken from the conversion's own state, ``armed``
+and not DONE at the CLKS rising edge, so every conversion that had not finished marks the next low
+phase as stale.
+
+A timeout that left its bit at VCM
+----------------------------------
+
+The first logic left a timed-out bit at VCM and counted it as r = 0. The residue then stays where
+it was while the correction subtracts the bit's whole weight, up to 160 LSB. Fix: a timeout sets
+that bit's UP latch, a real r = 0, so that the later comparisons correct it; the logic bench forces
+a timeout at each bit with the residue near zero and finds every code within 1 LSB of the ideal
+(worst 0.98 LSB).
+
+The compiled logic named by a lowered path
+-------------------------------------------
+
+ngspice lowers the case of the ``sim_args`` string of ``d_cosim``, so a deck that named the
+compiled logic by its full path would miss it wherever the project's root holds a capital letter,
+as a CI checkout may. Fix: the deck links ``build/logic/sar_logic_cosim.vvp`` under a lower-case
+name in its own run folder before the run, and ``d_cosim`` names only that.
