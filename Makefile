@@ -19,8 +19,8 @@ benches/converter.sp benches/converter_20m.sp benches/power.sp: benches/gen_conv
 include logic/logic.mk
 
 converter: build
-	signoff sim $(CONFIG) converter --corner $(CORNER)
-	cat build/signoff/sar_adc.sim.converter/spec/converter/$(CORNER)/run.log | sed -n '/^conversion/,$$p'
+	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/sim/converter
+	sed -n '/^conversion/,$$p' build/sim/converter/spec/converter/$(CORNER)/post.log
 
 test: build
 	$(PYTHON) -m pytest -q tests

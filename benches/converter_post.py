@@ -22,7 +22,7 @@ def main():
     dc_set = records[1:DC_COUNT + 1]
     inputs = measure.dc_inputs(DC_COUNT)
 
-    print("conversion  input_mv  code  done_ns  margin_ns  moves_high  worst_decision_ns  worst_valid_to_switch_ns  least_window_ns")
+    print("conversion  input_mv  code  done_ns  code_lag_ns  margin_ns  moves_high  worst_decision_ns  worst_valid_to_switch_ns  least_window_ns")
     for number, (record, value) in enumerate(zip(dc_set, inputs), start=1):
         cycles = measure.cycle_timing(time, waves, record)
         decisions = [cycle["decision"] for cycle in cycles if cycle["decision"] is not None]
@@ -30,13 +30,22 @@ def main():
         windows = [cycle["settle_window"] for cycle in cycles if cycle["settle_window"] is not None]
         done = None if record["done"] is None else record["done"] - record["start"]
         print(f"{number:10d}  {value * 1e3:8.1f}  {record['code'] if record['code'] is not None else '-':>4}  "
-              f"{nanoseconds(done):>7}  {nanoseconds(record['margin']):>9}  {record['moves_high']:10d}  "
+              f"{nanoseconds(done):>7}  {nanoseconds(record['code_lag']):>11}  {nanoseconds(record['margin']):>9}  {record['moves_high']:10d}  "
               f"{nanoseconds(max(decisions) if decisions else None):>17}  "
               f"{nanoseconds(max(to_switch) if to_switch else None):>24}  "
               f"{nanoseconds(min(windows) if windows else None):>15}")
 
+    print("conversion  comparison  decision_ns  valid_to_switch_ns  window_ns")
+    for number, record in enumerate(dc_set, start=1):
+        for index, cycle in enumerate(measure.cycle_timing(time, waves, record), start=1):
+            print(f"{number:10d}  {index:10d}  {nanoseconds(cycle['decision']):>11}  "
+                  f"{nanoseconds(cycle['to_switch']):>18}  {nanoseconds(cycle['settle_window']):>9}")
+
     codes = [record["code"] for record in dc_set]
     errors = measure.function_errors(dc_set)
+    lags = [record["code_lag"] for record in dc_set if record["code_lag"] is not None]
+    if lags:
+        print(f"code_lag_ns = {max(lags) * 1e9:.3f}")
     print(f"end_margin_ns = {measure.end_margin(dc_set) * 1e9:.3f}")
     print(f"function_errors = {errors}")
     if any(code is None for code in codes):

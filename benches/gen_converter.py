@@ -10,6 +10,12 @@ COMMON_MODE = 0.6
 FIRST_RISE_NS = 5.0
 EDGE_NS = 1.0
 CLOCK_EDGE_NS = 0.2
+# largest time step. The comparator's regeneration grows from a differential far below the common
+# mode that ngspice's error control watches, so the step must be short enough to follow it: against
+# 10 ps, 50 ps moved decisions by at most 15 ps and the codes not at all, and 0.2 ns lost decisions
+# (doc/failures.rst). It must also stay under the d_cosim latency (LATENCY_NS in logic/cosim.py),
+# so that the co-simulated logic never sees a step cut short.
+MAX_STEP_NS = 0.05
 BITS = range(9, -1, -1)
 
 
@@ -61,7 +67,7 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd vdd vdd vdd 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd 0 sar_logic_cosim
 
-.tran 20p {stop_ns:g}n
+.tran 20p {stop_ns:g}n 0 {MAX_STEP_NS:g}n
 .control
 * ngspice lowers the case of the d_cosim file name, so the compiled logic is linked in under a lower-case one
 shell ln -sf $ROOT/build/logic/sar_logic_cosim.vvp sar_logic_cosim.vvp
@@ -125,7 +131,7 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd_sample vdd_switch vdd_compare vdd_clock 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd_logic 0 sar_logic_gates
 
-.tran 20p {stop_ns:g}n
+.tran 20p {stop_ns + 2.0:g}n 0 {MAX_STEP_NS:g}n
 .control
 save {saves}
 run

@@ -75,3 +75,55 @@ First review
      - minor
      - ``pfet_01v8_lvt`` input pair.
      - ``comparator`` decision time at 1 LSB at every corner.
+
+Second review
+-------------
+
+A second set of cases was read against the plan and the specification, with nothing simulated.
+Each case below held for the plan as written; the last column says what answers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - timeout-weight
+     - A comparison that times out left its bit at VCM while the correction counted it as r = 0, so
+       the code moved by the bit's whole weight (up to 160 LSB) instead of 1 LSB; mid-scale, a
+       common idle input, is where comparisons time out.
+     - serious
+     - A timeout sets that bit's UP latch when the sequencer moves on, a real r = 0 that the later
+       comparisons correct.
+     - Logic bench (``logic`` under ``signoff``): a timeout forced at each bit with the residue
+       near zero, every code within 1 LSB of the ideal.
+   * - timeout-race
+     - A decision arriving as the timeout expires could give a STEP with VALID still high, so the
+       next bit's latch took the same decision and a second STEP skipped a comparison: a code 64
+       LSB off at comparison 4.
+     - serious
+     - Already in the clock generator: STEP is the settling window gated by no request, where the
+       request is VALID or the timeout, so there is one STEP, and only once VALID has fallen,
+       whichever ends the comparison.
+     - ``clock_timeout``: the comparator and clock generator with the decision time swept across
+       the timeout by the input common mode; rows ``timeout_single_step`` and
+       ``timeout_sweep_reached`` at every corner.
+   * - valid-width
+     - The VALID pulse lasts only the comparator's reset after CLKC falls, which may be too short
+       for the latches of real cells at ss and -40 C, and the converter bench's co-simulated
+       latches take any pulse.
+     - serious
+     - The clock generator holds CLKC high for two buffer delays after the request, so VALID lasts
+       at least that long plus the comparator's reset.
+     - ``power`` runs the logic as kit transistors at every corner and counts bits left at VCM or
+       set both ways (row ``valid_sets_latches``), and prints the narrowest VALID pulse.
+   * - reversal-row
+     - Codes can fall as the input rises over a 2 LSB range with bit weights inside the 0.5 LSB
+       weight bound, and no row limits the reversals that the model's ramp prints.
+     - serious
+     - A binding row on the model's noiseless ramp: no code reversal at any corner, with the
+       extracted weights and for each mismatch sample.
+     - Model bench, not built yet; listed in ``signoff/pending``.

@@ -51,3 +51,29 @@ ngspice lowers the case of the ``sim_args`` string of ``d_cosim``, so a deck tha
 compiled logic by its full path would miss it wherever the project's root holds a capital letter,
 as a CI checkout may. Fix: the deck links ``build/logic/sar_logic_cosim.vvp`` under a lower-case
 name in its own run folder before the run, and ``d_cosim`` names only that.
+
+Every logic output a nanosecond late
+------------------------------------
+
+The first whole-converter run at tt (``signoff sim signoff/sar_adc.toml converter``) gave codes
+far from the inputs, 0 for the zero-input warm-up conversion, and a time from VALID to a switch
+change of 1.82 ns against the 0.78 ns that static timing gives the path. The settling window left
+before the next comparison was 0.14 to 0.19 ns. Cause: ``d_cosim`` delays every output by its own
+``delay`` parameter, 1 ns unless set, on top of the path delays of the timed wrapper; inside Icarus
+UP9 changed 0.78 ns after VALID, in ngspice 1.8 ns after. A short deck of the logic alone with
+sources on its inputs showed it. Fix: the ``d_cosim`` model sets ``delay=1e-12``, so the wrapper's
+static-timing delays are the only ones, and the same short deck then gave 0.81 ns from VALID to
+UP9 (the wrapper's 0.78 ns and the output bridge's edge).
+
+Comparator decisions lost to a coarse time step
+-----------------------------------------------
+
+With the largest time step of the converter decks raised from 20 ps to 0.2 ns to save time, the
+power bench at tt (``signoff sim signoff/sar_adc.toml power``) gave codes 51, 372, 567 and 903
+where the 20 ps run had given 121, 381, 642 and 903, with VALID pulses as narrow as 14 ps. A deck
+of the comparator alone with small inputs of alternating sign showed the cause: at 0.2 ns the
+regeneration, which grows from a differential far smaller than the common mode that ngspice's
+error control watches, was lost, and decisions came only when CLKC fell; at 10, 20 and 50 ps the
+decision times agreed within 15 ps and at 0.1 ns within 70 ps. This was a fault of the
+simulation, not of the circuit. Fix: the converter and power decks keep a largest step that the
+comparator resolves (MAX_STEP_NS in ``benches/gen_converter.py``).

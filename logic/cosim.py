@@ -20,6 +20,12 @@ INPUTS = ["CLKS", "RST_N", "STEP", "VALID", "OUTP", "OUTN", "SLOW", "FAST", "COL
 OUTPUTS = [f"UP{bit}" for bit in BITS] + [f"DN{bit}" for bit in BITS] + [f"D{bit}" for bit in BITS] + ["DONE"]
 PORTS = INPUTS[:6] + OUTPUTS
 VVP = "sar_logic_cosim.vvp"
+# d_cosim delays every output by its own delay parameter after the Icarus time at which it changed.
+# Part of each path delay is given there and the rest in the wrapper. While this latency is longer
+# than the deck's largest time step, no output falls in the past of a step that ngspice has taken,
+# so d_cosim never cuts a step short and never asks Icarus to go back in time. The benches keep
+# their largest step under it (MAX_STEP_NS in benches/gen_converter.py).
+LATENCY_NS = 0.3
 
 
 def read_delays(corner):
@@ -42,6 +48,9 @@ def read_delays(corner):
 
 
 def wrapper(tables):
+    shortest = min(value for table in tables.values() for value in table.values())
+    if shortest < LATENCY_NS + 0.05:
+        raise SystemExit(f"a path delay of {shortest} ns is shorter than the d_cosim latency of {LATENCY_NS} ns")
     selections = {"ss_n40C_1v60": "SLOW & COLD", "ss_100C_1v60": "SLOW & !COLD", "ff_100C_1v95": "FAST & !SLOW"}
     lines = []
     for name in PATHS:
@@ -65,6 +74,9 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
 
   // path delays at the nearest liberty corner, picked by supply and temperature
 {delays}
+
+  // the part of each path delay that d_cosim gives after the output leaves Icarus
+  localparam real LATENCY = {LATENCY_NS};
 
   // the zero-delay core changes its outputs at the input event that caused them, so that event picks the path
   localparam CAUSE_VALID = 0, CAUSE_STEP = 1, CAUSE_CLKS = 2, CAUSE_RESET = 3;
@@ -96,11 +108,11 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
 
   // transport delays, bit by bit
   for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : timed
-    always @(up_now[bit_index]) UP[bit_index] <= #(decision_delay(up_now[bit_index])) up_now[bit_index];
-    always @(dn_now[bit_index]) DN[bit_index] <= #(decision_delay(dn_now[bit_index])) dn_now[bit_index];
-    always @(d_now[bit_index]) D[bit_index] <= #(cause == CAUSE_RESET ? reset : step_code) d_now[bit_index];
+    always @(up_now[bit_index]) UP[bit_index] <= #(decision_delay(up_now[bit_index]) - LATENCY) up_now[bit_index];
+    always @(dn_now[bit_index]) DN[bit_index] <= #(decision_delay(dn_now[bit_index]) - LATENCY) dn_now[bit_index];
+    always @(d_now[bit_index]) D[bit_index] <= #((cause == CAUSE_RESET ? reset : step_code) - LATENCY) d_now[bit_index];
   end
-  always @(done_now) DONE <= #(done_delay()) done_now;
+  always @(done_now) DONE <= #(done_delay() - LATENCY) done_now;
 
   assign outputs = {{UP, DN, D, DONE}};
 
@@ -133,8 +145,10 @@ xloadoutn OUTN VSS VSS VDD VDD loadoutn sky130_fd_sc_hd__inv_1
 ainputs [{analog_in}] [{inputs}] sar_logic_in
 .model sar_logic_in adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=1e-12 fall_delay=1e-12
 
+* d_cosim adds its own output delay (1 ns unless set); here it is the latency that the wrapper
+* leaves out of each path delay, longer than the bench's largest time step
 alogic [{inputs}] [{outputs}] sar_logic_vvp
-.model sar_logic_vvp d_cosim simulation="ivlng" sim_args=["{vvp_path}"]
+.model sar_logic_vvp d_cosim simulation="ivlng" delay={LATENCY_NS * 1e-9:g} sim_args=["{vvp_path}"]
 
 aoutputs [{outputs}] [{analog_out}] sar_logic_out
 .model sar_logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd / 2}} t_rise=50e-12 t_fall=50e-12

@@ -5,6 +5,9 @@ FULL_SCALE = 2.4
 BITS = 10
 LSB = FULL_SCALE / 2**BITS
 WEIGHTS = (320, 256, 192, 128, 64, 32, 16, 8, 4, 2, 1)
+# D is read this long after DONE rises; the logic loads D on the same edge that raises DONE, and
+# static timing puts D up to about 0.5 ns (tt) and 1.1 ns (ss, -40 C) behind DONE
+CODE_READ = 2e-9
 COLUMNS = ("supply", "clks", "done", "step", "valid", "clkc", "code", "switches")
 
 
@@ -55,6 +58,7 @@ def conversions(time, waves):
     rises = crossings(time, waves["clks"], half, rising=True)
     done_rises = crossings(time, waves["done"], half, rising=True)
     switch_changes = changes(time, waves["switches"])
+    code_changes = changes(time, waves["code"])
     records = []
     for number, start in enumerate(starts):
         later = rises[rises > start]
@@ -70,12 +74,16 @@ def conversions(time, waves):
             "done": None,
             "code": None,
             "margin": None,
+            "code_lag": None,
             "moves_high": int(np.count_nonzero((switch_changes >= end) & (switch_changes < following))),
         }
         if len(done):
             record["done"] = done[0]
-            record["code"] = int(round(float(np.interp(done[0] + 0.2e-9, time, waves["code"]))))
-            finish = max(done[0], moved.max()) if len(moved) else done[0]
+            record["code"] = int(round(float(np.interp(done[0] + CODE_READ, time, waves["code"]))))
+            loads = code_changes[(code_changes > start) & (code_changes <= done[0] + CODE_READ)]
+            if len(loads):
+                record["code_lag"] = loads[-1] - done[0]
+            finish = max([done[0], *moved, *loads])
             record["margin"] = end - finish
         records.append(record)
     return records
@@ -113,27 +121,34 @@ def end_margin(records):
     return min(0.0 if margin is None else margin for margin in margins)
 
 
+def increases(time, word):
+    """Times at which an integer-valued word goes up, as when a set-only latch sets."""
+    word = np.rint(word)
+    index = np.nonzero(word[1:] > word[:-1])[0]
+    return time[index + 1]
+
+
 def cycle_timing(time, waves, record):
-    """Decision time, VALID to switch change, and settling window of each comparison in one conversion."""
+    """Decision time, VALID to the switch that it sets, and the settling window before the next
+    comparison, for each comparison of one conversion. Only switches that set count, so the clear
+    after DONE is not taken for a decision. A timeout has no decision and no VALID to switch time,
+    but its window runs from the switch that the timeout sets; the last comparison sets no switch."""
     half = float(np.median(waves["supply"])) / 2
     window = (time >= record["start"]) & (time <= record["next_rise"])
     t = time[window]
     clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
     valid_rises = crossings(t, waves["valid"][window], half, rising=True)
-    switch_changes = changes(t, waves["switches"][window])
+    sets = increases(t, waves["switches"][window])
     cycles = []
     for number, clock in enumerate(clkc_rises):
-        valid = valid_rises[valid_rises > clock]
-        if len(valid) == 0:
-            break
         next_clock = clkc_rises[number + 1] if number + 1 < len(clkc_rises) else None
-        if next_clock is not None and valid[0] > next_clock:
-            cycles.append({"decision": None, "to_switch": None, "settle_window": None})
-            continue
-        moved = switch_changes[(switch_changes > valid[0]) & ((switch_changes < next_clock) if next_clock else True)]
+        limit = next_clock if next_clock is not None else t[-1]
+        valid = valid_rises[(valid_rises > clock) & (valid_rises < limit)]
+        moved = sets[(sets > clock) & (sets < limit)]
+        after_valid = moved[moved > valid[0]] if len(valid) else moved[:0]
         cycles.append({
-            "decision": valid[0] - clock,
-            "to_switch": moved[0] - valid[0] if len(moved) else None,
+            "decision": valid[0] - clock if len(valid) else None,
+            "to_switch": after_valid[0] - valid[0] if len(after_valid) else None,
             "settle_window": next_clock - moved[-1] if len(moved) and next_clock is not None else None,
         })
     return cycles
@@ -170,3 +185,44 @@ def valid_widths(time, waves, record):
         if len(later):
             widths.append(later[0] - rise)
     return widths
+
+
+def load_pairs(path, count):
+    """Time and count signals from a file that wrdata wrote as count (time, value) pairs."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected {2 * count} columns of waveform data, got {data.shape}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time is not ascending")
+    return time, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def comparison_steps(time, supply, clkc, step, valid):
+    """One record per comparison, from a CLKC rise to the next: when VALID rose, how many STEP
+    pulses began, whether a STEP began with VALID high or a VALID pulse began after the STEP.
+    A comparison is a fault unless it ends in exactly one STEP, given with VALID low, and no
+    VALID pulse follows that STEP before the next comparison."""
+    half = float(np.median(supply)) / 2
+    starts = crossings(time, clkc, half, rising=True)
+    ends = crossings(time, clkc, half, rising=False)
+    valid_rises = crossings(time, valid, half, rising=True)
+    step_rises = crossings(time, step, half, rising=True)
+    records = []
+    for start, following in zip(starts[:-1], starts[1:]):
+        falls = ends[(ends > start) & (ends < following)]
+        rises = valid_rises[(valid_rises > start) & (valid_rises < following)]
+        steps = step_rises[(step_rises > start) & (step_rises < following)]
+        valid_at_step = [float(np.interp(moment, time, valid)) > half for moment in steps]
+        late_valid = int(np.sum(rises > steps[0])) if len(steps) else 0
+        before = rises[rises < steps[0]] if len(steps) else rises
+        records.append({
+            "start": start,
+            "high_ns": (falls[0] - start) * 1e9 if len(falls) else None,
+            "decision_ns": (before[0] - start) * 1e9 if len(before) else None,
+            "steps": len(steps),
+            "valid_at_step": int(sum(valid_at_step)),
+            "late_valid": late_valid,
+            "fault": len(steps) != 1 or any(valid_at_step) or late_valid > 0 or not len(falls),
+        })
+    return records

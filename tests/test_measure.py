@@ -174,3 +174,116 @@ def test_valid_widths_measure_each_pulse():
     record = measure.conversions(time, waves)[0]
     widths = measure.valid_widths(time, waves, record)
     assert widths == pytest.approx([0.4e-9, 1.0e-9], abs=0.02e-9)
+
+
+NS = 1e-9
+
+
+def comparison_train(valid_delays, extra_steps=(), step_with_valid=(), late_valid=(), timeout=1.4):
+    """CLKC every 3 ns, high until VALID plus 0.4 ns or until the timeout, VALID low 0.2 ns after
+    CLKC falls, one STEP 0.3 ns after that, and the faults asked for, per comparison."""
+    time = np.arange(0.0, (len(valid_delays) + 1) * 3 * NS, 0.005 * NS)
+    clkc = np.zeros_like(time)
+    step = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    for number, delay in enumerate(valid_delays):
+        start = (number + 0.5) * 3 * NS
+        fall = start + (delay + 0.4 if delay is not None else timeout) * NS
+        clkc += square(time, start, fall)
+        if delay is not None:
+            valid += square(time, start + delay * NS, fall + 0.2 * NS)
+        step_at = fall + (0.5 if number not in step_with_valid else 0.1) * NS
+        step += square(time, step_at, step_at + 0.6 * NS)
+        if number in extra_steps:
+            step += square(time, step_at + 0.8 * NS, step_at + 0.9 * NS)
+        if number in late_valid:
+            valid += square(time, step_at + 0.2 * NS, step_at + 0.3 * NS)
+    clkc += square(time, (len(valid_delays) + 0.5) * 3 * NS, time[-1] + 1)
+    return time, np.full_like(time, VDD), clkc, step, valid
+
+
+def test_comparison_steps_known_answer():
+    records = measure.comparison_steps(*comparison_train([0.7, None, 1.2]))
+    assert [record["decision_ns"] for record in records] == pytest.approx([0.7, None, 1.2], abs=0.01)
+    assert [record["high_ns"] for record in records] == pytest.approx([1.1, 1.4, 1.6], abs=0.01)
+    assert [record["steps"] for record in records] == [1, 1, 1]
+    assert not any(record["fault"] for record in records)
+
+
+@pytest.mark.parametrize("faulty", [0, 2])
+def test_comparison_steps_find_each_fault_in_either_place(faulty):
+    delays = [0.7, None, 1.2]
+    for fault in ({"extra_steps": (faulty,)}, {"step_with_valid": (faulty,)}, {"late_valid": (faulty,)}):
+        records = measure.comparison_steps(*comparison_train(delays, **fault))
+        assert [record["fault"] for record in records] == [number == faulty for number in range(3)]
+    records = measure.comparison_steps(*comparison_train(delays, late_valid=(faulty,)))
+    # a VALID pulse after the STEP is not the comparison's decision
+    assert records[faulty]["decision_ns"] == pytest.approx(delays[faulty], abs=0.01)
+    assert records[faulty]["late_valid"] == 1
+    records = measure.comparison_steps(*comparison_train(delays, step_with_valid=(faulty,)))
+    assert records[faulty]["valid_at_step"] == 1
+
+
+def test_comparison_steps_see_a_missing_step():
+    time, supply, clkc, step, valid = comparison_train([0.7, 0.8])
+    step[time < 4.4 * NS] = 0.0
+    records = measure.comparison_steps(time, supply, clkc, step, valid)
+    assert [record["steps"] for record in records] == [0, 1]
+    assert [record["fault"] for record in records] == [True, False]
+
+
+def test_load_pairs_rejects_garbled_files(tmp_path):
+    with pytest.raises(OSError):
+        measure.load_pairs(tmp_path / "missing.txt", 2)
+    rows = "\n".join(f"{k} 1.8 {k} 0" for k in range(20))
+    good = tmp_path / "good.txt"
+    good.write_text(rows)
+    time, columns = measure.load_pairs(good, 2)
+    assert len(columns) == 2 and columns[0][0] == 1.8
+    with pytest.raises(ValueError):
+        measure.load_pairs(good, 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(rows.replace("1.8", "x", 1))
+    with pytest.raises(ValueError):
+        measure.load_pairs(garbled, 2)
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("\n".join(f"{20 - k} 1.8 {k} 0" for k in range(20)))
+    with pytest.raises(ValueError):
+        measure.load_pairs(backwards, 2)
+
+
+def test_code_is_read_after_a_late_load_and_its_lag_kept():
+    time, waves = waveforms([100, 200, 300, 400])
+    records = measure.conversions(time, waves)[:3]
+    assert [record["code_lag"] for record in records] == pytest.approx([0.0, 0.0, 0.0], abs=0.2e-9)
+    # the code loads 0.8 ns after DONE rises in the second conversion and 0.3 ns before it in the third
+    done = [record["done"] for record in records]
+    waves["code"] = np.where(time >= done[1] + 0.8e-9, 200, np.where(time >= done[0], 100, 0.0))
+    waves["code"] = np.where(time >= done[2] - 0.3e-9, 300, waves["code"])
+    records = measure.conversions(time, waves)[:3]
+    assert [record["code"] for record in records] == [100, 200, 300]
+    assert [record["code_lag"] for record in records] == pytest.approx([0.0, 0.8e-9, -0.3e-9], abs=0.15e-9)
+    # a load later than the read is not taken, and the earlier code is what is read
+    waves["code"] = np.where(time >= done[1] + 3e-9, 250, waves["code"])
+    assert measure.conversions(time, waves)[1]["code"] == 200
+
+
+def test_cycle_timing_known_answer():
+    """Three comparisons 3 ns apart: decisions after 0.7, none (a timeout) and 0.9 ns, switches set
+    0.5 ns after each VALID, and the clear after the last comparison."""
+    time, waves = waveforms([100, 200])
+    record = measure.conversions(time, waves)[0]
+    start = record["start"]
+    clocks = [start + 1e-9, start + 4e-9, start + 7e-9]
+    waves["clkc"] = sum(square(time, clock, clock + 1.5e-9) for clock in clocks)
+    waves["valid"] = square(time, clocks[0] + 0.7e-9, clocks[0] + 1.2e-9) + square(time, clocks[2] + 0.9e-9, clocks[2] + 1.4e-9)
+    word = np.where(time >= clocks[0] + 1.2e-9, 512.0, 0.0)
+    word = np.where(time >= clocks[1] + 1.8e-9, 768.0, word)  # the timed-out bit set at its STEP
+    word = np.where(time >= clocks[2] + 1.4e-9, 772.0, word)
+    word = np.where(time >= clocks[2] + 2.5e-9, 0.0, word)  # the clear
+    waves["switches"] = word
+    cycles = measure.cycle_timing(time, waves, record)
+    assert [cycle["decision"] for cycle in cycles] == pytest.approx([0.7e-9, None, 0.9e-9], abs=0.06e-9)
+    assert [cycle["to_switch"] for cycle in cycles] == pytest.approx([0.5e-9, None, 0.5e-9], abs=0.06e-9)
+    # each window runs from the last switch set before the next comparison, the timeout's too
+    assert [cycle["settle_window"] for cycle in cycles] == pytest.approx([1.8e-9, 1.2e-9, None], abs=0.06e-9)
