@@ -17,6 +17,13 @@ CLOCK_EDGE_NS = 0.2
 # so that the co-simulated logic never sees a step cut short.
 MAX_STEP_NS = 0.05
 BITS = range(9, -1, -1)
+# KLU solves the same matrices as ngspice's default sparse solver, about 15% faster on this deck,
+# with the same codes and decision times within 0.03 ns. The d_cosim device's own time-step control
+# is left at ngspice's (xtrtol 1): a looser one moved the end of conversion by 0.8 ns (xtrtol 3)
+# to 1.2 ns (xtrtol 7) against a 10 ps step, where the 50 ps step is 0.15 ns off (doc/failures.rst).
+SOLVER = """* KLU: the same solution as the default sparse solver, in less time
+.options klu
+"""
 
 
 def input_pwl(levels, period_ns, sign):
@@ -68,7 +75,7 @@ xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd vdd 
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd 0 sar_logic_cosim
 
 .tran 20p {stop_ns:g}n 0 {MAX_STEP_NS:g}n
-.control
+{SOLVER}.control
 * ngspice lowers the case of the d_cosim file name, so the compiled logic is linked in under a lower-case one
 shell ln -sf $ROOT/build/logic/sar_logic_cosim.vvp sar_logic_cosim.vvp
 save {saves}
@@ -132,7 +139,7 @@ xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd_samp
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd_logic 0 sar_logic_gates
 
 .tran 20p {stop_ns + 2.0:g}n 0 {MAX_STEP_NS:g}n
-.control
+{SOLVER}.control
 save {saves}
 run
 {shares}

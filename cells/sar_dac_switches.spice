@@ -4,19 +4,22 @@
 * which binds over the 1.5 ns at ss. vcm (nfet_01v8_lvt) 0.167 um a unit trades against the vref width.
 * the vref switch well sits at VREF, and its gate swings to VDD, which holds it off with margin.
 * never let a bottom plate reach VREF + 0.5 V or VSS - 0.5 V, or the vref drain or vss drain junction conducts.
-* break-before-make: GP and GN wait for MOFF, and GM waits for PON and GN to fall.
-* nand2 strength follows the vref gate load, the later MOFF input sits on the pin nearest the output.
+* break-before-make: GP and GN wait for MOFF, and GM waits for PON and GN to fall. The gates are
+* written out below as transistors with fingers, each of the library strength that the script picks.
+* nand2 strength follows the vref gate load, the later MOFF input sits on the pin nearest the output;
+* MOFF is half the nand2 strength, as it drives that nand2 and the GN nand2 (at a quarter, the 96C bit
+* settled 70 ps later at ss -40 C, 1.62 V, over its 1.5 ns budget).
 
 * B9, 160 units
 XP9 B9 GP9 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=91.2 l=0.35 nf=19 ad=26.448 as=26.448 pd=193.42 ps=193.42
 XN9 B9 GN9 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XM9 B9 GM9 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=26.75 l=0.15 nf=9 ad=7.7575 as=7.7575 pd=58.72 ps=58.72
-XGM9 UP9 DN9 PON9 GN9 VSS VSS VDD VDD GM9 sky130_fd_sc_hd__nor4_2
-XMOFF9 GM9 VSS VSS VDD VDD MOFF9 sky130_fd_sc_hd__inv_2
-XGP9 MOFF9 UP9 VSS VSS VDD VDD GP9 sky130_fd_sc_hd__nand2_8
-XPON9 GP9 VSS VSS VDD VDD PON9 sky130_fd_sc_hd__inv_1
-XGNB9 MOFF9 DN9 VSS VSS VDD VDD GNB9 sky130_fd_sc_hd__nand2_1
-XGN9 GNB9 VSS VSS VDD VDD GN9 sky130_fd_sc_hd__inv_2
+XGM9 UP9 DN9 PON9 GN9 GM9 VDD VSS sar_dac_switches_nor4 n=2
+XMOFF9 GM9 MOFF9 VDD VSS sar_dac_switches_inv n=4
+XGP9 MOFF9 UP9 GP9 VDD VSS sar_dac_switches_nand2 n=8
+XPON9 GP9 PON9 VDD VSS sar_dac_switches_inv n=1
+XGNB9 MOFF9 DN9 GNB9 VDD VSS sar_dac_switches_nand2 n=1
+XGN9 GNB9 GN9 VDD VSS sar_dac_switches_inv n=2
 CWGP9 GP9 VSS 5.2f
 CWGN9 GN9 VSS 5.2f
 CWGM9 GM9 VSS 5.2f
@@ -25,12 +28,12 @@ CWGM9 GM9 VSS 5.2f
 XP8 B8 GP8 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=73 l=0.35 nf=15 ad=21.17 as=21.17 pd=154.7 ps=154.7
 XN8 B8 GN8 VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=4 ad=2.784 as=2.784 pd=21.52 ps=21.52
 XM8 B8 GM8 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=21.4 l=0.15 nf=8 ad=6.206 as=6.206 pd=47.44 ps=47.44
-XGM8 UP8 DN8 PON8 GN8 VSS VSS VDD VDD GM8 sky130_fd_sc_hd__nor4_2
-XMOFF8 GM8 VSS VSS VDD VDD MOFF8 sky130_fd_sc_hd__inv_2
-XGP8 MOFF8 UP8 VSS VSS VDD VDD GP8 sky130_fd_sc_hd__nand2_8
-XPON8 GP8 VSS VSS VDD VDD PON8 sky130_fd_sc_hd__inv_1
-XGNB8 MOFF8 DN8 VSS VSS VDD VDD GNB8 sky130_fd_sc_hd__nand2_1
-XGN8 GNB8 VSS VSS VDD VDD GN8 sky130_fd_sc_hd__inv_2
+XGM8 UP8 DN8 PON8 GN8 GM8 VDD VSS sar_dac_switches_nor4 n=2
+XMOFF8 GM8 MOFF8 VDD VSS sar_dac_switches_inv n=4
+XGP8 MOFF8 UP8 GP8 VDD VSS sar_dac_switches_nand2 n=8
+XPON8 GP8 PON8 VDD VSS sar_dac_switches_inv n=1
+XGNB8 MOFF8 DN8 GNB8 VDD VSS sar_dac_switches_nand2 n=1
+XGN8 GNB8 GN8 VDD VSS sar_dac_switches_inv n=2
 CWGP8 GP8 VSS 4.6f
 CWGN8 GN8 VSS 4.6f
 CWGM8 GM8 VSS 4.6f
@@ -39,12 +42,12 @@ CWGM8 GM8 VSS 4.6f
 XP7 B7 GP7 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=54.75 l=0.35 nf=11 ad=15.8775 as=15.8775 pd=115.88 ps=115.88
 XN7 B7 GN7 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=3 ad=2.088 as=2.088 pd=16.14 ps=16.14
 XM7 B7 GM7 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=16.05 l=0.15 nf=6 ad=4.6545 as=4.6545 pd=35.58 ps=35.58
-XGM7 UP7 DN7 PON7 GN7 VSS VSS VDD VDD GM7 sky130_fd_sc_hd__nor4_2
-XMOFF7 GM7 VSS VSS VDD VDD MOFF7 sky130_fd_sc_hd__inv_2
-XGP7 MOFF7 UP7 VSS VSS VDD VDD GP7 sky130_fd_sc_hd__nand2_8
-XPON7 GP7 VSS VSS VDD VDD PON7 sky130_fd_sc_hd__inv_1
-XGNB7 MOFF7 DN7 VSS VSS VDD VDD GNB7 sky130_fd_sc_hd__nand2_1
-XGN7 GNB7 VSS VSS VDD VDD GN7 sky130_fd_sc_hd__inv_2
+XGM7 UP7 DN7 PON7 GN7 GM7 VDD VSS sar_dac_switches_nor4 n=2
+XMOFF7 GM7 MOFF7 VDD VSS sar_dac_switches_inv n=4
+XGP7 MOFF7 UP7 GP7 VDD VSS sar_dac_switches_nand2 n=8
+XPON7 GP7 PON7 VDD VSS sar_dac_switches_inv n=1
+XGNB7 MOFF7 DN7 GNB7 VDD VSS sar_dac_switches_nand2 n=1
+XGN7 GNB7 GN7 VDD VSS sar_dac_switches_inv n=2
 CWGP7 GP7 VSS 3.9f
 CWGN7 GN7 VSS 3.9f
 CWGM7 GM7 VSS 3.9f
@@ -53,12 +56,12 @@ CWGM7 GM7 VSS 3.9f
 XP6 B6 GP6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=36.5 l=0.35 nf=8 ad=10.585 as=10.585 pd=77.64 ps=77.64
 XN6 B6 GN6 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=1.392 pd=10.76 ps=10.76
 XM6 B6 GM6 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=10.7 l=0.15 nf=4 ad=3.103 as=3.103 pd=23.72 ps=23.72
-XGM6 UP6 DN6 PON6 GN6 VSS VSS VDD VDD GM6 sky130_fd_sc_hd__nor4_1
-XMOFF6 GM6 VSS VSS VDD VDD MOFF6 sky130_fd_sc_hd__inv_1
-XGP6 MOFF6 UP6 VSS VSS VDD VDD GP6 sky130_fd_sc_hd__nand2_4
-XPON6 GP6 VSS VSS VDD VDD PON6 sky130_fd_sc_hd__inv_1
-XGNB6 MOFF6 DN6 VSS VSS VDD VDD GNB6 sky130_fd_sc_hd__nand2_1
-XGN6 GNB6 VSS VSS VDD VDD GN6 sky130_fd_sc_hd__inv_1
+XGM6 UP6 DN6 PON6 GN6 GM6 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF6 GM6 MOFF6 VDD VSS sar_dac_switches_inv n=2
+XGP6 MOFF6 UP6 GP6 VDD VSS sar_dac_switches_nand2 n=4
+XPON6 GP6 PON6 VDD VSS sar_dac_switches_inv n=1
+XGNB6 MOFF6 DN6 GNB6 VDD VSS sar_dac_switches_nand2 n=1
+XGN6 GNB6 GN6 VDD VSS sar_dac_switches_inv n=1
 CWGP6 GP6 VSS 3.3f
 CWGN6 GN6 VSS 3.3f
 CWGM6 GM6 VSS 3.3f
@@ -67,12 +70,12 @@ CWGM6 GM6 VSS 3.3f
 XP5 B5 GP5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=18.25 l=0.35 nf=4 ad=5.2925 as=5.2925 pd=38.82 ps=38.82
 XN5 B5 GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XM5 B5 GM5 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5.35 l=0.15 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
-XGM5 UP5 DN5 PON5 GN5 VSS VSS VDD VDD GM5 sky130_fd_sc_hd__nor4_1
-XMOFF5 GM5 VSS VSS VDD VDD MOFF5 sky130_fd_sc_hd__inv_1
-XGP5 MOFF5 UP5 VSS VSS VDD VDD GP5 sky130_fd_sc_hd__nand2_2
-XPON5 GP5 VSS VSS VDD VDD PON5 sky130_fd_sc_hd__inv_1
-XGNB5 MOFF5 DN5 VSS VSS VDD VDD GNB5 sky130_fd_sc_hd__nand2_1
-XGN5 GNB5 VSS VSS VDD VDD GN5 sky130_fd_sc_hd__inv_1
+XGM5 UP5 DN5 PON5 GN5 GM5 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF5 GM5 MOFF5 VDD VSS sar_dac_switches_inv n=1
+XGP5 MOFF5 UP5 GP5 VDD VSS sar_dac_switches_nand2 n=2
+XPON5 GP5 PON5 VDD VSS sar_dac_switches_inv n=1
+XGNB5 MOFF5 DN5 GNB5 VDD VSS sar_dac_switches_nand2 n=1
+XGN5 GNB5 GN5 VDD VSS sar_dac_switches_inv n=1
 CWGP5 GP5 VSS 2.6f
 CWGN5 GN5 VSS 2.6f
 CWGM5 GM5 VSS 2.6f
@@ -81,12 +84,12 @@ CWGM5 GM5 VSS 2.6f
 XP4 B4 GP4 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=9.15 l=0.35 nf=2 ad=2.6535 as=2.6535 pd=19.46 ps=19.46
 XN4 B4 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XM4 B4 GM4 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=0.15 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XGM4 UP4 DN4 PON4 GN4 VSS VSS VDD VDD GM4 sky130_fd_sc_hd__nor4_1
-XMOFF4 GM4 VSS VSS VDD VDD MOFF4 sky130_fd_sc_hd__inv_1
-XGP4 MOFF4 UP4 VSS VSS VDD VDD GP4 sky130_fd_sc_hd__nand2_1
-XPON4 GP4 VSS VSS VDD VDD PON4 sky130_fd_sc_hd__inv_1
-XGNB4 MOFF4 DN4 VSS VSS VDD VDD GNB4 sky130_fd_sc_hd__nand2_1
-XGN4 GNB4 VSS VSS VDD VDD GN4 sky130_fd_sc_hd__inv_1
+XGM4 UP4 DN4 PON4 GN4 GM4 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF4 GM4 MOFF4 VDD VSS sar_dac_switches_inv n=1
+XGP4 MOFF4 UP4 GP4 VDD VSS sar_dac_switches_nand2 n=1
+XPON4 GP4 PON4 VDD VSS sar_dac_switches_inv n=1
+XGNB4 MOFF4 DN4 GNB4 VDD VSS sar_dac_switches_nand2 n=1
+XGN4 GNB4 GN4 VDD VSS sar_dac_switches_inv n=1
 CWGP4 GP4 VSS 2.3f
 CWGN4 GN4 VSS 2.3f
 CWGM4 GM4 VSS 2.3f
@@ -95,12 +98,12 @@ CWGM4 GM4 VSS 2.3f
 XP3 B3 GP3 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.35 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 XN3 B3 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM3 B3 GM3 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
-XGM3 UP3 DN3 PON3 GN3 VSS VSS VDD VDD GM3 sky130_fd_sc_hd__nor4_1
-XMOFF3 GM3 VSS VSS VDD VDD MOFF3 sky130_fd_sc_hd__inv_1
-XGP3 MOFF3 UP3 VSS VSS VDD VDD GP3 sky130_fd_sc_hd__nand2_1
-XPON3 GP3 VSS VSS VDD VDD PON3 sky130_fd_sc_hd__inv_1
-XGNB3 MOFF3 DN3 VSS VSS VDD VDD GNB3 sky130_fd_sc_hd__nand2_1
-XGN3 GNB3 VSS VSS VDD VDD GN3 sky130_fd_sc_hd__inv_1
+XGM3 UP3 DN3 PON3 GN3 GM3 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF3 GM3 MOFF3 VDD VSS sar_dac_switches_inv n=1
+XGP3 MOFF3 UP3 GP3 VDD VSS sar_dac_switches_nand2 n=1
+XPON3 GP3 PON3 VDD VSS sar_dac_switches_inv n=1
+XGNB3 MOFF3 DN3 GNB3 VDD VSS sar_dac_switches_nand2 n=1
+XGN3 GNB3 GN3 VDD VSS sar_dac_switches_inv n=1
 CWGP3 GP3 VSS 2.2f
 CWGN3 GN3 VSS 2.2f
 CWGM3 GM3 VSS 2.2f
@@ -109,12 +112,12 @@ CWGM3 GM3 VSS 2.2f
 XP2 B2 GP2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XN2 B2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2 B2 GM2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
-XGM2 UP2 DN2 PON2 GN2 VSS VSS VDD VDD GM2 sky130_fd_sc_hd__nor4_1
-XMOFF2 GM2 VSS VSS VDD VDD MOFF2 sky130_fd_sc_hd__inv_1
-XGP2 MOFF2 UP2 VSS VSS VDD VDD GP2 sky130_fd_sc_hd__nand2_1
-XPON2 GP2 VSS VSS VDD VDD PON2 sky130_fd_sc_hd__inv_1
-XGNB2 MOFF2 DN2 VSS VSS VDD VDD GNB2 sky130_fd_sc_hd__nand2_1
-XGN2 GNB2 VSS VSS VDD VDD GN2 sky130_fd_sc_hd__inv_1
+XGM2 UP2 DN2 PON2 GN2 GM2 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF2 GM2 MOFF2 VDD VSS sar_dac_switches_inv n=1
+XGP2 MOFF2 UP2 GP2 VDD VSS sar_dac_switches_nand2 n=1
+XPON2 GP2 PON2 VDD VSS sar_dac_switches_inv n=1
+XGNB2 MOFF2 DN2 GNB2 VDD VSS sar_dac_switches_nand2 n=1
+XGN2 GNB2 GN2 VDD VSS sar_dac_switches_inv n=1
 CWGP2 GP2 VSS 2.1f
 CWGN2 GN2 VSS 2.1f
 CWGM2 GM2 VSS 2.1f
@@ -123,12 +126,12 @@ CWGM2 GM2 VSS 2.1f
 XP1 B1 GP1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XN1 B1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1 B1 GM1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGM1 UP1 DN1 PON1 GN1 VSS VSS VDD VDD GM1 sky130_fd_sc_hd__nor4_1
-XMOFF1 GM1 VSS VSS VDD VDD MOFF1 sky130_fd_sc_hd__inv_1
-XGP1 MOFF1 UP1 VSS VSS VDD VDD GP1 sky130_fd_sc_hd__nand2_1
-XPON1 GP1 VSS VSS VDD VDD PON1 sky130_fd_sc_hd__inv_1
-XGNB1 MOFF1 DN1 VSS VSS VDD VDD GNB1 sky130_fd_sc_hd__nand2_1
-XGN1 GNB1 VSS VSS VDD VDD GN1 sky130_fd_sc_hd__inv_1
+XGM1 UP1 DN1 PON1 GN1 GM1 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF1 GM1 MOFF1 VDD VSS sar_dac_switches_inv n=1
+XGP1 MOFF1 UP1 GP1 VDD VSS sar_dac_switches_nand2 n=1
+XPON1 GP1 PON1 VDD VSS sar_dac_switches_inv n=1
+XGNB1 MOFF1 DN1 GNB1 VDD VSS sar_dac_switches_nand2 n=1
+XGN1 GNB1 GN1 VDD VSS sar_dac_switches_inv n=1
 CWGP1 GP1 VSS 2.0f
 CWGN1 GN1 VSS 2.0f
 CWGM1 GM1 VSS 2.0f
@@ -137,14 +140,45 @@ CWGM1 GM1 VSS 2.0f
 XP0 B0 GP0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 nf=1 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 XN0 B0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0 B0 GM0 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGM0 UP0 DN0 PON0 GN0 VSS VSS VDD VDD GM0 sky130_fd_sc_hd__nor4_1
-XMOFF0 GM0 VSS VSS VDD VDD MOFF0 sky130_fd_sc_hd__inv_1
-XGP0 MOFF0 UP0 VSS VSS VDD VDD GP0 sky130_fd_sc_hd__nand2_1
-XPON0 GP0 VSS VSS VDD VDD PON0 sky130_fd_sc_hd__inv_1
-XGNB0 MOFF0 DN0 VSS VSS VDD VDD GNB0 sky130_fd_sc_hd__nand2_1
-XGN0 GNB0 VSS VSS VDD VDD GN0 sky130_fd_sc_hd__inv_1
+XGM0 UP0 DN0 PON0 GN0 GM0 VDD VSS sar_dac_switches_nor4 n=1
+XMOFF0 GM0 MOFF0 VDD VSS sar_dac_switches_inv n=1
+XGP0 MOFF0 UP0 GP0 VDD VSS sar_dac_switches_nand2 n=1
+XPON0 GP0 PON0 VDD VSS sar_dac_switches_inv n=1
+XGNB0 MOFF0 DN0 GNB0 VDD VSS sar_dac_switches_nand2 n=1
+XGN0 GNB0 GN0 VDD VSS sar_dac_switches_inv n=1
 CWGP0 GP0 VSS 2.0f
 CWGN0 GN0 VSS 2.0f
 CWGM0 GM0 VSS 2.0f
 
 .ends sar_dac_switches
+
+* driver gates of the switches, as transistors with n fingers a device. Each finger is the unit of the
+* sky130_fd_sc_hd library (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um, both 0.15 um long), so a gate of
+* n fingers drives as the library gate of strength n that sizing/size_switches.py picks, and stays
+* four to eight devices where the library cell writes every finger out.
+* diffusion: 0.29 um a side of each finger, as in the switches above.
+
+.subckt sar_dac_switches_inv A Y VDD VSS n=1
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+.ends sar_dac_switches_inv
+
+* A is the late input: its nfet sits next to the output, so the stack node is already low when it arrives
+.subckt sar_dac_switches_nand2 A B Y VDD VSS n=1
+XNA Y A mid VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XNB mid B VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+.ends sar_dac_switches_nand2
+
+* pfet stack from VDD: A, B, C, D; the late inputs (PON, GN) go on C and D, next to the output
+.subckt sar_dac_switches_nor4 A B C D Y VDD VSS n=1
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XND Y D VSS VSS sky130_fd_pr__nfet_01v8 w={0.65*n} l=0.15 nf={n} ad={0.29*0.65*n} as={0.29*0.65*n} pd={1.3*n+0.58*n} ps={1.3*n+0.58*n}
+XPA pa A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+XPB pb B pa VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+XPC pc C pb VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+XPD Y D pc VDD sky130_fd_pr__pfet_01v8_hvt w={1.0*n} l=0.15 nf={n} ad={0.29*n} as={0.29*n} pd={2.0*n+0.58*n} ps={2.0*n+0.58*n}
+.ends sar_dac_switches_nor4

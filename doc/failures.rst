@@ -77,3 +77,27 @@ error control watches, was lost, and decisions came only when CLKC fell; at 10, 
 decision times agreed within 15 ps and at 0.1 ns within 70 ps. This was a fault of the
 simulation, not of the circuit. Fix: the converter and power decks keep a largest step that the
 comparator resolves (MAX_STEP_NS in ``benches/gen_converter.py``).
+
+Converter bench over its run-time aim
+-------------------------------------
+
+The converter bench took 13 to 20 CPU minutes at one corner, against an aim of 5, and the whole
+``signoff run`` 59 minutes against 30. Cause, from ngspice's ``rusage`` on the first 160 ns at
+tt: 1173 MOSFETs, of which the switch drivers were 772, since every finger of a library gate
+(``nand2_8`` has 32 devices) is a device of its own; the device load took 74% of the time.
+Trials on the first 310 ns at tt, each against a run with a 10 ps largest step:
+
+- ``.options klu``: 15% less time, the same codes, decision times within 0.03 ns of the sparse
+  solver's. Taken for the converter, 20 MS/s and power decks.
+- the driver gates as transistors with fingers (one device of n fingers where the library writes n):
+  1.7 times faster, the same codes, ends of conversion within 0.03 ns. Taken; the driver gates of
+  ``sar_dac_switches`` are now written in the cell.
+- a looser time-step control of the ``d_cosim`` device (``xtrtol`` 3 and 7, where ngspice sets 1):
+  1.4 times faster, but the end of conversion moved 0.8 and 1.2 ns against the 10 ps run, where
+  the 50 ps step is 0.15 ns off. Not taken: the end margin is a figure of the specification.
+
+With the fingered gates the 96C bit settled in 1.51 ns at ss -40 C 1.62 V (``signoff sim
+signoff/sar_adc.toml dac_settle --corner ss_1v62_m40c``), 20 ps slower than with the library
+cells, whose netlists give no junction areas: over its 1.5 ns budget. Fix: MOFF, which drives the
+GP nand2 and the GN nand2, at half the nand2 strength in place of a quarter; the same run then
+gave 1.44 ns (1.05 ns at 1.98 V).

@@ -261,16 +261,17 @@ def main():
         print(f"B{9 - index:<3} {weight:5d} {cells[0]:>12} {cells[1]:>11} {cells[2]:>11}")
     gate = {kind: tables[TRACK_CORNER]["values"][f"cgg_{kind}"] / TABLE_W for kind in rows}
 
-    # driver cells: smallest kit strength whose load per unit of drive stays under a limit
-    print("\ndrivers (GN follows a nand2_1)")
+    # driver gates: smallest library strength whose load per unit of drive stays under a limit; the
+    # cell writes each gate out as transistors with that many fingers of the library's unit
+    print("\ndrivers, gate and fingers (GN follows a nand2 of 1)")
     for index, weight in enumerate(WEIGHTS):
         loads = {kind: rows[kind][index][0] * gate[kind] for kind in rows}
         nand = strength(loads["vref"] + 2e-15, DRIVE_F["nand2"], (1, 2, 4, 8))
         cells = [
-            ("GP", f"nand2_{nand}"),
-            ("GM", f"nor4_{strength(loads['vcm'] + 8e-15, DRIVE_F['nor4'], (1, 2, 4))}"),
-            ("MOFF", f"inv_{max(1, nand // 4)}"),
-            ("GN", f"inv_{strength(loads['vss'] + 4e-15, DRIVE_F['inv'], (1, 2, 4))}"),
+            ("GP", f"nand2 {nand}"),
+            ("GM", f"nor4 {strength(loads['vcm'] + 8e-15, DRIVE_F['nor4'], (1, 2, 4))}"),
+            ("MOFF", f"inv {max(1, nand // 2)}"),
+            ("GN", f"inv {strength(loads['vss'] + 4e-15, DRIVE_F['inv'], (1, 2, 4))}"),
         ]
         text = "  ".join(f"{net} {cell:8}" for net, cell in cells)
         load_text = ", ".join(f"{k} {loads[k] * 1e15:.0f}" for k in ("vref", "vss", "vcm"))
