@@ -19,7 +19,7 @@ First review
      - The settling delay was budgeted at ss and -40 C only, while the NMOS switch to VSS is about 1.3 times slower at ss and 85 C, leaving about 2 LSB of the 96C step unsettled at comparison 4, where there is no redundancy.
      - serious
      - The settling delay of ``sar_clockgen`` is a replica of the bit buffer, driver and both switch types into MIM units, so it slows down with the switches.
-     - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion (README, cycle timing), and ``dac_settle`` at every corner.
+     - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion (README, cycle timing), and ``dac_settle``, in ``signoff run`` at ss -40 C and by ``signoff sim`` at the other three corners (README). The window is short of the 20% margin at both ss corners (``signoff/pending``, settle-margin).
    * - vref-high-vdd
      - No corner combines slow devices with a high supply, where the logic and comparator are fast and the VREF switch is not, so the window can shrink to about 1.2 ns against 1.5 ns needed.
      - serious

@@ -47,12 +47,12 @@ No figure comes from an extracted layout yet, and the real-number model is not b
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 44.0 ns | 22.3 ns | 27.0 ns | 52.3 ns | converter |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 44.0 ns | 22.3 ns | 27.1 ns | 52.3 ns | converter |
 | dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.45 LSB | 0.46 LSB | 0.46 LSB | 0.44 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.77 LSB (samples 0.00 to 0.77) | | | | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.81 LSB (samples 0.00 to 0.81) | | | | converter |
 | sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.040 LSB | 0.017 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
-| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 293 uW | 238 uW | 254 uW | 371 uW | power |
+| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 299 uW | 244 uW | 259 uW | 378 uW | power |
 | rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.45 LSB, end margin 6.5 ns | | | | converter_20m |
 | sndr_nyquist, model_agreement, sfdr_nyquist | not built | | | | model |
 | logic_route, logic setup and hold | not built | | | | flow |
@@ -64,21 +64,23 @@ and the fit error is what the row judges. The project's own rows (`signoff/sar_a
 |---|---|---|---|---|---|
 | VCM switches' share of the tracking time constant (printed) | 5.6% | 9.5% | 8.3% | -1.7% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
-| narrowest VALID pulse (printed) | 0.83 ns | 0.66 ns | 1.17 ns | 0.67 ns | power |
+| narrowest VALID pulse (printed) | 0.81 ns | 0.65 ns | 1.17 ns | 0.67 ns | power |
 | timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0 | clock_timeout |
 | timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 47 | 15 | 36 | 102 | clock_timeout |
-| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.49 ns at 1.62 V, 1.07 ns at 1.98 V | | | dac_settle |
+| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.44 ns at 1.62 V, 1.05 ns at 1.98 V | | | dac_settle |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
 
 The rate_20msps figure is at tt (its corner in the configuration). The VCM switches' share at ff,
 -1.7%, rests on a late residue of a few microvolts, near the simulator's resolution: it says the
-share is small, not that it is negative. The dac_settle figure at tt in the timing table below comes
-from `signoff sim signoff/sar_adc.toml dac_settle --corner tt_1v80_25c --at vdd=1.8`, since the
-row switch_overdrive runs only at ss -40 C.
+share is small, not that it is negative. Of the eight mismatch samples, the eighth gave codes exactly
+66 apart from each input to the next, so its best-fit error is 0.00 LSB. The dac_settle figures at
+tt, ss 85 C and ff in the timing table below come from `signoff sim signoff/sar_adc.toml dac_settle
+--corner CORNER --at vdd=V` at each corner's own supply (1.8, 1.62 and 1.98 V), since the row
+switch_overdrive runs only at ss -40 C.
 
-Power at tt by block (power bench, tt): sampling switches 2.0 uW, DAC switches and drivers 50.1 uW,
-comparator 51.2 uW, clock generator with its replica 64.6 uW, logic 55.6 uW, and charge from VREF
-and VCM 69.8 uW, 293.4 uW in all.
+Power at tt by block (power bench, tt): sampling switches 2.0 uW, DAC switches and drivers 55.9 uW,
+comparator 51.2 uW, clock generator with its replica 64.7 uW, logic 55.9 uW, and charge from VREF
+and VCM 69.0 uW, 298.8 uW in all.
 
 ## Conversion timing
 
@@ -90,28 +92,34 @@ to reach 0.5 LSB.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| comparator decision, median and worst | 0.69, 1.04 | 1.26, 2.42 | 1.07, 1.50 | 0.49, 0.64 |
+| comparator decision, median and worst | 0.69, 1.04 | 1.26, 2.46 | 1.07, 1.50 | 0.49, 0.64 |
 | comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
 | timeout, CLKC rise to fall (clock_timeout bench) | 1.35 | 2.25 | 2.13 | 1.02 |
-| VALID to switch | 0.80 to 0.84 | 1.76 to 1.81 | 1.53 to 1.57 | 0.53 to 0.56 |
-| settling window after comparison 3 (the 96C bit), least | 1.16 | 1.47 | 1.51 | 0.94 |
-| 96C step settled to 0.5 LSB (dac_settle) | 0.94 | 1.49 | 1.65 | 0.73 |
-| conversion, CLKS falling to DONE, longest | 30.4 | 51.6 | 46.8 | 22.3 |
-| D settled after DONE rises, longest | 0.49 | 1.06 | 0.97 | 0.31 |
+| VALID to switch | 0.81 to 0.84 | 1.76 to 1.82 | 1.53 to 1.58 | 0.53 to 0.56 |
+| settling window after comparison 3 (the 96C bit), least | 1.17 | 1.47 | 1.50 | 0.94 |
+| 96C step settled to 0.5 LSB (dac_settle) | 0.94 | 1.44 | 1.62 | 0.73 |
+| conversion, CLKS falling to DONE, longest | 30.4 | 51.5 | 46.8 | 22.3 |
+| D settled after DONE rises, longest | 0.48 | 1.07 | 0.99 | 0.31 |
 
-The window after comparison 3 exceeds the 96C step's settling by +23% at tt and +29% at ff,
-against the architecture's 20% margin; at ss it falls short, by 1% at -40 C and 9% at 85 C (see
-`signoff/pending`). The DC set still
-converts with no function error at both. D is loaded on the edge that raises DONE and settles up to
-1.06 ns after it, so a reader should take D no sooner than that after DONE rises; loading D before
+The window after comparison 3 exceeds the 96C step's settling by 24% at tt and 29% at ff,
+against the architecture's 20% margin; at ss -40 C it exceeds it by 2% only, and at ss 85 C it
+falls 7% short (see `signoff/pending`). The DC set still converts with no function error at both.
+D is loaded on the edge that raises DONE and settles up to 1.07 ns after it, so a reader should take D no sooner than that after DONE rises; loading D before
 DONE rises is open work.
 
 ## Run time
 
-The whole `signoff run` of this tree took 58.8 minutes of wall time and 426 CPU minutes on 8 cores,
-against an aim of 30 minutes; the converter bench alone takes about 13 CPU minutes at one corner
-(20 to 25 under the load of the whole run), against an aim of 5. Most of it is the transistor-level
-transient with a 50 ps step that the comparator's decisions need (`doc/failures.rst`).
+`.ci/run` on a clean clone of this tree took 27 minutes of wall time on 8 cores, against an aim of
+30, of which `signoff run` took 26.6. Its 31 ngspice runs took 189 minutes between them, each on one
+thread (from the times of the files in each run folder): the twelve converter runs (four corners and
+eight mismatch samples) 132 minutes, 10 to 12 minutes each with eight runs at once, the four power
+runs 32, and the rest 25. The converter bench at one corner took 9.3 CPU minutes with two other
+runs beside it, against an aim of 5. What it costs is the transistor-level transient of the whole
+macro with a largest step of 50 ps, which the comparator's decisions need; KLU and the switch
+drivers written as fingered transistors brought it down from 13 minutes alone and 20 under load
+to these figures, and a looser step
+control of the logic's `d_cosim` device, which would save another 30%, moved the end of conversion
+by up to 1.2 ns and was not taken (`doc/failures.rst`).
 
 ## Layout of the repository
 
