@@ -163,14 +163,14 @@ def unset_bits(switches):
     return bin((~(up ^ dn)) & (2**BITS - 1)).count("1")
 
 
-def lost_decisions(time, waves, records, lead=50e-12):
+def lost_decisions(time, waves, records, before_done=50e-12):
     """Bits left at VCM or driven both ways just before DONE rises, over all conversions; a missed DONE counts all ten."""
     lost = 0
     for record in records:
         if record["done"] is None:
             lost += BITS
             continue
-        lost += unset_bits(np.interp(record["done"] - lead, time, waves["switches"]))
+        lost += unset_bits(np.interp(record["done"] - before_done, time, waves["switches"]))
     return lost
 
 
