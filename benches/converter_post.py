@@ -3,6 +3,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sar import measure  # noqa: E402
 
@@ -15,7 +17,7 @@ def nanoseconds(value):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, waves = measure.load(folder / "converter.txt")
+    time, waves = measure.load(folder / "converter.txt", measure.CONVERTER_COLUMNS)
     records = measure.conversions(time, waves)
     if len(records) < DC_COUNT + 1:
         raise SystemExit(f"only {len(records)} conversions in the run, expected a warm-up and {DC_COUNT}")
@@ -41,6 +43,18 @@ def main():
             print(f"{number:10d}  {index:10d}  {nanoseconds(cycle['decision']):>11}  "
                   f"{nanoseconds(cycle['to_switch']):>18}  {nanoseconds(cycle['settle_window']):>9}")
 
+    residues = [measure.residues(time, waves, record) for record in dc_set]
+    print("comparison  median_residue_lsb  worst_residue_lsb  worst_conversion")
+    for index in range(len(measure.WEIGHTS)):
+        column = [(values[index], number) for number, values in enumerate(residues, start=1)
+                  if index < len(values) and values[index] is not None]
+        if not column:
+            print(f"{index + 1:10d}  {'-':>18}  {'-':>17}  {'-':>16}")
+            continue
+        worst, where = max(column)
+        median = float(np.median([value for value, _ in column]))
+        print(f"{index + 1:10d}  {median:18.3f}  {worst:17.3f}  {where:16d}")
+
     codes = [record["code"] for record in dc_set]
     errors = measure.function_errors(dc_set)
     lags = [record["code_lag"] for record in dc_set if record["code_lag"] is not None]
@@ -48,10 +62,20 @@ def main():
         print(f"code_lag_ns = {max(lags) * 1e9:.3f}")
     print(f"end_margin_ns = {measure.end_margin(dc_set) * 1e9:.3f}")
     print(f"function_errors = {errors}")
+
+    missing = []
     if any(code is None for code in codes):
-        print("fit_error_lsb not computed: a conversion gave no code")
-        return
-    print(f"fit_error_lsb = {measure.fit_error(inputs / measure.LSB, codes):.3f}")
+        missing.append("fit_error_lsb: a conversion gave no code")
+    else:
+        print(f"fit_error_lsb = {measure.fit_error(inputs / measure.LSB, codes):.3f}")
+    for name, figure in (("residue_lsb", lambda: measure.worst_residue(residues)),
+                         ("code_lead_ns", lambda: measure.code_lead(dc_set) * 1e9)):
+        try:
+            print(f"{name} = {figure():.3f}")
+        except ValueError as error:
+            missing.append(f"{name}: {error}")
+    if missing:
+        raise SystemExit("not computed: " + "; ".join(missing))
 
 
 if __name__ == "__main__":

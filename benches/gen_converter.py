@@ -71,8 +71,8 @@ xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
 VRST rst_source 0 PWL(0 0 2n 0 2.2n {{vdd}})
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd vdd vdd vdd 0 sar_adc_core
-xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd 0 sar_logic_cosim
+xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd vdd vdd vdd 0 sar_adc_core
+xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd 0 sar_logic_cosim
 
 .tran 20p {stop_ns:g}n 0 {MAX_STEP_NS:g}n
 {SOLVER}.control
@@ -83,7 +83,8 @@ run
 let half = mean(v(vdd)) / 2
 let code = {code}
 let switches = {switches}
-wrdata converter.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) code switches
+let top = v(xcore.topp) - v(xcore.topn)
+wrdata converter.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) code switches top
 .endc
 .end
 """
@@ -135,8 +136,8 @@ xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
 VRST rst_source 0 PWL(0 0 2n 0 2.2n {{vdd}})
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-xcore vinp vinn vref vcm clks rst_n done {up} {dn} step valid outp outn vdd_sample vdd_switch vdd_compare vdd_clock 0 sar_adc_core
-xlogic clks rst_n step valid outp outn {up} {dn} {data} done vdd_logic 0 sar_logic_gates
+xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd_sample vdd_switch vdd_compare vdd_clock 0 sar_adc_core
+xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd_logic 0 sar_logic_gates
 
 .tran 20p {stop_ns + 2.0:g}n 0 {MAX_STEP_NS:g}n
 {SOLVER}.control

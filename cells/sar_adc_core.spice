@@ -1,4 +1,4 @@
-.subckt sar_adc_core VINP VINN VREF VCM CLKS RST_N DONE UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 STEP VALID OUTP OUTN VDD_SAMPLE VDD_SWITCH VDD_COMPARE VDD_CLOCK VSS
+.subckt sar_adc_core VINP VINN VREF VCM CLKS RST_N LAST UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 STEP VALID OUTP OUTN VDD_SAMPLE VDD_SWITCH VDD_COMPARE VDD_CLOCK VSS
 
 * separate supply pins per block, so a bench can read each share; the macro ties them to VDD
 
@@ -42,7 +42,7 @@ xoutp outp_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTP sky130_fd_sc_hd__buf_2
 xoutn outn_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTN sky130_fd_sc_hd__buf_2
 xvalid valid_raw VSS VSS VDD_COMPARE VDD_COMPARE VALID sky130_fd_sc_hd__buf_2
 
-* self-timed loop
-xclock CLKS VALID DONE RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
+* self-timed loop, stopped by the logic's last step
+xclock CLKS VALID LAST RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
 
 .ends sar_adc_core

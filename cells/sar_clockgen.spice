@@ -1,4 +1,4 @@
-.subckt sar_clockgen CLKS VALID DONE RST_N VREF CLKC STEP VDD VSS
+.subckt sar_clockgen CLKS VALID LAST RST_N VREF CLKC STEP VDD VSS
 
 * start delay, lets the bootstrap switch open before the first comparison
 xstart1 CLKS VSS VSS VDD VDD clks1 sky130_fd_sc_hd__buf_1
@@ -8,7 +8,7 @@ xstart4 clks3 VSS VSS VDD VDD clks_late sky130_fd_sc_hd__buf_1
 
 * loop enable
 xreset RST_N VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_1
-xenable CLKS clks_late DONE reset VSS VSS VDD VDD enable sky130_fd_sc_hd__nor4_1
+xenable CLKS clks_late LAST reset VSS VSS VDD VDD enable sky130_fd_sc_hd__nor4_1
 xenable_n enable VSS VSS VDD VDD enable_n sky130_fd_sc_hd__inv_1
 
 * request: a decision or the timeout
@@ -18,17 +18,43 @@ xrequest VALID timeout VSS VSS VDD VDD request sky130_fd_sc_hd__or2_1
 xhold1 request VSS VSS VDD VDD hold1 sky130_fd_sc_hd__buf_1
 xhold2 hold1 VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_1
 
-* settling replica, fast on the rising edge of request and slow on its falling edge
+* the copies of the logic path are held clear while a comparison waits for its request
+xrequest_n request VSS VSS VDD VDD request_n sky130_fd_sc_hd__inv_1
+xrestart CLKC request_n VSS VSS VDD VDD restart_n sky130_fd_sc_hd__nand2_1
+
+* copy of the logic's path to a bit buffer, from a decision or from the step after a timeout
+xtimed VDD timeout restart_n VSS VSS VDD VDD timed sky130_fd_sc_hd__dlrtp_1
+xstepped STEP VDD restart_n VSS VSS VDD VDD stepped sky130_fd_sc_hd__dfrtp_1
+xpointer1 stepped VSS VSS VDD VDD pointer1 sky130_fd_sc_hd__dlygate4sd3_1
+xpointer2 pointer1 VSS VSS VDD VDD pointer2 sky130_fd_sc_hd__buf_1
+xpointer3 pointer2 VSS VSS VDD VDD pointer sky130_fd_sc_hd__dlygate4sd1_1
+xtimed_step timed pointer VSS VSS VDD VDD timed_set sky130_fd_sc_hd__and2_1
+xset VALID enable timed_set VSS VSS VDD VDD set sky130_fd_sc_hd__a21o_1
+xlatch VDD set restart_n VSS VSS VDD VDD decided sky130_fd_sc_hd__dlrtp_1
+* the logic's latch drives its adder as well as the output, about 30 fF
+xadder1 decided VSS VSS VDD VDD adder1 sky130_fd_sc_hd__inv_2
+xadder2 decided VSS VSS VDD VDD adder2 sky130_fd_sc_hd__inv_2
+xadder3 decided VSS VSS VDD VDD adder3 sky130_fd_sc_hd__inv_2
+xbit decided VSS VSS VDD VDD bit sky130_fd_sc_hd__buf_2
+
+* replica switch on once the request has fallen, and always while the loop is stopped
+xgo bit enable_n VSS VSS VDD VDD go_n sky130_fd_sc_hd__nor2_1
 xgate request VSS VSS VDD VDD gate_copy sky130_fd_sc_hd__buf_1
-xdrive1 gate_copy VSS VSS VDD VDD drive1 sky130_fd_sc_hd__inv_1
-XPPRE1 sink drive1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge, well ahead of the replica
+xprecharge gate_copy VSS VSS VDD VDD precharge_n sky130_fd_sc_hd__inv_1
+xdrive1 go_n gate_copy VSS VSS VDD VDD drive1 sky130_fd_sc_hd__nor2_1
+
+* settling replica, precharged by the request and released by the copy of the bit
+XPPRE1 sink precharge_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge, well ahead of the replica
 XNSW1 sink drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vss switch copy
 XCS1_0 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCS1_1 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCS1_2 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsense1 sink VSS VSS VDD VDD sensed1 sky130_fd_sc_hd__inv_1
 xdrive2 sensed1 VSS VSS VDD VDD drive2 sky130_fd_sc_hd__inv_1
 XPSW2 source drive2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well at vref
 XNPRE2 source drive2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharge, well ahead of the replica
 XCS2_0 source VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCS2_1 source VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * sensed on the vref supply, so it trips at half of vref and draws nothing while source rests at vref
 XPSENSE2 settled source VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNSENSE2 settled source VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -14,10 +14,11 @@ import sys
 
 BUILD = pathlib.Path("build/logic")
 LIBERTY_CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_100C_1v95"]
-PATHS = ["valid_updn", "step_up", "step_done", "step_code", "done_clear", "clks_done", "clks_clear", "reset"]
+PATHS = ["valid_updn", "step_up", "step_done", "step_code", "step_clear", "step_last", "clks_done", "clks_last",
+         "clks_clear", "reset"]
 BITS = range(9, -1, -1)
 INPUTS = ["CLKS", "RST_N", "STEP", "VALID", "OUTP", "OUTN", "SLOW", "FAST", "COLD"]
-OUTPUTS = [f"UP{bit}" for bit in BITS] + [f"DN{bit}" for bit in BITS] + [f"D{bit}" for bit in BITS] + ["DONE"]
+OUTPUTS = [f"UP{bit}" for bit in BITS] + [f"DN{bit}" for bit in BITS] + [f"D{bit}" for bit in BITS] + ["DONE", "LAST"]
 PORTS = INPUTS[:6] + OUTPUTS
 VVP = "sar_logic_cosim.vvp"
 # d_cosim delays every output by its own delay parameter after the Icarus time at which it changed.
@@ -68,9 +69,9 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
   assign {{{", ".join(INPUTS)}}} = inputs;
 
   wire [9:0] up_now, dn_now, d_now;
-  wire done_now;
+  wire done_now, last_now;
   sar_logic core (.CLKS(CLKS), .RST_N(RST_N), .STEP(STEP), .VALID(VALID), .OUTP(OUTP), .OUTN(OUTN),
-                  .UP(up_now), .DN(dn_now), .D(d_now), .DONE(done_now));
+                  .UP(up_now), .DN(dn_now), .D(d_now), .DONE(done_now), .LAST(last_now));
 
   // path delays at the nearest liberty corner, picked by supply and temperature
 {delays}
@@ -87,12 +88,12 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
   always @(negedge RST_N) cause = CAUSE_RESET;
 
   reg [9:0] UP = 10'd0, DN = 10'd0, D = 10'd0;
-  reg DONE = 1'b0;
+  reg DONE = 1'b0, LAST = 1'b0;
 
   function real decision_delay(input rising);
     case (cause)
       CAUSE_VALID: decision_delay = valid_updn;
-      CAUSE_STEP: decision_delay = rising ? step_up : step_done + done_clear;
+      CAUSE_STEP: decision_delay = rising ? step_up : step_clear;
       CAUSE_CLKS: decision_delay = clks_clear;
       default: decision_delay = reset;
     endcase
@@ -106,6 +107,14 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
     endcase
   endfunction
 
+  function real last_delay;
+    case (cause)
+      CAUSE_STEP: last_delay = step_last;
+      CAUSE_CLKS: last_delay = clks_last;
+      default: last_delay = reset;
+    endcase
+  endfunction
+
   // transport delays, bit by bit
   for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : timed
     always @(up_now[bit_index]) UP[bit_index] <= #(decision_delay(up_now[bit_index]) - LATENCY) up_now[bit_index];
@@ -113,8 +122,9 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
     always @(d_now[bit_index]) D[bit_index] <= #((cause == CAUSE_RESET ? reset : step_code) - LATENCY) d_now[bit_index];
   end
   always @(done_now) DONE <= #(done_delay() - LATENCY) done_now;
+  always @(last_now) LAST <= #(last_delay() - LATENCY) last_now;
 
-  assign outputs = {{UP, DN, D, DONE}};
+  assign outputs = {{UP, DN, D, DONE, LAST}};
 
 endmodule
 """

@@ -27,8 +27,14 @@ proc clear_constraints {} {
 
 set step_flops [get_cells -of_objects [get_pins -of_objects [get_nets STEP] -filter "direction == input"]]
 set step_outputs [get_pins -of_objects $step_flops -filter "direction == output"]
-set done_pin [get_pins -of_objects [get_nets DONE] -filter "direction == output"]
 set decisions [get_ports {UP[*] DN[*]}]
+
+# sequencer outputs as data, where a falling UP or DN is the clear that the last step starts
+create_clock -name step -period 100 [get_ports STEP]
+set_propagated_clock [all_clocks]
+set delay(step_clear) [worst_arrival -from [get_clocks step] -fall_to $decisions]
+set delay(step_last) [worst_arrival -from [get_clocks step] -to [get_ports LAST]]
+clear_constraints
 
 # decision through the latch gate
 create_clock -name valid -period 100 [get_ports VALID]
@@ -36,19 +42,11 @@ set_propagated_clock [all_clocks]
 set delay(valid_updn) [worst_arrival -from [get_clocks valid] -to $decisions]
 clear_constraints
 
-# sequencer outputs as data
-create_clock -name step -period 100 [get_ports STEP]
-set_propagated_clock [all_clocks]
-# a search that ends at DONE spoils a later one that passes through it, so this order matters
-set cleared [worst_arrival -from [get_clocks step] -through $done_pin -to $decisions]
-set delay(step_done) [worst_arrival -from [get_clocks step] -to [get_ports DONE]]
-set delay(done_clear) [expr {$cleared - $delay(step_done)}]
-clear_constraints
-
 # asynchronous paths from CLKS and RST_N
 create_clock -name virtual -period 100
 set_input_delay 0 -clock virtual [get_ports {CLKS RST_N}]
 set delay(clks_done) [worst_arrival -from [get_ports CLKS] -to [get_ports DONE]]
+set delay(clks_last) [worst_arrival -from [get_ports CLKS] -to [get_ports LAST]]
 set delay(clks_clear) [worst_arrival -from [get_ports CLKS] -to $decisions]
 set delay(reset) [worst_arrival -from [get_ports RST_N] -to [all_outputs]]
 clear_constraints
@@ -60,9 +58,10 @@ set_propagated_clock [all_clocks]
 set_case_analysis 0 [get_ports VALID]
 set delay(step_up) [worst_arrival -from [get_clocks pointer] -to [get_ports {UP[*]}]]
 set delay(step_code) [worst_arrival -from [get_clocks pointer] -to [get_ports {D[*]}]]
+set delay(step_done) [worst_arrival -from [get_clocks pointer] -to [get_ports DONE]]
 
 set handle [open build/logic/delays_$corner.txt w]
-foreach name {valid_updn step_up step_done step_code done_clear clks_done clks_clear reset} {
+foreach name {valid_updn step_up step_done step_code step_clear step_last clks_done clks_last clks_clear reset} {
   puts $handle [format "%s %.4f" $name $delay($name)]
 }
 close $handle

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module sar_logic (input CLKS, RST_N, STEP, VALID, OUTP, OUTN,
-                  output [9:0] UP, DN, D, output DONE);
+                  output [9:0] UP, DN, D, output DONE, LAST);
 
   logic armed, stale;
   logic [11:0] pointer;
@@ -59,15 +59,19 @@ module sar_logic (input CLKS, RST_N, STEP, VALID, OUTP, OUTN,
       if (dn_state[index]) corrected = corrected + weight(index);
   end
 
-  // the clear that DONE starts reaches the adder through the latch resets, after this register has sampled
+  // the clear that the last step starts reaches the adder through the latch resets, after this register has sampled
   always_ff @(posedge pointer[11] or negedge RST_N)
     if (!RST_N) code <= '0;
     else code <= corrected;
 
+  // DONE is loaded with the code and then delayed, so D has settled when DONE rises. LAST stops
+  // the clock generator, which must not wait for that delay
+  sar_done_delay done_delay (.LOAD(pointer[11]), .CLEAR(hold), .DONE(DONE));
+
   assign UP = up_state;
   assign DN = dn_state;
   assign D = code;
-  assign DONE = pointer[11];
+  assign LAST = pointer[11];
 
 endmodule
 
@@ -83,5 +87,25 @@ module sar_set_latch (input SET, CLEAR, output Q);
     else if (SET) state <= 1'b1;
 
   assign Q = state;
+`endif
+endmodule
+
+module sar_done_delay (input LOAD, CLEAR, output DONE);
+`ifdef SYNTHESIS
+  // a flop of the code register's kind, then a kept chain that gives D its lead at every corner
+  wire loaded, delayed1, delayed2, delayed3;
+  sky130_fd_sc_hd__dfrtp_1 flop (.D(1'b1), .CLK(LOAD), .RESET_B(~CLEAR), .Q(loaded));
+  (* keep *) sky130_fd_sc_hd__buf_1 delay1 (.A(loaded), .X(delayed1));
+  (* keep *) sky130_fd_sc_hd__buf_1 delay2 (.A(delayed1), .X(delayed2));
+  (* keep *) sky130_fd_sc_hd__buf_1 delay3 (.A(delayed2), .X(delayed3));
+  (* keep *) sky130_fd_sc_hd__buf_1 delay4 (.A(delayed3), .X(DONE));
+`else
+  logic state;
+
+  always_ff @(posedge LOAD or posedge CLEAR)
+    if (CLEAR) state <= 1'b0;
+    else state <= 1'b1;
+
+  assign DONE = state;
 `endif
 endmodule

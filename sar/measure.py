@@ -9,6 +9,10 @@ WEIGHTS = (320, 256, 192, 128, 64, 32, 16, 8, 4, 2, 1)
 # static timing puts D up to about 0.5 ns (tt) and 1.1 ns (ss, -40 C) behind DONE
 CODE_READ = 2e-9
 COLUMNS = ("supply", "clks", "done", "step", "valid", "clkc", "code", "switches")
+# the converter deck adds the top plates' differential
+CONVERTER_COLUMNS = COLUMNS + ("top",)
+# a residue is read against the top plates this long before the next switch change
+SETTLED_BEFORE = 10e-12
 
 
 def dc_inputs(count=16, span=0.95):
@@ -40,15 +44,15 @@ def changes(time, word):
     return time[index + 1]
 
 
-def load(path):
-    """Waveforms written by the deck: time, then the COLUMNS, pairs as wrdata writes them."""
+def load(path, columns=COLUMNS):
+    """Waveforms written by the deck: time, then the columns, pairs as wrdata writes them."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns of waveform data, got {data.shape}")
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected {2 * len(columns)} columns of waveform data, got {data.shape}")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise ValueError(f"{path}: time is not ascending")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def conversions(time, waves):
@@ -152,6 +156,57 @@ def cycle_timing(time, waves, record):
             "settle_window": next_clock - moved[-1] if len(moved) and next_clock is not None else None,
         })
     return cycles
+
+
+def residues(time, waves, record):
+    """Top plates' differential at each CLKC rise of one conversion against its settled value, read
+    just before the next change of the switch word, in LSB. The comparison that meets a residue is
+    the one that the rise starts; a rise with no later switch change in the conversion gets None."""
+    half = float(np.median(waves["supply"])) / 2
+    window = (time >= record["start"]) & (time <= record["next_rise"])
+    t = time[window]
+    top = waves["top"][window]
+    clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
+    moves = changes(t, waves["switches"][window])
+    values = []
+    for clock in clkc_rises:
+        later = moves[moves > clock]
+        if not len(later):
+            values.append(None)
+            continue
+        settled = float(np.interp(later[0] - SETTLED_BEFORE, t, top))
+        values.append(abs(float(np.interp(clock, t, top)) - settled) / LSB)
+    return values
+
+
+def worst_residue(residue_lists, first=4):
+    """Largest residue from comparison `first` on, over conversions; a conversion with fewer than
+    eleven comparisons, or a residue that could not be read, is an error."""
+    worst = None
+    for number, values in enumerate(residue_lists, start=1):
+        if len(values) != len(WEIGHTS):
+            raise ValueError(f"conversion {number} has {len(values)} comparisons, expected {len(WEIGHTS)}")
+        judged = values[first - 1:]
+        if any(value is None for value in judged):
+            raise ValueError(f"conversion {number} has a comparison with no switch change after it")
+        worst = max(judged) if worst is None else max(worst, *judged)
+    if worst is None:
+        raise ValueError("no conversion to judge")
+    return worst
+
+
+def code_lead(records):
+    """Smallest time by which the code's last change comes before DONE rises, over conversions that
+    loaded a new code; a conversion with no DONE is an error."""
+    leads = []
+    for number, record in enumerate(records, start=1):
+        if record["done"] is None:
+            raise ValueError(f"conversion {number} has no DONE")
+        if record["code_lag"] is not None:
+            leads.append(-record["code_lag"])
+    if not leads:
+        raise ValueError("no conversion loaded a new code")
+    return min(leads)
 
 
 def unset_bits(switches):

@@ -287,3 +287,71 @@ def test_cycle_timing_known_answer():
     assert [cycle["to_switch"] for cycle in cycles] == pytest.approx([0.5e-9, None, 0.5e-9], abs=0.06e-9)
     # each window runs from the last switch set before the next comparison, the timeout's too
     assert [cycle["settle_window"] for cycle in cycles] == pytest.approx([1.8e-9, 1.2e-9, None], abs=0.06e-9)
+
+
+def residue_train(steps_lsb, tau=0.3e-9, window=1.0e-9):
+    """Eleven comparisons 3 ns apart in the first conversion: after comparison k the switch word
+    changes a window before the next CLKC rise and the top plates move by steps_lsb[k] LSB with
+    time constant tau, so that rise finds exp(-window / tau) of the step left."""
+    time, waves = waveforms([100, 200], step=0.01e-9)
+    record = measure.conversions(time, waves)[0]
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
+    moves = [clock - window for clock in clocks[1:]] + [clocks[-1] + 2e-9]
+    waves["clkc"] = sum(square(time, clock, clock + 1e-9) for clock in clocks)
+    waves["switches"] = sum(np.where(time >= move, 1.0, 0.0) for move in moves)
+    top = np.zeros_like(time)
+    for move, size in zip(moves, steps_lsb):
+        top += np.where(time >= move, size * measure.LSB * (1 - np.exp(-(time - move) / tau)), 0.0)
+    waves["top"] = top
+    return time, waves, record
+
+
+def test_residues_known_answer():
+    steps = [100.0, 60.0, 40.0, 20.0, 10.0, 5.0, 2.0, 1.0, 1.0, 1.0, 0.0]
+    time, waves, record = residue_train(steps)
+    values = measure.residues(time, waves, record)
+    assert len(values) == 11
+    # the first rise follows no move; each later one leaves exp(-1 / 0.3) of the step before it
+    left = np.exp(-1.0 / 0.3)
+    expected = [0.0] + [size * left for size in steps[:10]]
+    assert values == pytest.approx(expected, abs=0.02)
+    # a step twice as large leaves twice the residue
+    doubled = measure.residues(*residue_train([2 * size for size in steps]))
+    assert doubled[4] == pytest.approx(2 * values[4], rel=0.02)
+
+
+def test_residues_are_read_before_the_next_move_not_after():
+    time, waves, record = residue_train([100.0] * 10 + [0.0], window=2.0e-9)
+    values = measure.residues(time, waves, record)
+    # with the settled value read after the next move, the residue would be near 100 LSB
+    assert max(values) < 1.0
+    assert values[5] == pytest.approx(100.0 * np.exp(-2.0 / 0.3), abs=0.02)
+
+
+def test_worst_residue_from_comparison_four_in_either_order():
+    early = [0.0, 9.0, 8.0, 0.2, 0.3, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0]
+    late = [0.0, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.7]
+    assert measure.worst_residue([early, late]) == pytest.approx(0.7)
+    assert measure.worst_residue([late, early]) == pytest.approx(0.7)
+    assert measure.worst_residue([early]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("values", [[], [[0.1] * 10], [[0.1] * 10 + [None]]])
+def test_worst_residue_rejects_missing_comparisons(values):
+    with pytest.raises(ValueError):
+        measure.worst_residue(values)
+
+
+def test_code_lead_takes_the_smallest_in_either_order():
+    early = {"done": 1.0, "code_lag": -0.6e-9}
+    close = {"done": 2.0, "code_lag": -0.2e-9}
+    after = {"done": 3.0, "code_lag": 0.3e-9}
+    assert measure.code_lead([early, close]) == pytest.approx(0.2e-9)
+    assert measure.code_lead([close, early]) == pytest.approx(0.2e-9)
+    # D settling after DONE is a negative lead
+    assert measure.code_lead([early, after]) == pytest.approx(-0.3e-9)
+    assert measure.code_lead([early, {"done": 4.0, "code_lag": None}]) == pytest.approx(0.6e-9)
+    with pytest.raises(ValueError):
+        measure.code_lead([early, {"done": None, "code_lag": None}])
+    with pytest.raises(ValueError):
+        measure.code_lead([{"done": 1.0, "code_lag": None}])

@@ -20,22 +20,22 @@ module tb_sar_logic;
 
   logic CLKS, RST_N, STEP, VALID, OUTP, OUTN;
   wire [9:0] UP, DN, D;
-  wire DONE;
+  wire DONE, LAST;
 
   sar_logic dut (.CLKS(CLKS), .RST_N(RST_N), .STEP(STEP), .VALID(VALID), .OUTP(OUTP), .OUTN(OUTN),
-                 .UP(UP), .DN(DN), .D(D), .DONE(DONE));
+                 .UP(UP), .DN(DN), .D(D), .DONE(DONE), .LAST(LAST));
 
   // reset test instances
   logic reset_low_clks, reset_high_clks, reset_test_n;
   wire [9:0] reset_low_up, reset_low_dn, reset_low_d, reset_high_up, reset_high_dn, reset_high_d;
-  wire reset_low_done, reset_high_done;
+  wire reset_low_done, reset_high_done, reset_low_last, reset_high_last;
 
   sar_logic reset_low (.CLKS(reset_low_clks), .RST_N(reset_test_n), .STEP(1'b0), .VALID(1'b0),
                        .OUTP(1'bx), .OUTN(1'bx), .UP(reset_low_up), .DN(reset_low_dn),
-                       .D(reset_low_d), .DONE(reset_low_done));
+                       .D(reset_low_d), .DONE(reset_low_done), .LAST(reset_low_last));
   sar_logic reset_high (.CLKS(reset_high_clks), .RST_N(reset_test_n), .STEP(1'b0), .VALID(1'b0),
                         .OUTP(1'bx), .OUTN(1'bx), .UP(reset_high_up), .DN(reset_high_dn),
-                        .D(reset_high_d), .DONE(reset_high_done));
+                        .D(reset_high_d), .DONE(reset_high_done), .LAST(reset_high_last));
 
   string case_name = "power-up";
   int failures = 0;
@@ -191,9 +191,25 @@ module tb_sar_logic;
       if (CLKS !== 1'b0) fail("DONE rose while CLKS was high");
     end
 
+  // D loads first and DONE follows within the output delay; the RTL gives both in the same step
+  task automatic expect_done(real change_time, int value);
+    #(OUTPUT_DELAY);
+    if (done_time < change_time)
+      fail($sformatf("D changed to %0d without DONE rising", value));
+  endtask
+
+  // DONE a picosecond late, so that a D change in the step that raises DONE is not taken for a later one
+  wire #0.001 done_before = DONE;
+
   always @(D)
-    if (monitors_on && RST_N !== 1'b0 && !(DONE === 1'b1 && $realtime - done_time <= OUTPUT_DELAY))
-      fail($sformatf("D changed to %0d without DONE rising", D));
+    if (monitors_on && RST_N !== 1'b0) begin
+      if (done_before === 1'b1)
+        fail($sformatf("D changed to %0d after DONE rose", D));
+      else if (DONE !== 1'b1)
+        fork
+          expect_done($realtime, D);
+        join_none
+    end
 
   // a decision whose VALID rose before CLKS can still reach UP or DN just after the edge
   always @(posedge VALID) valid_time = $realtime;
@@ -305,10 +321,10 @@ module tb_sar_logic;
     convert(200.7, 0, 1, {name, ", recovery"});
   endtask
 
-  function automatic int unknown_bits(logic [30:0] outputs);
+  function automatic int unknown_bits(logic [31:0] outputs);
     int count;
     count = 0;
-    for (int index = 0; index < 31; index++)
+    for (int index = 0; index < 32; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) count++;
     return count;
   endfunction
@@ -320,8 +336,8 @@ module tb_sar_logic;
     reset_high_clks = 1'b1;
     #1 reset_test_n = 1'b0;
     #8;
-    unknown_outputs = unknown_bits({reset_low_up, reset_low_dn, reset_low_d, reset_low_done})
-                    + unknown_bits({reset_high_up, reset_high_dn, reset_high_d, reset_high_done});
+    unknown_outputs = unknown_bits({reset_low_up, reset_low_dn, reset_low_d, reset_low_done, reset_low_last})
+                    + unknown_bits({reset_high_up, reset_high_dn, reset_high_d, reset_high_done, reset_high_last});
   end
 
   // watchdog
