@@ -17,6 +17,7 @@ benches/converter.sp benches/converter_20m.sp benches/power.sp: benches/gen_conv
 	$(PYTHON) benches/gen_converter.py
 
 include logic/logic.mk
+include crossings/crossings.mk
 
 converter: build
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/sim/converter
