@@ -45,8 +45,8 @@ def read_run(folder, bench, figures_of_rows):
             judged.setdefault(figure, []).append((verdict, f"{sense} {bound}", view))
             continue
         match = OTHER_ROW.match(line)
-        if match:
-            problems.append(f"row {match.group(1)}: {match.group(2)}")
+        if match and match.group(2) not in problems:
+            problems.append(match.group(2))
 
     # figures printed by the deck and its post script
     figures = []
@@ -57,7 +57,7 @@ def read_run(folder, bench, figures_of_rows):
                 figures.append(match.groups())
 
     if problems:
-        return figures, judged, "; ".join(problems)
+        return figures, judged, f"rows not judged: {'; '.join(problems)}"
     if not judged:
         tail = next((line for line in reversed(log) if line.strip()), "empty log")
         return figures, judged, f"no row was judged (exit {status}): {tail}"
