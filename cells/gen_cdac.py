@@ -4,9 +4,6 @@ import pathlib
 
 WEIGHTS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 UNIT_UM = 2.0
-TOP_WIRE_FF = 80.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.6
-BOTTOM_WIRE_FF = 4.0
 
 
 def netlist():
@@ -22,12 +19,6 @@ def netlist():
             lines.append(f"XC{bit}_{unit:03d} TOP {bit} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}")
     lines.append("* termination")
     lines.append(f"XCBT_000 TOP BT sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}")
-
-    # estimated routing until the array is drawn: shielded top-plate tracks, bottom-plate straps
-    lines.append(f"CWTOP TOP VSS {TOP_WIRE_FF}f")
-    for bit, weight in zip(bits, WEIGHTS):
-        lines.append(f"CW{bit} {bit} VSS {BOTTOM_WIRE_FF + BOTTOM_WIRE_FF_PER_UNIT * weight:.1f}f")
-    lines.append(f"CWBT BT VSS {BOTTOM_WIRE_FF + BOTTOM_WIRE_FF_PER_UNIT:.1f}f")
     lines.append(".ends sar_cdac")
     return "\n".join(lines) + "\n"
 
