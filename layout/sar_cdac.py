@@ -36,6 +36,7 @@ NARROW = 0.4
 STUB_W = 0.32
 RATIO_MAX = 0.03
 
+TAP, PSDM, LICON, LI, MCON = (65, 44), (94, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, VIA4, MET5, CAPM = (
     (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44))
 LABEL = {MET2: (69, 5), MET3: (70, 5), MET5: (72, 5)}
@@ -130,6 +131,16 @@ def unit(drawing, x, y, tab_right, dummy):
     return via_x, via_y
 
 
+def substrate_tap(drawing, x, y):
+    """A p-tap at (x, y) stacked up to met3, so the substrate under the array is VSS."""
+    drawing.box(TAP, x - 0.305, y - 0.305, x + 0.305, y + 0.305)
+    drawing.box(PSDM, x - 0.43, y - 0.43, x + 0.43, y + 0.43)
+    for layer in (LI, MET1, MET2):
+        drawing.box(layer, x - 0.305, y - 0.305, x + 0.305, y + 0.305)
+    for layer, half in ((LICON, 0.085), (MCON, 0.085), (VIA1, 0.075), (VIA2, 0.1)):
+        drawing.box(layer, x - half, y - half, x + half, y + half)
+
+
 def kit_resistance():
     """Sheet and via resistances (ohm) from the kit's Magic technology file."""
     text = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech").read_text()
@@ -222,6 +233,8 @@ def build():
     for column in (-1, COLUMNS):
         x = column_x[column]
         drawing.box(MET3, x - PLATE, row_y(-1), x + CAP + PLATE, row_y(ROWS) + CAP)
+        for row in range(-1, ROWS, 4):
+            substrate_tap(drawing, x + CAP / 2, row_y(row) + CAP + (ROW_PITCH - CAP) / 2)
     for pair in range(COLUMNS // 2):
         x0 = column_x[2 * pair] + CAP + CLEAR
         x1 = column_x[2 * pair + 1] - CLEAR
