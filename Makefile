@@ -1,12 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
 
-.PHONY: all build netlists converter check test signoff pending clean
+.PHONY: all build netlists gds png converter check test signoff pending clean
 
 all: converter
 
-build: netlists logic
+build: netlists logic gds
 
 netlists: cells/sar_cdac.spice benches/converter.sp
 
@@ -15,6 +16,16 @@ cells/sar_cdac.spice: cells/gen_cdac.py
 
 benches/converter.sp benches/converter_20m.sp benches/power.sp: benches/gen_converter.py sar/measure.py
 	$(PYTHON) benches/gen_converter.py
+
+gds: build/gds/sar_cdac.gds
+
+build/gds/sar_cdac.gds: layout/sar_cdac.py cells/sar_dac_switches.spice sizing/kit.py
+	$(PYTHON) layout/sar_cdac.py
+
+png: doc/sar_cdac_layout.png
+
+doc/sar_cdac_layout.png: build/gds/sar_cdac.gds layout/sar_cdac_png.py
+	$(KLAYOUT_PYTHON) layout/sar_cdac_png.py $< $@
 
 include logic/logic.mk
 
@@ -27,7 +38,7 @@ test: build
 	$(MAKE) logic-test
 
 signoff: build
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/sar_cdac.toml || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending (open rows and parts not yet built):"
