@@ -60,22 +60,43 @@ def hilbert(order, index):
     return x, y
 
 
+def deal(positions, counts):
+    """Positions to classes in a weighted round robin, exactly counts[name] each."""
+    total = sum(counts.values())
+    taken = {name: 0 for name in counts}
+    result = {}
+    for step, position in enumerate(positions):
+        name = max(counts, key=lambda item: (counts[item] * (step + 1) / total - taken[item], counts[item]))
+        taken[name] += 1
+        result[position] = name
+    assert taken == counts
+    return result
+
+
 def placement():
     """Bit of every active position, point-symmetric about the centre."""
-    # pairs of positions go to the bits in a weighted round robin along a hilbert curve over the lower
-    # half, and each unit's mirror image takes the same bit; B0 and BT share the last pair
-    classes = [("B9", 80), ("B8", 64), ("B7", 48), ("B6", 32), ("B5", 16), ("B4", 8), ("B3", 4),
-               ("B2", 2), ("B1", 1), ("B0", 1)]
-    steps = COLUMNS * COLUMNS
-    taken = {name: 0 for name, _ in classes}
-    grid = {}
-    for step in range(steps):
-        name = max(classes, key=lambda item: (item[1] * (step + 1) / steps - taken[item[0]], item[1]))[0]
-        taken[name] += 1
-        column, row = hilbert(COLUMNS, step)
-        mirror = (COLUMNS - 1 - column, ROWS - 1 - row)
+    # B0 and BT take the two central positions. The other bits are dealt out in pairs of positions
+    # symmetric about the centre: first along the edge of the lower half, in proportion to their
+    # weights, so every bit has its share of units beside the dummies, then along a hilbert curve
+    # over the rest of the lower half.
+    pairs = {"B9": 80, "B8": 64, "B7": 48, "B6": 32, "B5": 16, "B4": 8, "B3": 4, "B2": 2, "B1": 1}
+    centre = (COLUMNS // 2 - 1, ROWS // 2 - 1)
+    edge = ([(0, row) for row in range(ROWS // 2 - 1, 0, -1)] + [(column, 0) for column in range(COLUMNS)]
+            + [(COLUMNS - 1, row) for row in range(1, ROWS // 2)])
+    shares = {name: count * len(edge) / sum(pairs.values()) for name, count in pairs.items()}
+    quota = {name: int(share) for name, share in shares.items()}
+    for name in sorted(shares, key=lambda item: quota[item] - shares[item])[:len(edge) - sum(quota.values())]:
+        quota[name] += 1
+    rest = {name: pairs[name] - quota[name] for name in pairs}
+    inner = [hilbert(COLUMNS, step) for step in range(COLUMNS * COLUMNS)]
+    inner = [position for position in inner if position not in edge and position != centre]
+
+    grid = {centre: "B0", (COLUMNS - 1 - centre[0], ROWS - 1 - centre[1]): "BT"}
+    dealt = deal(edge, {name: count for name, count in quota.items() if count})
+    dealt.update(deal(inner, {name: count for name, count in rest.items() if count}))
+    for (column, row), name in dealt.items():
         grid[(column, row)] = name
-        grid[mirror] = "BT" if name == "B0" else name
+        grid[(COLUMNS - 1 - column, ROWS - 1 - row)] = name
     return grid
 
 
