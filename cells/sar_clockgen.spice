@@ -49,6 +49,8 @@ XNSW1 sink drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XCS1_0 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1_1 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1_2 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCS1_3 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCS1_4 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsense1 sink VSS VSS VDD VDD sensed1 sky130_fd_sc_hd__inv_1
 xdrive2 sensed1 VSS VSS VDD VDD drive2 sky130_fd_sc_hd__inv_1
 XPSW2 source drive2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well at vref

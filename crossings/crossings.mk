@@ -1,5 +1,5 @@
 CROSSING_CONFIG := crossings/sar_adc_crossings.toml
-CROSSING_BENCHES := sampler comparator dac_settle clock_timeout
+CROSSING_BENCHES := sampler comparator dac_settle clock_timeout timeout_residue
 CROSSINGS := ss_1v98_m40c_rchigh ff_1v62_85c_rclow ss_1v62_m40c_rclow ff_1v98_85c_rchigh
 CROSSING_JOBS ?= 2
 CROSSING_RUNS := build/crossings
@@ -12,7 +12,7 @@ crossing_ff_1v98_85c_rchigh := $(CROSSING_CONFIG) --corner ff_1v98_85c_rchigh
 
 .PHONY: crossings crossing-runs
 
-crossings: netlists
+crossings: netlists logic gds
 	rm -rf $(CROSSING_RUNS)
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) crossings/table.py $(CROSSING_RUNS) --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES) \

@@ -101,3 +101,35 @@ signoff/sar_adc.toml dac_settle --corner ss_1v62_m40c``), 20 ps slower than with
 cells, whose netlists give no junction areas: over its 1.5 ns budget. Fix: MOFF, which drives the
 GP nand2 and the GN nand2, at half the nand2 strength in place of a quarter; the same run then
 gave 1.44 ns (1.05 ns at 1.98 V).
+
+D loaded on the edge that raised DONE
+-------------------------------------
+
+The code register and DONE were both loaded by the last sequencer step, so D settled up to 1.07 ns
+after DONE rose (converter, ss -40 C), and a reader could not take D on DONE's rising edge. Fix:
+DONE now comes from a flop clocked by the same step through four kept ``buf_1``, so that it rises
+after the code register's outputs have settled. Static timing from the step gives D at 1.03, 2.15,
+1.99 and 0.69 ns and DONE at 1.33, 2.79, 2.55 and 0.89 ns (tt, ss -40 C, ss 85 C, ff), and the
+converter bench prints the lead of D before DONE (row ``code_before_done``). The loop is now
+stopped by a separate output, LAST, which rises with the last step, so the later DONE costs no
+comparison.
+
+OpenSTA crash on a search through the latches
+---------------------------------------------
+
+Timing the clear that the last step starts, from the sequencer through the latch reset pins to UP
+and DN, crashed ``sta`` with a segmentation fault whenever ``find_timing_paths`` was given a
+``-through`` list. Workaround: the path is taken from the step clock to a falling UP or DN
+(``-fall_to``), which only that clear can make, and no search in ``logic/timing.tcl`` uses
+``-through``.
+
+A zero input decided
+--------------------
+
+The first deck for the residue after a timeout converted a zero differential at 0.6 V, expecting
+the first comparison to time out. It decided in 0.6 to 0.9 ns instead (``signoff sim
+signoff/sar_adc.toml timeout_residue --corner ff_1v98_85c``): the two sides are not exact mirrors,
+since the comparator's output latch and VALID gate load its latch nodes unequally and the n side's
+switches are driven with UP and DN swapped. Fix: the deck samples the zero input at a common mode
+0.3 V below the supply, where the pmos pair is nearly off, as ``clock_timeout`` does, so that
+comparisons time out at every corner.

@@ -195,6 +195,23 @@ def worst_residue(residue_lists, first=4):
     return worst
 
 
+def timeout_residues(time, waves, record):
+    """Residue at the comparison after each comparison of one conversion that timed out, as
+    (number of the timed-out comparison, residue in LSB); a timeout at the last comparison has no
+    comparison after it and is left out."""
+    cycles = cycle_timing(time, waves, record)
+    values = residues(time, waves, record)
+    if len(values) != len(cycles):
+        raise ValueError("the comparisons and their residues do not match")
+    after = []
+    for number, cycle in enumerate(cycles[:-1], start=1):
+        if cycle["decision"] is None:
+            if values[number] is None:
+                raise ValueError(f"comparison {number + 1} has no switch change after it")
+            after.append((number, values[number]))
+    return after
+
+
 def code_lead(records):
     """Smallest time by which the code's last change comes before DONE rises, over conversions that
     loaded a new code; a conversion with no DONE is an error."""

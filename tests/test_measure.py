@@ -355,3 +355,29 @@ def test_code_lead_takes_the_smallest_in_either_order():
         measure.code_lead([early, {"done": None, "code_lag": None}])
     with pytest.raises(ValueError):
         measure.code_lead([{"done": 1.0, "code_lag": None}])
+
+
+def test_timeout_residues_read_the_comparison_after_each_timeout():
+    steps = [100.0, 60.0, 40.0, 20.0, 10.0, 5.0, 2.0, 1.0, 1.0, 1.0, 0.0]
+    time, waves, record = residue_train(steps)
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
+    # every comparison decides 0.5 ns after its rise except the first and the fifth
+    decided = [number for number in range(11) if number not in (0, 4)]
+    waves["valid"] = sum(square(time, clocks[number] + 0.5e-9, clocks[number] + 0.7e-9) for number in decided)
+    left = np.exp(-1.0 / 0.3)
+    after = measure.timeout_residues(time, waves, record)
+    assert [number for number, _ in after] == [1, 5]
+    assert [value for _, value in after] == pytest.approx([100.0 * left, 10.0 * left], abs=0.02)
+    # with no timeout there is nothing to report
+    waves["valid"] = sum(square(time, clock + 0.5e-9, clock + 0.7e-9) for clock in clocks)
+    assert measure.timeout_residues(time, waves, record) == []
+
+
+def test_timeout_residues_fail_without_a_switch_change_after_the_timeout():
+    time, waves, record = residue_train([100.0] * 10 + [0.0])
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
+    waves["valid"] = sum(square(time, clock + 0.5e-9, clock + 0.7e-9) for clock in clocks[1:])
+    # the word stops moving after the first comparison, so the second has no settled value
+    waves["switches"] = np.where(time >= clocks[1] - 1e-9, 1.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.timeout_residues(time, waves, record)
