@@ -10,9 +10,10 @@ Comparator and clock generator with the decision time swept across the timeout
 .param ramp_start=5n ramp_end=115n
 
 .subckt loop vdd vref params: dv=1m lag=0
-* common mode from 0.9 V to 0.4 V below the supply, about 12 mV a comparison
-vinp inp 0 pwl(0 {vdd - 0.9 + dv / 2} {ramp_start + lag} {vdd - 0.9 + dv / 2} {ramp_end + lag} {vdd - 0.4 + dv / 2})
-vinn inn 0 pwl(0 {vdd - 0.9 - dv / 2} {ramp_start + lag} {vdd - 0.9 - dv / 2} {ramp_end + lag} {vdd - 0.4 - dv / 2})
+* common mode from 0.9 V to 0.3 V below the supply, about 15 mV a comparison, so that the sweep
+* reaches the timeout also at ff with a 1.62 V supply, where the pair is fastest against it
+vinp inp 0 pwl(0 {vdd - 0.9 + dv / 2} {ramp_start + lag} {vdd - 0.9 + dv / 2} {ramp_end + lag} {vdd - 0.3 + dv / 2})
+vinn inn 0 pwl(0 {vdd - 0.9 - dv / 2} {ramp_start + lag} {vdd - 0.9 - dv / 2} {ramp_end + lag} {vdd - 0.3 - dv / 2})
 vlow low 0 0
 * CLKS falls at 5 ns and stays low, reset released before it
 vclks clks_source 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the timeout_residue bench: the top plates' residue at the comparison after each
-comparison that timed out, in a zero-input conversion."""
+comparison that timed out, in a zero-input conversion, and the worst of them from comparison 4."""
 import os
 import pathlib
 import sys
@@ -31,7 +31,11 @@ def main():
         print(f"{number:9d}  {value:19.3f}")
     print(f"code = {record['code']}")
     print(f"timeouts = {sum(1 for cycle in cycles if cycle['decision'] is None)}")
-    print(f"residue_lsb = {max(value for _, value in after):.3f}")
+    # from comparison 4 on no redundancy is left, as in the converter's residue row
+    late = [value for number, value in after if number + 1 >= 4]
+    if not late:
+        raise SystemExit("no comparison from the fourth on followed a timeout")
+    print(f"residue_lsb = {max(late):.3f}")
 
 
 if __name__ == "__main__":

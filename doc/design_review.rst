@@ -19,12 +19,12 @@ First review
      - The settling delay was budgeted at ss and -40 C only, while the NMOS switch to VSS is about 1.3 times slower at ss and 85 C, leaving about 2 LSB of the 96C step unsettled at comparison 4, where there is no redundancy.
      - serious
      - The settling delay of ``sar_clockgen`` is a replica of the bit buffer, driver and both switch types into MIM units, so it slows down with the switches.
-     - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion (README, cycle timing), and ``dac_settle``, in ``signoff run`` at ss -40 C and by ``signoff sim`` at the other three corners (README). The window is short of the 20% margin at both ss corners (``signoff/pending``, settle-margin).
+     - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion and the top plates' residue at each comparison (README, cycle timing); row ``settled_residue``, met at tt and both ss corners and open at ff (``signoff/pending``).
    * - vref-high-vdd
      - No corner combines slow devices with a high supply, where the logic and comparator are fast and the VREF switch is not, so the window can shrink to about 1.2 ns against 1.5 ns needed.
      - serious
      - Replica timing, a ``pfet_01v8_lvt`` VREF switch with its well at VREF.
-     - Crossing runs (ss -40 C 1.98 V high rc, ff 85 C 1.62 V, ss low rc, ff high rc), later work.
+     - ``make crossings``: sampler, comparator, dac_settle, clock_timeout and timeout_residue at ss -40 C 1.98 V with high rc, ff 85 C 1.62 V, ss with low rc and ff with high rc (README, crossings), and row ``switch_overdrive`` at ss -40 C and 1.98 V in ``signoff run``.
    * - sampler-switches
      - Holding the bottom plates at an ideal VCM hides the VCM switches' share of the tracking resistance, 0.4 to 2.5 LSB at ss and -40 C.
      - serious
@@ -49,7 +49,7 @@ First review
      - 16 DC codes about 65 LSB apart cannot show a sub-LSB code reversal from a layout weight error.
      - serious
      - A noiseless ramp in eighth-LSB steps in the model bench, and a bound on each extracted bit weight in ``signoff/sar_cdac.toml``.
-     - Model bench and CDAC layout, later work.
+     - ``signoff run signoff/sar_cdac.toml``: row ``weight_error`` on the extracted array at tt, ss -40 C with high rc and ff with low rc, and the planted fault of one unit on the wrong bit, which LVS passes and the row fails. The model's ramp is later work (``signoff/pending``, model-bench).
    * - loop-start
      - What starts and stops the loop was unstated, so a CLKS rising edge in mid conversion could move the DAC while tracking.
      - minor
@@ -127,3 +127,86 @@ Each case below held for the plan as written; the last column says what answers 
      - A binding row on the model's noiseless ramp: no code reversal at any corner, with the
        extracted weights and for each mismatch sample.
      - Model bench, not built yet; listed in ``signoff/pending``.
+
+Review after the whole converter
+--------------------------------
+
+A third review read the plan against the converter as built, a clean-clone run and converter runs
+with the top plates written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - settle-proxy
+     - The settling deck switched the 96C bit alone, while the converter left up to 1.30 LSB at
+       comparison 5 (ss 85 C) and 0.69 LSB even at tt, where no redundancy is left.
+     - serious
+     - The converter bench prints the residue at each CLKC rise against the settled value before
+       the next switch change. The replica is timed through copies of the logic's latch and bit
+       buffer, and the settling deck switches both sides with the earlier bits decided.
+     - ``converter`` at every corner, row ``settled_residue``: met at tt, ss -40 C and ss 85 C,
+       open at ff, where the comparator's reset kickback is still on the top plates when the next
+       switch changes (``doc/failures.rst``, ``signoff/pending``).
+   * - timeout-path
+     - A timed-out bit switches from STEP, later than a decided bit, so its window was shorter by
+       the logic's path from STEP.
+     - serious
+     - After a timeout the replica is started by a copy of STEP through a flop and delay cells, so
+       the window follows the path by which that bit switches.
+     - ``timeout_residue``: a zero input at a common mode where comparisons time out, printing the
+       residue at the comparison after each timeout at every corner (README). The model is later
+       work.
+   * - done-before-code
+     - D was loaded on the edge that raised DONE and settled up to 1.07 ns after it.
+     - serious
+     - DONE is raised by a flop on the last step through kept buffers, after the code register.
+     - ``converter`` at every corner, row ``code_before_done`` (the lead of D before DONE, at
+       least 0.1 ns).
+   * - converter-cost, ci-overrun
+     - The converter took 11 to 13 CPU minutes a corner, 145 of CI's 197, and with every part
+       built CI would exceed 200 CPU minutes.
+     - serious
+     - The converter and power decks are to come down to 5 and 4 CPU minutes a run, judged
+       against a 10 ps reference run, and every fault aims at a short bench.
+     - README, run time: CPU minutes per bench from the clean-clone run; what is still over stays
+       in ``signoff/pending``.
+   * - code-equality
+     - A DC input within the solver's error of a decision level can flip one code between runs
+       of different step.
+     - minor
+     - A faster converter run is judged against its 10 ps reference by codes within 1 LSB, fit
+       error within 0.05 LSB and end of conversion within 0.2 ns.
+     - The reference comparison of the converter run time (``doc/failures.rst``).
+   * - shield-stack
+     - Bottom plates (met3) and TOP (met4) are adjacent layers, so no shield fits where a TOP
+       strap crosses a met3 bit track.
+     - minor
+     - Bit tracks on met2 under met3 VSS shields where TOP passes over.
+     - ``signoff run signoff/sar_cdac.toml``: DRC, LVS and row ``weight_error`` on the extracted
+       array, which also prints the top plate's parasitic share.
+   * - track-resistance
+     - The extraction is capacitance only, so the bottom-plate tracks' resistance is in neither
+       the simulation nor the replica.
+     - minor
+     - ``layout/sar_cdac.py`` prints each track's resistance against its switch's on-resistance,
+       held under 3%.
+     - ``make gds``: every track from 1.05% (B2) to 2.36% (B7) of its switch (README, layout).
+   * - parasitic-source
+     - The transistor gain is 1.9% high, from the array's wiring and the comparator and sampler
+       junctions, which a model built from the array alone misses.
+     - serious
+     - The model takes the top-plate load and the DAC-to-input gain from a charge-sharing deck of
+       one whole side at each corner.
+     - Model bench, later work (``signoff/pending``, model-bench).
+   * - async-sdc
+     - The flow's slacks would come from an SDC that times none of the self-timed paths.
+     - serious
+     - The SDC is written from the timing table: STEP and VALID related by their least spacing,
+       a maximum delay from VALID to UP and DN, D against DONE, delay chains kept.
+     - Flow bench slacks, later work (``signoff/pending``, logic-flow).

@@ -133,3 +133,83 @@ since the comparator's output latch and VALID gate load its latch nodes unequall
 switches are driven with UP and DN swapped. Fix: the deck samples the zero input at a common mode
 0.3 V below the supply, where the pmos pair is nearly off, as ``clock_timeout`` does, so that
 comparisons time out at every corner.
+
+Settling window timed from the falling request
+----------------------------------------------
+
+The first clock generator started its settling replica when the request fell, while the bit's
+switch moves 0.8 to 1.8 ns after VALID rises, through the logic's latch and bit buffer. Converter
+runs with the top plates written out left up to 1.17 LSB at comparison 4 and 1.30 LSB at
+comparison 5 (ss 85 C), where no redundancy is left. Fix: the replica now starts from a copy of the
+logic's path, a latch cell of the logic's kind set by VALID (or, after a timeout, by a copy of
+STEP through a flop and delay cells, as the timed-out bit is set), loaded as the logic's latch and
+followed by its bit buffer, and only then releases the scaled VSS and VREF switch copies into MIM
+units. The converter bench now prints the residue at each CLKC rise against the settled value just
+before the next switch change, and the row ``settled_residue`` bounds it from comparison 4.
+
+Three attempts, each ``signoff sim signoff/sar_adc.toml converter`` at the four corners on the
+extracted array (worst residue from comparison 4 in LSB, least window after comparison 3 in ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss -40 C
+     - ss 85 C
+     - ff
+   * - 1: copy of the logic path, sink of 3 units
+     - 0.60, 1.55
+     - 0.30, 2.24
+     - 0.67, 2.16
+     - 1.24, 1.16
+   * - 2: VREF copy at 0.42 um into 6 units, kickback capacitors on the comparator inputs
+     - 0.21, 3.47
+     - no DONE
+     - no DONE
+     - 0.79, 2.29
+   * - 3: attempt 1 with a sink of 5 units
+     - 0.36, 1.68
+     - 0.15, 2.49
+     - 0.36, 2.41
+     - 0.86, 1.24
+   * - 4: attempt 3 with the VSS copy last and the comparator's reset switches twice as wide
+     - 0.24, 1.77
+     - 0.14, 2.66
+     - 0.27, 2.53
+     - 0.97, 1.29
+
+The second attempt's VREF copy took 2.9 ns to cross half of VREF at ss -40 C, so conversions there
+ran out of time, and it was dropped. The fourth left 9.7 ns of end margin at ss -40 C, under the
+specification's 10 ns, and was dropped too. The third stands: it meets the row at tt and both ss
+corners, with the end margin at ss -40 C down from 13.8 to 11.2 ns. At ff the residue stays near 0.6 to
+0.8 LSB even at comparisons 8 to 10, whose steps are a few LSB, and even with the second attempt's
+2.3 ns window, so it is not settling. There the next switch change comes 0.17 ns after CLKC falls,
+while the comparator's reset still pulls the top plates' common mode, and that common-mode charge
+returns through the 20 ohm of VREF and VCM as a differential, since the two sides hold their
+decided bits at VREF and VSS in opposite places. A deck of the comparator on such loads showed
+4 to 5 mV of common-mode kickback at ff. Capacitors from the comparator's reset node to its inputs
+(12 fF, attempt 2) cancelled the common mode in the mean but left a spike at the reset edge, and
+the ff residue was no better. A deck of one conversion of the whole converter at ff, with the top
+plates, bottom plates, references and comparator nodes written out, showed the common mode of the
+top plates falling by about 10 mV as the comparator's integration nodes are reset, VREF dipping by
+2.7 mV, and the differential moving by 0.3 to 0.5 LSB within 0.15 ns of CLKC falling, which is
+where the settled value is read. Further trials on that deck, none of which moved comparisons 7 to
+10 (0.27 to 0.35 LSB) by more than 0.1 LSB: the replica's VREF copy fed through a 2 kohm and 2 pF
+filter, and the comparator's reset switches of the integration nodes at a third, twice and four
+times their width. The row stays open at ff, and so does ``timeout_settled_residue`` there (1.12
+LSB at comparison 4, after a timeout at comparison 3, with a 1.1 ns window), both in
+``signoff/pending``.
+
+What the settling deck left out
+-------------------------------
+
+``dac_settle`` switched the 96C bit of one side from VCM, with every other bit at VCM, so VREF's
+and VCM's 20 ohm carried one side's current and none of the other bits' switches were at VREF or
+VSS. In a conversion both sides switch at once and the two largest bits are already at VREF and
+VSS when the 96C bit moves, and the window differs from bit to bit. The deck now switches both
+sides, B9 and B8 first, then B7 (96C) and B6 (64C) the other way, and times the differential to
+0.5 LSB. At ss -40 C it gives 1.50 ns for the 96C step at both 1.62 and 1.98 V, where the one-side
+deck gave 1.44 and 1.05 ns (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_1v62_m40c``),
+since the VREF switch's overdrive is set by VREF and not by the supply. The residue printed by the
+converter remains the judge of each bit's window.

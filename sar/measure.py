@@ -235,14 +235,20 @@ def unset_bits(switches):
     return bin((~(up ^ dn)) & (2**BITS - 1)).count("1")
 
 
-def lost_decisions(time, waves, records, before_done=50e-12):
-    """Bits left at VCM or driven both ways just before DONE rises, over all conversions; a missed DONE counts all ten."""
+def lost_decisions(time, waves, records, before_step=50e-12):
+    """Bits left at VCM or driven both ways just before the last STEP ahead of DONE, the step that
+    clears the DAC and later raises DONE, over all conversions; a missed DONE counts all ten."""
+    half = float(np.median(waves["supply"])) / 2
+    steps = crossings(time, waves["step"], half, rising=True)
     lost = 0
-    for record in records:
+    for number, record in enumerate(records, start=1):
         if record["done"] is None:
             lost += BITS
             continue
-        lost += unset_bits(np.interp(record["done"] - before_done, time, waves["switches"]))
+        last = steps[(steps > record["start"]) & (steps < record["done"])]
+        if not len(last):
+            raise ValueError(f"conversion {number} has no STEP before DONE")
+        lost += unset_bits(np.interp(last[-1] - before_step, time, waves["switches"]))
     return lost
 
 

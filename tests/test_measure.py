@@ -150,12 +150,24 @@ def test_unset_bits_rejects_garbled_words(word):
         measure.unset_bits(word)
 
 
-def test_lost_decisions_read_before_done():
+def last_steps(time, waves, records, ahead=1.3e-9):
+    """A STEP pulse a little ahead of each DONE, as the last step that clears the DAC."""
+    for record in records:
+        if record["done"] is not None:
+            waves["step"] = waves["step"] + square(time, record["done"] - ahead, record["done"] - ahead + 0.3e-9)
+
+
+def test_lost_decisions_read_before_the_last_step():
     time, waves = waveforms([100, 700])
     # the fake switch word holds 1 (bit 0 down, bits 1..9 at VCM) until DONE, then clears
     records = measure.conversions(time, waves)
+    last_steps(time, waves, records)
     assert measure.lost_decisions(time, waves, records) == 9 * len(records)
     waves["switches"] = np.where(waves["switches"] > 0, 2**10 - 1, 0.0)
+    assert measure.lost_decisions(time, waves, records) == 0
+    # cleared by the last step, 1 ns before DONE: read at DONE every bit would count
+    for record in records:
+        waves["switches"] = np.where((time > record["done"] - 1.0e-9) & (time < record["done"]), 0.0, waves["switches"])
     assert measure.lost_decisions(time, waves, records) == 0
 
 
@@ -163,8 +175,16 @@ def test_lost_decisions_count_a_missed_done():
     time, waves = waveforms([100, 700, 900, 950], late=(1,))
     waves["switches"] = np.where(waves["switches"] > 0, (2**10 - 1) << 10, 0.0)
     records = measure.conversions(time, waves)
+    last_steps(time, waves, records)
     assert [record["done"] is None for record in records] == [False, True, False]
     assert measure.lost_decisions(time, waves, records) == 10
+
+
+def test_lost_decisions_need_a_step_before_done():
+    time, waves = waveforms([100, 700])
+    records = measure.conversions(time, waves)
+    with pytest.raises(ValueError):
+        measure.lost_decisions(time, waves, records)
 
 
 def test_valid_widths_measure_each_pulse():
