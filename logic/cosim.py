@@ -99,19 +99,11 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
     endcase
   endfunction
 
-  function real done_delay;
+  function real output_delay(input real from_step, input real from_clks);
     case (cause)
-      CAUSE_STEP: done_delay = step_done;
-      CAUSE_CLKS: done_delay = clks_done;
-      default: done_delay = reset;
-    endcase
-  endfunction
-
-  function real last_delay;
-    case (cause)
-      CAUSE_STEP: last_delay = step_last;
-      CAUSE_CLKS: last_delay = clks_last;
-      default: last_delay = reset;
+      CAUSE_STEP: output_delay = from_step;
+      CAUSE_CLKS: output_delay = from_clks;
+      default: output_delay = reset;
     endcase
   endfunction
 
@@ -121,8 +113,8 @@ module sar_logic_cosim (input [{len(INPUTS) - 1}:0] inputs, output [{len(OUTPUTS
     always @(dn_now[bit_index]) DN[bit_index] <= #(decision_delay(dn_now[bit_index]) - LATENCY) dn_now[bit_index];
     always @(d_now[bit_index]) D[bit_index] <= #((cause == CAUSE_RESET ? reset : step_code) - LATENCY) d_now[bit_index];
   end
-  always @(done_now) DONE <= #(done_delay() - LATENCY) done_now;
-  always @(last_now) LAST <= #(last_delay() - LATENCY) last_now;
+  always @(done_now) DONE <= #(output_delay(step_done, clks_done) - LATENCY) done_now;
+  always @(last_now) LAST <= #(output_delay(step_last, clks_last) - LATENCY) last_now;
 
   assign outputs = {{UP, DN, D, DONE, LAST}};
 
