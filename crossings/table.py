@@ -21,7 +21,7 @@ def row_figures(paths):
         if "include" in config:
             pending.append(pathlib.Path(config["include"]))
         for row in config.get("spec", []):
-            figures[row["name"]] = row["figure"]
+            figures[row["name"]] = (row["figure"], row.get("stretch", False))
     return figures
 
 
@@ -41,8 +41,8 @@ def read_run(folder, bench, figures_of_rows):
         match = ROW.match(line)
         if match:
             name, verdict, view, _, sense, bound = match.groups()
-            figure = figures_of_rows.get(name, "").partition(".")[2]
-            judged.setdefault(figure, []).append((verdict, f"{sense} {bound}", view))
+            figure, stretch = figures_of_rows.get(name, ("", False))
+            judged.setdefault(figure.partition(".")[2], []).append((verdict, f"{sense} {bound}", view, stretch))
             continue
         match = OTHER_ROW.match(line)
         if match and match.group(2) not in problems:
@@ -64,7 +64,8 @@ def read_run(folder, bench, figures_of_rows):
     missing = [figure for figure in judged if figure not in dict(figures)]
     if missing:
         return figures, judged, f"judged figures not found in the run's logs: {', '.join(missing)}"
-    any_missed = any(verdict == "missed" for rows in judged.values() for verdict, _, _ in rows)
+    # a missed stretch row is printed but fails no run
+    any_missed = any(verdict == "missed" and not stretch for rows in judged.values() for verdict, _, _, stretch in rows)
     if status not in ("0", "1") or (status == "1") != any_missed:
         return figures, judged, f"signoff sim exited {status}"
     return figures, judged, None
@@ -91,7 +92,9 @@ def main():
                     lines.append(f"| {bench} | {crossing} | {name} | {value} | | printed | |")
                     continue
                 verdict = "missed" if any(row[0] == "missed" for row in rows) else "met"
-                missed += verdict == "missed"
+                if verdict == "missed" and all(row[3] for row in rows if row[0] == "missed"):
+                    verdict = "missed (stretch)"
+                missed += verdict.startswith("missed")
                 bounds = ", ".join(sorted({row[1] for row in rows}))
                 views = ", ".join(sorted({row[2] for row in rows}))
                 lines.append(f"| {bench} | {crossing} | {name} | {value} | {bounds} | {verdict} | {views} |")
