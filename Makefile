@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
 
-.PHONY: all build netlists gds png converter check test signoff pending clean
+.PHONY: all build netlists gds png converter reference compare check test signoff pending clean
 
 all: converter
 
@@ -33,6 +33,14 @@ include crossings/crossings.mk
 converter: build
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/sim/converter
 	sed -n '/^conversion/,$$p' build/sim/converter/spec/converter/$(CORNER)/post.log
+
+# the converter at a 10 ps largest step, and its agreement with the committed deck
+reference: build
+	$(PYTHON) benches/gen_converter.py --reference
+	signoff sim build/reference/reference.toml converter_reference --corner $(CORNER) --samples 0 --out build/sim/reference
+
+compare: converter reference
+	$(PYTHON) benches/compare_reference.py build/sim/converter/spec/converter/$(CORNER) build/sim/reference/spec/converter_reference/$(CORNER)
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -8,8 +8,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from sar import measure  # noqa: E402
 
-DC_COUNT = 16
-
 
 def nanoseconds(value):
     return "-" if value is None else f"{value * 1e9:.2f}"
@@ -18,11 +16,11 @@ def nanoseconds(value):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     time, waves = measure.load(folder / "converter.txt", measure.CONVERTER_COLUMNS)
-    records = measure.conversions(time, waves)
-    if len(records) < DC_COUNT + 1:
-        raise SystemExit(f"only {len(records)} conversions in the run, expected a warm-up and {DC_COUNT}")
-    dc_set = records[1:DC_COUNT + 1]
-    inputs = measure.dc_inputs(DC_COUNT)
+    try:
+        dc_set = measure.dc_set(measure.conversions(time, waves))
+    except ValueError as error:
+        raise SystemExit(str(error))
+    inputs = measure.dc_inputs()
 
     print("conversion  input_mv  code  done_ns  code_lag_ns  margin_ns  moves_high  worst_decision_ns  worst_valid_to_switch_ns  least_window_ns")
     for number, (record, value) in enumerate(zip(dc_set, inputs), start=1):

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Writes benches/converter.sp and benches/converter_20m.sp, the whole converter on the DC set."""
+"""Writes benches/converter.sp, benches/converter_20m.sp and benches/power.sp, the whole converter on the
+DC set; with --reference, the converter and power decks at a 10 ps largest step and their configuration
+under build/reference."""
+import argparse
 import pathlib
 import sys
 
@@ -16,6 +19,7 @@ CLOCK_EDGE_NS = 0.2
 # (doc/failures.rst). It must also stay under the d_cosim latency (LATENCY_NS in logic/cosim.py),
 # so that the co-simulated logic never sees a step cut short.
 MAX_STEP_NS = 0.05
+REFERENCE_STEP_NS = 0.01
 BITS = range(9, -1, -1)
 # KLU solves the same matrices as ngspice's default sparse solver, about 15% faster on this deck,
 # with the same codes and decision times within 0.03 ns. The d_cosim device's own time-step control
@@ -35,7 +39,7 @@ def input_pwl(levels, period_ns, sign):
     return " ".join(f"{time:g}n {value:.6f}" for time, value in points)
 
 
-def deck(title, period_ns, high_ns):
+def deck(title, period_ns, high_ns, max_step_ns=MAX_STEP_NS):
     levels = [0.0] + list(measure.dc_inputs())
     stop_ns = FIRST_RISE_NS + len(levels) * period_ns + 5.0
     up = " ".join(f"up{bit}" for bit in BITS)
@@ -74,7 +78,7 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd vdd vdd vdd 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd 0 sar_logic_cosim
 
-.tran 20p {stop_ns:g}n 0 {MAX_STEP_NS:g}n
+.tran 20p {stop_ns:g}n 0 {max_step_ns:g}n
 {SOLVER}.control
 * ngspice lowers the case of the d_cosim file name, so the compiled logic is linked in under a lower-case one
 shell ln -sf $ROOT/build/logic/sar_logic_cosim.vvp sar_logic_cosim.vvp
@@ -90,7 +94,7 @@ wrdata converter.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) code 
 """
 
 
-def power_deck(period_ns=100.0, high_ns=25.0):
+def power_deck(period_ns=100.0, high_ns=25.0, max_step_ns=MAX_STEP_NS):
     levels = [0.0] + [share * measure.FULL_SCALE / 2 for share in (-0.75, -0.25, 0.25, 0.75)]
     start_ns = FIRST_RISE_NS + period_ns
     stop_ns = FIRST_RISE_NS + len(levels) * period_ns
@@ -139,7 +143,7 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd_sample vdd_switch vdd_compare vdd_clock 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd_logic 0 sar_logic_gates
 
-.tran 20p {stop_ns + 2.0:g}n 0 {MAX_STEP_NS:g}n
+.tran 20p {stop_ns + 2.0:g}n 0 {max_step_ns:g}n
 {SOLVER}.control
 save {saves}
 run
@@ -164,8 +168,41 @@ wrdata power_waves.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) cod
 """
 
 
-if __name__ == "__main__":
-    here = pathlib.Path(__file__).parent
+REFERENCE_CONFIG = """include = "signoff/sar_adc.toml"
+
+[[bench]]
+name = "converter_reference"
+deck = "{folder}/converter.sp"
+post = "python3 benches/converter_post.py"
+
+[[bench]]
+name = "power_reference"
+deck = "{folder}/power.sp"
+post = "python3 benches/power_post.py"
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reference", action="store_true",
+                        help=f"decks at a {REFERENCE_STEP_NS * 1e3:g} ps largest step, with their configuration")
+    parser.add_argument("--out", default="build/reference", help="folder for the reference decks, from the project's root")
+    arguments = parser.parse_args()
+    root = pathlib.Path(__file__).resolve().parents[1]
+    if arguments.reference:
+        folder = root / arguments.out
+        folder.mkdir(parents=True, exist_ok=True)
+        step = REFERENCE_STEP_NS
+        (folder / "converter.sp").write_text(
+            deck("SAR ADC converter on the DC set at 10 MS/s, reference step", 100.0, 25.0, max_step_ns=step))
+        (folder / "power.sp").write_text(power_deck(max_step_ns=step))
+        (folder / "reference.toml").write_text(REFERENCE_CONFIG.format(folder=arguments.out))
+        return
+    here = root / "benches"
     (here / "converter.sp").write_text(deck("SAR ADC converter on the DC set at 10 MS/s", 100.0, 25.0))
     (here / "converter_20m.sp").write_text(deck("SAR ADC converter on the DC set at 20 MS/s", 50.0, 12.5))
     (here / "power.sp").write_text(power_deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -3,6 +3,7 @@ import numpy as np
 
 FULL_SCALE = 2.4
 BITS = 10
+DC_COUNT = 16
 LSB = FULL_SCALE / 2**BITS
 WEIGHTS = (320, 256, 192, 128, 64, 32, 16, 8, 4, 2, 1)
 # D is read this long after DONE rises; the logic loads D on the same edge that raises DONE, and
@@ -15,7 +16,7 @@ CONVERTER_COLUMNS = COLUMNS + ("top",)
 SETTLED_BEFORE = 10e-12
 
 
-def dc_inputs(count=16, span=0.95):
+def dc_inputs(count=DC_COUNT, span=0.95):
     """Differential inputs of the DC set, ascending, across +-span of full scale."""
     return np.linspace(-span * FULL_SCALE / 2, span * FULL_SCALE / 2, count)
 
@@ -281,3 +282,44 @@ def comparison_steps(time, supply, clkc, step, valid):
             "fault": len(steps) != 1 or any(valid_at_step) or late_valid > 0 or not len(falls),
         })
     return records
+
+
+# a fast deck agrees with its reference run when no difference exceeds these
+AGREEMENT_BOUNDS = {"code_lsb": 1.0, "fit_lsb": 0.05, "done_ns": 0.2}
+
+
+def dc_set(records, count=DC_COUNT):
+    """The conversions of the DC set, after the warm-up conversion."""
+    if len(records) < count + 1:
+        raise ValueError(f"only {len(records)} conversions in the run, expected a warm-up and {count}")
+    return records[1:count + 1]
+
+
+def agreement(fast, reference):
+    """Largest differences between two runs of the DC set, conversion by conversion: the code in LSB,
+    the fit error in LSB and the DONE rise in ns. Runs of different lengths, or a conversion with no
+    DONE in either run, are an error."""
+    if len(fast) != len(reference) or len(fast) < 3:
+        raise ValueError(f"runs of {len(fast)} and {len(reference)} conversions can't be compared")
+    for number, (one, other) in enumerate(zip(fast, reference), start=1):
+        for name, record in (("fast", one), ("reference", other)):
+            if record["done"] is None or record["code"] is None:
+                raise ValueError(f"conversion {number} has no DONE in the {name} run")
+    inputs = dc_inputs(len(fast)) / LSB
+    fast_codes = [record["code"] for record in fast]
+    reference_codes = [record["code"] for record in reference]
+    return {
+        "code_lsb": float(max(abs(one - other) for one, other in zip(fast_codes, reference_codes))),
+        "fit_lsb": abs(fit_error(inputs, fast_codes) - fit_error(inputs, reference_codes)),
+        "done_ns": max(abs(one["done"] - other["done"]) for one, other in zip(fast, reference)) * 1e9,
+    }
+
+
+def agreement_failures(figures, bounds=AGREEMENT_BOUNDS):
+    """Names of the figures that exceed their bound; a figure that is missing or not a number fails."""
+    failures = []
+    for name, bound in bounds.items():
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or not value <= bound:
+            failures.append(name)
+    return failures
