@@ -17,7 +17,14 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     time, waves = measure.load(folder / "converter.txt", measure.CONVERTER_COLUMNS)
     try:
-        dc_set = measure.dc_set(measure.conversions(time, waves))
+        records = measure.conversions(time, waves)
+        dc_set = measure.dc_set(records)
+        step = measure.largest_decision_step(time, records)
+    except ValueError as error:
+        raise SystemExit(str(error))
+    print(f"decision_step_ps = {step * 1e12:.1f}")
+    try:
+        measure.check_decision_step(step)
     except ValueError as error:
         raise SystemExit(str(error))
     inputs = measure.dc_inputs()

@@ -3,6 +3,7 @@
 DC set; with --reference, the converter and power decks at a 10 ps largest step and their configuration
 under build/reference."""
 import argparse
+import math
 import pathlib
 import sys
 
@@ -13,12 +14,16 @@ COMMON_MODE = 0.6
 FIRST_RISE_NS = 5.0
 EDGE_NS = 1.0
 CLOCK_EDGE_NS = 0.2
-# largest time step. The comparator's regeneration grows from a differential far below the common
-# mode that ngspice's error control watches, so the step must be short enough to follow it: against
-# 10 ps, 50 ps moved decisions by at most 15 ps and the codes not at all, and 0.2 ns lost decisions
-# (doc/failures.rst). It must also stay under the d_cosim latency (LATENCY_NS in logic/cosim.py),
-# so that the co-simulated logic never sees a step cut short.
-MAX_STEP_NS = 0.05
+# largest time step while the converter decides. The comparator's regeneration grows from a
+# differential far below the common mode that ngspice's error control watches, so the step must be
+# short enough to follow it: against 10 ps, 50 ps moved decisions by at most 15 ps and the codes not
+# at all, and 0.2 ns lost decisions (doc/failures.rst). The posts fail a run that took a longer step
+# in a conversion (measure.DECISION_STEP).
+PACED_STEP_NS = 0.04
+# largest step of the whole run, which only tracking and the time after DONE reach
+IDLE_STEP_NS = 0.5
+# the last part of tracking, which the sample keeps, is paced too (about 1.6 tracking time constants)
+PACED_TRACKING_NS = 5.0
 REFERENCE_STEP_NS = 0.01
 BITS = range(9, -1, -1)
 # KLU solves the same matrices as ngspice's default sparse solver, about 15% faster on this deck,
@@ -27,6 +32,26 @@ BITS = range(9, -1, -1)
 # to 1.2 ns (xtrtol 7) against a 10 ps step, where the 50 ps step is 0.15 ns off (doc/failures.rst).
 SOLVER = """* KLU: the same solution as the default sparse solver, in less time
 .options klu
+"""
+# ngspice merges breakpoints closer than 10 times its least step, which it sets at 1e-11 of the
+# largest step. At 10 ps that leaves a CLKS edge and an input corner set for the same instant,
+# a rounding apart, as two breakpoints, and the step after them collapses (timestep too small at
+# 805 ns at tt and 482 ns at ss -40 C). The reference decks take breakpoints within 1e-18 s as one.
+REFERENCE_SOLVER = SOLVER + """* breakpoints a rounding apart taken as one
+.options minbreak=1e-18
+"""
+# ngspice keeps one largest step for a whole transient (a resumed run takes it again from the
+# .tran line), and a breakpoint cuts the step after it to a tenth, so neither a stop and resume
+# loop nor a PWL of breakpoints every 50 ps can cap the step in a window (doc/failures.rst). Four
+# sources isolated from the circuit, one frequency in four phases on 1 fF each, hold the step in a
+# window through their truncation error instead. Their steps are even because the phases cover each
+# other's zero crossings; one phase alone, or two, let the step lock onto a multiple of the period.
+# The step held is the period divided by PACER_PERIOD_STEPS at the deck's trtol: XSPICE lowers trtol
+# to 1 in the converter decks, and the power deck keeps 7. A window opens with a PWL corner, which
+# brings the step down before the sources start, and closes as DONE rises or at the next CLKS rise.
+PACER_PERIOD_STEPS = {1: 6.8, 7: 3.0}
+FAST_SOLVER = SOLVER + """* device bypass: a device whose voltages moved by less than the tolerances keeps its last currents
+.options bypass=1
 """
 
 
@@ -39,7 +64,23 @@ def input_pwl(levels, period_ns, sign):
     return " ".join(f"{time:g}n {value:.6f}" for time, value in points)
 
 
-def deck(title, period_ns, high_ns, max_step_ns=MAX_STEP_NS):
+def pacer(count, period_ns, high_ns, trtol):
+    corners = ["0 0"]
+    for number in range(count):
+        opening = FIRST_RISE_NS + number * period_ns + high_ns - PACED_TRACKING_NS
+        closing = FIRST_RISE_NS + (number + 1) * period_ns
+        corners += [f"{opening:g}n 0", f"{opening + CLOCK_EDGE_NS:g}n 1", f"{closing:g}n 1", f"{closing + CLOCK_EDGE_NS:g}n 0"]
+    frequency = 1 / (PACER_PERIOD_STEPS[trtol] * PACED_STEP_NS * 1e-9)
+    sources = "\n".join(f"Bpace{phase} pace{phase} 0 V = v(pace_gate) * sin({2 * math.pi * frequency:.6g} * time + {phase * math.pi / 4:.6f})\n"
+                        f"Cpace{phase} pace{phase} 0 1f" for phase in range(4))
+    return f"""* time-step pacer, isolated from the circuit: {PACED_STEP_NS * 1e3:g} ps steps from the end of tracking until DONE
+Vpace_window pace_window 0 PWL({" ".join(corners)})
+Bpace_gate pace_gate 0 V = v(pace_window) * (1 - v(done) / {{vdd}})
+{sources}
+"""
+
+
+def deck(title, period_ns, high_ns, max_step_ns=IDLE_STEP_NS, solver=FAST_SOLVER, paced=True):
     levels = [0.0] + list(measure.dc_inputs())
     stop_ns = FIRST_RISE_NS + len(levels) * period_ns + 5.0
     up = " ".join(f"up{bit}" for bit in BITS)
@@ -78,8 +119,8 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd vdd vdd vdd 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd 0 sar_logic_cosim
 
-.tran 20p {stop_ns:g}n 0 {max_step_ns:g}n
-{SOLVER}.control
+{pacer(len(levels), period_ns, high_ns, trtol=1) if paced else ""}.tran 20p {stop_ns:g}n 0 {max_step_ns:g}n
+{solver}.control
 * ngspice lowers the case of the d_cosim file name, so the compiled logic is linked in under a lower-case one
 shell ln -sf $ROOT/build/logic/sar_logic_cosim.vvp sar_logic_cosim.vvp
 save {saves}
@@ -94,7 +135,7 @@ wrdata converter.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) code 
 """
 
 
-def power_deck(period_ns=100.0, high_ns=25.0, max_step_ns=MAX_STEP_NS):
+def power_deck(period_ns=100.0, high_ns=25.0, max_step_ns=IDLE_STEP_NS, solver=FAST_SOLVER, paced=True):
     levels = [0.0] + [share * measure.FULL_SCALE / 2 for share in (-0.75, -0.25, 0.25, 0.75)]
     start_ns = FIRST_RISE_NS + period_ns
     stop_ns = FIRST_RISE_NS + len(levels) * period_ns
@@ -143,8 +184,8 @@ xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xcore vinp vinn vref vcm clks rst_n last {up} {dn} step valid outp outn vdd_sample vdd_switch vdd_compare vdd_clock 0 sar_adc_core
 xlogic clks rst_n step valid outp outn {up} {dn} {data} done last vdd_logic 0 sar_logic_gates
 
-.tran 20p {stop_ns + 2.0:g}n 0 {max_step_ns:g}n
-{SOLVER}.control
+{pacer(len(levels), period_ns, high_ns, trtol=7) if paced else ""}.tran 20p {stop_ns + 2.0:g}n 0 {max_step_ns:g}n
+{solver}.control
 save {saves}
 run
 {shares}
@@ -194,8 +235,9 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         step = REFERENCE_STEP_NS
         (folder / "converter.sp").write_text(
-            deck("SAR ADC converter on the DC set at 10 MS/s, reference step", 100.0, 25.0, max_step_ns=step))
-        (folder / "power.sp").write_text(power_deck(max_step_ns=step))
+            deck("SAR ADC converter on the DC set at 10 MS/s, reference step", 100.0, 25.0, max_step_ns=step,
+                 solver=REFERENCE_SOLVER, paced=False))
+        (folder / "power.sp").write_text(power_deck(max_step_ns=step, solver=REFERENCE_SOLVER, paced=False))
         (folder / "reference.toml").write_text(REFERENCE_CONFIG.format(folder=arguments.out))
         return
     here = root / "benches"

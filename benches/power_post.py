@@ -17,6 +17,12 @@ def main():
     if len(records) < LEVELS + 1:
         raise SystemExit(f"only {len(records)} conversions in the run, expected a warm-up and {LEVELS}")
     levels = records[1:LEVELS + 1]
+    step = measure.largest_decision_step(time, records)
+    print(f"decision_step_ps = {step * 1e12:.1f}")
+    try:
+        measure.check_decision_step(step)
+    except ValueError as error:
+        raise SystemExit(str(error))
     widths = [width for record in levels for width in measure.valid_widths(time, waves, record)]
     if not widths:
         raise SystemExit("no VALID pulse in the run")

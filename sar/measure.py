@@ -14,6 +14,8 @@ COLUMNS = ("supply", "clks", "done", "step", "valid", "clkc", "code", "switches"
 CONVERTER_COLUMNS = COLUMNS + ("top",)
 # a residue is read against the top plates this long before the next switch change
 SETTLED_BEFORE = 10e-12
+# largest time step that the comparator's decisions allow (doc/failures.rst)
+DECISION_STEP = 50e-12
 
 
 def dc_inputs(count=DC_COUNT, span=0.95):
@@ -92,6 +94,29 @@ def conversions(time, waves):
             record["margin"] = end - finish
         records.append(record)
     return records
+
+
+def largest_decision_step(time, records):
+    """Largest time step from a CLKS falling edge to DONE rising, or to the next CLKS rise where
+    DONE is missed, over the conversions. The waveforms must hold every time point of the run."""
+    if not records:
+        raise ValueError("no conversion to judge")
+    steps = np.diff(time)
+    largest = 0.0
+    for record in records:
+        end = record["done"] if record["done"] is not None else record["next_rise"]
+        inside = (time[1:] > record["start"]) & (time[:-1] < end)
+        if np.any(inside):
+            largest = max(largest, float(np.max(steps[inside])))
+    return largest
+
+
+def check_decision_step(step):
+    """A run whose conversions took a step over DECISION_STEP does not resolve its decisions; a
+    step at the limit within rounding passes."""
+    if not step <= DECISION_STEP * (1 + 1e-6):
+        raise ValueError(f"a time step of {step * 1e12:.1f} ps in a conversion, over the {DECISION_STEP * 1e12:g} ps "
+                         "that the comparator needs: the run does not resolve its decisions")
 
 
 def fit_error(inputs, codes):

@@ -355,3 +355,30 @@ def test_code_lead_takes_the_smallest_in_either_order():
         measure.code_lead([early, {"done": None, "code_lag": None}])
     with pytest.raises(ValueError):
         measure.code_lead([{"done": 1.0, "code_lag": None}])
+
+
+def test_largest_decision_step_reads_only_conversions():
+    time, waves = waveforms([100, 200, 300])
+    records = measure.conversions(time, waves)
+    assert measure.largest_decision_step(time, records) == pytest.approx(0.1e-9)
+    # a coarse stretch in tracking counts not, one after a missed DONE does, up to the next rise
+    coarse = np.concatenate([time[time < 10e-9], time[(time >= 10e-9) & (time < 20e-9)][::20], time[time >= 20e-9]])
+    coarse_waves = {name: np.interp(coarse, time, wave) for name, wave in waves.items()}
+    assert measure.largest_decision_step(coarse, measure.conversions(coarse, coarse_waves)) == pytest.approx(0.1e-9)
+    late = records[0]["done"] + 1e-9
+    sparse = np.concatenate([time[time < late], time[(time >= late) & (time < late + 5e-9)][::30], time[time >= late + 5e-9]])
+    sparse_records = measure.conversions(sparse, {name: np.interp(sparse, time, wave) for name, wave in waves.items()})
+    assert measure.largest_decision_step(sparse, sparse_records) == pytest.approx(0.1e-9)
+    sparse_records[0]["done"] = None
+    assert measure.largest_decision_step(sparse, sparse_records) == pytest.approx(3e-9, rel=0.05)
+    with pytest.raises(ValueError):
+        measure.largest_decision_step(time, [])
+
+
+@pytest.mark.parametrize("step, passes", [(40e-12, True), (50e-12 * (1 + 1e-9), True), (51e-12, False), (float("nan"), False)])
+def test_check_decision_step(step, passes):
+    if passes:
+        measure.check_decision_step(step)
+    else:
+        with pytest.raises(ValueError):
+            measure.check_decision_step(step)
