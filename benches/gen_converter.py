@@ -209,17 +209,20 @@ wrdata power_waves.txt v(vdd) v(clks) v(done) v(step) v(valid) v(xcore.clkc) cod
 """
 
 
+# the 10 ps runs take 25 to 45 CPU minutes, over signoff's 30 minute default under load
 REFERENCE_CONFIG = """include = "signoff/sar_adc.toml"
 
 [[bench]]
 name = "converter_reference"
 deck = "{folder}/converter.sp"
 post = "python3 benches/converter_post.py"
+minutes = 120
 
 [[bench]]
 name = "power_reference"
 deck = "{folder}/power.sp"
 post = "python3 benches/power_post.py"
+minutes = 120
 """
 
 

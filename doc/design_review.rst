@@ -182,7 +182,10 @@ with the top plates written out.
      - minor
      - A faster converter run is judged against its 10 ps reference by codes within 1 LSB, fit
        error within 0.05 LSB and end of conversion within 0.2 ns.
-     - The reference comparison of the converter run time (``doc/failures.rst``).
+     - ``make compare`` and ``benches/compare_reference.py``, with tests in
+       ``tests/test_reference.py``; its figures at tt and ss -40 C are in ``doc/failures.rst``
+       (converter run time). The deck in the tree misses the 0.2 ns bound at ss -40 C
+       (``signoff/pending``).
    * - shield-stack
      - Bottom plates (met3) and TOP (met4) are adjacent layers, so no shield fits where a TOP
        strap crosses a met3 bit track.

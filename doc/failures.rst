@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the macro, with its cause and its fix. Figures name the run that
-gave them; all come from schematic simulations under ``signoff sim`` with no mismatch sample.
+gave them; all come from simulations under ``signoff sim`` with no mismatch sample, on the blocks'
+schematics and, from the section on converter run time on, on the extracted array.
 
 Comparator decision time over budget
 ------------------------------------
@@ -101,6 +102,106 @@ signoff/sar_adc.toml dac_settle --corner ss_1v62_m40c``), 20 ps slower than with
 cells, whose netlists give no junction areas: over its 1.5 ns budget. Fix: MOFF, which drives the
 GP nand2 and the GN nand2, at half the nand2 strength in place of a quarter; the same run then
 gave 1.44 ns (1.05 ns at 1.98 V).
+
+Converter run time
+------------------
+
+The converter bench took 15.3 CPU minutes at tt and 15.4 at ss -40 C, and the power bench 8.4 at
+tt, against aims of 5 and 4. These and the other figures of this section come from ``signoff sim
+signoff/sar_adc.toml BENCH --corner CORNER --samples 0 -j 1``, one ngspice run on one thread with up
+to seven others on the 8 cores, unless they name another run. The deck then held a 50 ps largest
+step throughout.
+
+On the deck of the tt run cut at 330 ns, ngspice's ``rusage`` gave 5722 circuit equations, 10,110 time points
+accepted and 2,219 rejected, 50,152 Newton iterations, and 89 s of the 122 s in device load, 14 s in
+factoring and 4 s in solving. The whole run at tt accepted 53,824 points. Of these, 30,456 fall in
+the conversions (CLKS falling to DONE, 594 of the 1710 ns), where the truncation error holds the step
+to a median of 19 ps and only 2% of the steps reach 50 ps. The other 23,368 fall in tracking and
+after DONE, 92% of them at 50 ps.
+
+ngspice 45 has no largest step that follows the phase. A resumed transient takes the largest step
+of its ``.tran`` line again, and a small deck stopped at 50 ns, given new options and resumed, kept
+its 50 ps. A PWL source with a corner every 50 ps caps the step, but ngspice cuts the step after each
+breakpoint to a tenth, so a 27 ns window took 2,403 points (median 8 ps) where 540 would do. A pacer
+works instead: sources isolated from the circuit, whose own truncation error sets the step. One sine
+on a capacitor let the step lock onto a multiple of its period and reach the 1 ns limit. Four phases
+of one frequency, 45 degrees apart, held every step of a small deck between 46.7 and 48.8 ps, with
+33 points rejected of 6,738. The step is a third of the period at trtol 7 and near a seventh at
+trtol 1, which XSPICE sets in any deck with A devices.
+
+A fast deck is judged against a reference run at a 10 ps largest step, which ``benches/gen_converter.py
+--reference`` writes and ``signoff sim build/reference/reference.toml converter_reference`` runs
+(``make compare`` runs both decks and ``benches/compare_reference.py`` on their folders). Every code
+must agree within 1 LSB, the fit error within 0.05 LSB and every DONE rise within 0.2 ns. The first reference runs stopped with
+"timestep too small" at 805 ns at tt and 482 ns at ss -40 C, where a CLKS edge and an input corner
+set for the same instant stood as two breakpoints a rounding apart, so the reference decks merge
+breakpoints within 1e-18 s (``minbreak``). The reference runs then took 23.5 CPU minutes at tt and
+24.8 at ss -40 C. Against them the 50 ps deck met every bound at tt (DONE 0.11 to 0.14 ns late, codes
+and fit error equal) and missed the DONE bound at ss -40 C, where every DONE came 0.22 to 0.38 ns late.
+The end of conversion comes later with the square of the step, and a conversion at ss -40 C lasts
+60 ns.
+
+Trials on the tt deck cut at 240 ns were compared with the reference's first two DONE rises:
+
+- ``.options bypass=1`` took 40% off the device load for the same points.
+- ``chgtol=1e-13`` took a third of the points and made DONE 1.0 ns later.
+- ``reltol=2e-3``, or trtol 2 (``set xtrtol=2``), made DONE 0.5 ns later.
+- ``abstol=1e-10`` and ``vntol=1e-5`` changed little, and ``method=gear`` took a third more points.
+
+Three attempts were run at tt and ss -40 C:
+
+1. A pacer at 40 ps from 5 ns before each CLKS falling edge until DONE rises, a 0.5 ns largest step
+   elsewhere, and device bypass.
+2. As 1, with trtol set back to 7 (``set xtrtol=7``) and the pacer at an even 17 ps.
+3. As 1, with the conversion paced at 22 ps from the CLKS falling edge, the last 5 ns of tracking at
+   40 ps, and no device bypass.
+
+========  ==========  =========  ==========================================  ==========  =========  ======================================================
+Deck      tt minutes  tt points  tt agreement                                ss minutes  ss points  ss -40 C agreement
+========  ==========  =========  ==========================================  ==========  =========  ======================================================
+50 ps     15.3        53,824     met, DONE within 0.144 ns                   15.4        48,411     DONE 0.380 ns late
+1         7.1         37,151     met, DONE within 0.142 ns                   6.9         40,656     DONE 0.304 ns late
+2         8.0         43,912     met, DONE within 0.114 ns                   12.4        68,385     code 544 for 545 in conversion 9, fit error 0.101 LSB off
+3         10.2        39,717     met, DONE within 0.129 ns                   11.4        53,763     met, DONE within 0.145 ns
+========  ==========  =========  ==========================================  ==========  =========  ======================================================
+
+Attempt 3 first ran with device bypass and gave code 544 in conversion 9 at ss -40 C as well. That
+input leaves 37 uV on the top plates at the last comparison of the reference run. Bypass keeps a
+device's last charges while its voltages move less than the tolerances. On the ss -40 C deck cut at
+240 ns it moved the residue at the later comparisons by up to 54 uV, where the same deck without it
+stayed within 10 uV of the reference, so the converter decks run without bypass.
+
+Attempt 1 is the deck in the tree. Attempt 3 agrees with the reference at both corners, but at 10.2
+and 11.4 CPU minutes a run, the twelve converter runs of ``signoff run`` (four corners and eight
+mismatch samples) would take ``.ci/run`` past its 200 CPU minutes, so it is not taken. Attempt 1
+takes 7.1 and 6.9 minutes, gives the same codes and fit error as the reference at both corners, and
+leaves the end of conversion at ss -40 C up to 0.30 ns late, closer than the 50 ps deck's 0.38 ns
+and over the 0.2 ns bound. What remains is the conversion itself, 33,017 points at tt and 48,064 at
+ss -40 C at the 19 to 22 ps that the end of conversion needs with attempt 3, each with about four
+Newton iterations on all 5,722 equations. The converter stays over its aim of 5 minutes
+(``signoff/pending``).
+
+The power deck keeps trtol 7, since it has no A devices, and is paced at 40 ps from 5 ns before each
+CLKS falling edge until DONE, with a 0.5 ns largest step elsewhere and device bypass. It took 3.9 CPU
+minutes at tt (6.3 without bypass), within its aim of 4. Against a 10 ps reference at tt (29.5 CPU
+minutes):
+
+==================  =========  =========  ============  ================
+Figure              10 ps      50 ps      paced         paced, no bypass
+==================  =========  =========  ============  ================
+power_uw            382.58     385.02     385.27        384.21
+valid_min_ns        0.758      0.887      0.864         0.867
+lost_decisions      7          20         22            23
+==================  =========  =========  ============  ================
+
+Power agrees within 0.7% in every deck, and the codes (118, 380, 643 and 905) are equal in all four
+runs. DONE rises 0.7 to 1.3 ns later than in the reference, which the power does not depend on. The
+VALID width and lost_decisions follow the step, and no deck here agrees with the reference on them.
+The logic starts to clear its
+latches 37 to 67 ps before DONE rises, inside the 50 ps before DONE at which lost_decisions read the
+bits, so that figure counted a race at the step's resolution. 200 ps before DONE every bit is set in
+all four runs. lost_decisions is now read 50 ps before the last step, which starts that clear, and
+gives 0 at tt and ss -40 C on the same decks.
 
 D loaded on the edge that raised DONE
 -------------------------------------

@@ -6,10 +6,10 @@ on 1.8 V devices and `sky130_fd_sc_hd` logic. It converts a 2.4 Vpp differential
 (160, 128, 96, 64, 32, 16, 8, 4, 2 and 1 units and a 1-unit termination, 512 units a side), so
 eleven comparisons with digital correction give each 10-bit code. Bootstrapped switches sample
 the input, a StrongARM latch on a PMOS pair compares, and a self-timed clock generator paces the
-comparisons, so CLKS is the only clock that the macro needs. This is a first cut: every block is
-transistors or synthesised logic and the whole converter converts at every corner, while the CDAC
-layout, the real-number model and the logic's place and route are not built yet (see
-`signoff/pending`).
+comparisons, so CLKS is the only clock that the macro needs. Every block is transistors or
+synthesised logic, the capacitor array is drawn and its extraction is what every bench simulates,
+and the whole converter converts at every corner. The real-number model and the logic's place and
+route are not built yet, and the other blocks are not drawn (see `signoff/pending`).
 
 ## Block diagram
 
@@ -20,9 +20,9 @@ VINP -50 ohm-> [sar_bootstrap]--TOPP--+--[sar_cdac P]--[sar_dac_switches P]--VRE
                                       |    VALID |             | (swapped on the N side)
 VINN -50 ohm-> [sar_bootstrap]--TOPN--+          v             |
                                       |    [sar_clockgen]--STEP--[sar_logic]--D[9:0] DONE
-                                      |      ^  CLKC to the        ^
-                                      |      |  comparator         |
-                                      +--[sar_cdac N]   CLKS DONE RST_N
+                                      |      ^  CLKC to the        |
+                                      |      |  comparator         | LAST
+                                      +--[sar_cdac N]   CLKS LAST RST_N
 ```
 
 | Port | Direction | Function |
@@ -31,95 +31,164 @@ VINN -50 ohm-> [sar_bootstrap]--TOPN--+          v             |
 | VREF, VCM | analog in | 1.2 V reference and 0.6 V bottom-plate common mode, from outside buffers |
 | CLKS | in | high tracks the input (25 ns at 10 MHz), the falling edge samples and starts a conversion |
 | RST_N | in | asynchronous reset while low: D = 0, DONE = 0, DAC at VCM, loop stopped |
-| D[9:0] | out | corrected code, offset binary, loaded on the edge that raises DONE (see timing below) |
+| D[9:0] | out | corrected code, offset binary, settled before DONE rises, so it can be taken on DONE's rising edge |
 | DONE | out | rises when the conversion ends, falls at the next CLKS rising edge |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sar_adc.toml` on this tree (the run that `make
-check` makes), on the schematic view: the analog blocks are transistors, the CDAC is the schematic
-array with a wire load standing in for its routing, and no mismatch sample is drawn unless a row
-says so. The converter benches co-simulate the logic through `d_cosim` with path delays from static
-timing of the synthesised netlist; the power bench runs the synthesised netlist as kit transistors.
-No figure comes from an extracted layout yet, and the real-number model is not built.
+Every figure below comes from the `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean
+clone of this tree (the run of `make check`), unless a line names another run. The capacitor array
+is its extraction from `layout/sar_cdac.py` (capacitance only); every other block is its schematic,
+and no mismatch sample is drawn unless a row says so. The converter benches co-simulate the logic
+through `d_cosim` with path delays from static timing of the synthesised netlist; the power bench
+runs the synthesised netlist as kit transistors. The real-number model is not built.
 
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 44.0 ns | 22.3 ns | 27.1 ns | 52.3 ns | converter |
-| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.45 LSB | 0.46 LSB | 0.46 LSB | 0.44 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.81 LSB (samples 0.00 to 0.81) | | | | converter |
-| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.040 LSB | 0.017 LSB | sampler |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 38.5 ns | 11.2 ns | 17.0 ns | 48.7 ns | converter |
+| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.29 LSB | 0.44 LSB | 0.44 LSB | 0.45 LSB | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.57 LSB (samples 0.46 to 0.57) | | | | converter |
+| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.062 LSB | 0.016 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
-| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 299 uW | 244 uW | 259 uW | 378 uW | power |
-| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.45 LSB, end margin 6.5 ns | | | | converter_20m |
+| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 392 uW | 325 uW | 341 uW | 491 uW | power |
+| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.29 LSB, end margin 0.96 ns | | | | converter_20m |
 | sndr_nyquist, model_agreement, sfdr_nyquist | not built | | | | model |
 | logic_route, logic setup and hold | not built | | | | flow |
 
-The codes of the DC set run from 16 to 1007 at tt (ideal 25 to 998): the gain is about 1.9% high
-and the fit error is what the row judges. The project's own rows (`signoff/sar_adc.toml`) add:
+The views are the extracted array with schematic blocks for the converter, converter_20m, power,
+sampler, dac_settle and timeout_residue benches, and schematics alone for comparator and
+clock_timeout. The codes of the DC set run from 13 to 1010 at tt (ideal 25 to 998): the gain is
+about 2.5% high, and the fit error is what the row judges. The power row holds at tt only; at ff the
+converter takes 491 uW. The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
-| VCM switches' share of the tracking time constant (printed) | 5.6% | 9.5% | 8.3% | -1.7% | sampler |
-| valid_sets_latches: bits left at VCM or set both ways, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
-| narrowest VALID pulse (printed) | 0.81 ns | 0.65 ns | 1.17 ns | 0.67 ns | power |
-| timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0 | clock_timeout |
-| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 47 | 15 | 36 | 102 | clock_timeout |
-| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.44 ns at 1.62 V, 1.05 ns at 1.98 V | | | dac_settle |
+| settled_residue: top plates' residue at a CLKC rise from comparison 4 (at most 0.5 LSB) | 0.34 LSB | 0.15 LSB | 0.37 LSB | 0.89 LSB, missed | converter |
+| code_before_done: lead of D before DONE (at least 0.1 ns) | 0.27 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
+| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.35 LSB | 0.29 LSB | 0.29 LSB | 1.12 LSB, missed | timeout_residue |
+| VCM switches' share of the tracking time constant (printed) | 5.7% | 9.4% | 8.3% | 1.0% | sampler |
+| valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
+| narrowest VALID pulse (printed) | 0.87 ns | 0.42 ns | 1.23 ns | 0.70 ns | power |
+| timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0, and 0 at 1.62 V | clock_timeout |
+| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 73 | clock_timeout |
+| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.504 ns at 1.62 V, 1.505 ns at 1.98 V, missed | | | dac_settle |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
 
-The rate_20msps figure is at tt (its corner in the configuration). The VCM switches' share at ff,
--1.7%, rests on a late residue of a few microvolts, near the simulator's resolution: it says the
-share is small, not that it is negative. Of the eight mismatch samples, the eighth gave codes exactly
-66 apart from each input to the next, so its best-fit error is 0.00 LSB. The dac_settle figures at
-tt, ss 85 C and ff in the timing table below come from `signoff sim signoff/sar_adc.toml dac_settle
---corner CORNER --at vdd=V` at each corner's own supply (1.8, 1.62 and 1.98 V), since the row
-switch_overdrive runs only at ss -40 C.
+The two residue rows miss at ff, where the comparator's reset kickback is still on the top plates
+when the next switch changes and the windows are short of what the array needs; three and more
+attempts are recorded in `doc/failures.rst`, and both rows stand in `signoff/pending`. The
+settling deck now switches both sides with the two largest bits decided, so its 96C step takes
+1.50 ns at ss -40 C at either supply, 4 to 5 ps over the budget of the stretch row. At 20 MS/s the
+DC set converts with 0.96 ns to spare at tt.
 
 Power at tt by block (power bench, tt): sampling switches 2.0 uW, DAC switches and drivers 55.9 uW,
-comparator 51.2 uW, clock generator with its replica 64.7 uW, logic 55.9 uW, and charge from VREF
-and VCM 69.0 uW, 298.8 uW in all.
+comparator 52.1 uW, clock generator with its replica 126.9 uW, logic 57.3 uW, and charge from VREF
+and VCM 97.3 uW, 391.6 uW in all. Against the earlier 298.8 uW, the replica's copies of the logic
+path add about 62 uW, and the drawn array's bottom-plate tracks and shields (356 fF on B9 to VSS,
+where 100 fF was estimated) add 28 uW of reference charge.
+
+## Capacitor array layout
+
+![sar_cdac layout](doc/sar_cdac_layout.png)
+
+`layout/sar_cdac.py` (gdstk) draws one side's array, 151.5 by 137.7 um: 512 units of 2 by 2 um in
+common centroid (each bit's units spread symmetrically about the centre, B0 and the termination unit
+BT at the centre), a ring of 100 dummy units on VSS, TOP on met4, each bit's bottom plates led to its
+own met2 track under met3 VSS shields where TOP passes over, and ports labelled on metal in the top
+cell. `make gds` writes `build/gds/sar_cdac.gds` and prints each track's resistance against its
+switch's on-resistance: from 1.05% (B2) to 2.36% (B7), under the 3% limit. `make png` draws the
+figure above.
+
+`signoff run signoff/sar_cdac.toml` (in `make check`) judges the array alone: DRC clean in Magic and
+KLayout, LVS matched in netgen, and the row weight_error, each bit's extracted weight against the
+array's total, 2 LSB a unit. Its largest error is 0.125 LSB at tt, 0.104 LSB at ss -40 C with high
+rc and 0.152 LSB at ff with low rc (at most 0.5 LSB), and the top plate's parasitic is 2.27% of its
+capacitance at tt. The planted fault, one B9 unit joined to the B8 track, passes LVS and fails the
+row at 1.9 LSB. The run ended in SIGNOFF PASS.
 
 ## Conversion timing
 
-From the converter's log at each corner, over the sixteen conversions of the DC set (`signoff run`,
-schematic). Decision is CLKC rising to VALID rising; VALID to switch is VALID rising to the UP or DN
-that the decision sets, at the logic's output; the window is the time from that switch change to
-the next CLKC rise, in which the DAC settles; settling is what `dac_settle` needs for the 96C step
-to reach 0.5 LSB.
+From the converter's log at each corner, over the sixteen conversions of the DC set. Decision is
+CLKC rising to VALID rising; VALID to switch is VALID rising to the UP or DN that the decision sets,
+at the logic's output; the window is the time from that switch change to the next CLKC rise, in
+which the DAC settles. The clock generator times it through copies of the logic's latch and bit
+buffer and scaled copies of the VSS and VREF switches into MIM units, and after a timeout through a
+copy of the path from STEP by which the timed-out bit switches.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| comparator decision, median and worst | 0.69, 1.04 | 1.26, 2.46 | 1.07, 1.50 | 0.49, 0.64 |
+| comparator decision, median and worst | 0.70, 0.95 | 1.28, 2.44 | 1.08, 1.65 | 0.50, 0.66 |
 | comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
-| timeout, CLKC rise to fall (clock_timeout bench) | 1.35 | 2.25 | 2.13 | 1.02 |
-| VALID to switch | 0.81 to 0.84 | 1.76 to 1.82 | 1.53 to 1.58 | 0.53 to 0.56 |
-| settling window after comparison 3 (the 96C bit), least | 1.17 | 1.47 | 1.50 | 0.94 |
-| 96C step settled to 0.5 LSB (dac_settle) | 0.94 | 1.44 | 1.62 | 0.73 |
-| conversion, CLKS falling to DONE, longest | 30.4 | 51.5 | 46.8 | 22.3 |
-| D settled after DONE rises, longest | 0.48 | 1.07 | 0.99 | 0.31 |
+| timeout, CLKC rise to fall (clock_timeout bench) | 1.40 | 2.33 | 2.20 | 1.06 |
+| VALID to switch | 0.80 to 0.84 | 1.76 to 1.81 | 1.53 to 1.58 | 0.54 to 0.57 |
+| settling window after comparison 3 (the 96C bit), least | 1.69 | 2.52 | 2.43 | 1.24 |
+| settling window after a timeout (timeout_residue bench) | 1.56 to 1.62 | 2.08 to 2.14 | 2.00 to 2.07 | 1.10 to 1.14 |
+| conversion, CLKS falling to DONE, longest | 36.5 | 63.7 | 57.9 | 26.2 |
+| D settled before DONE rises, least | 0.27 | 0.62 | 0.54 | 0.18 |
 
-The window after comparison 3 exceeds the 96C step's settling by 24% at tt and 29% at ff,
-against the architecture's 20% margin; at ss -40 C it exceeds it by 2% only, and at ss 85 C it
-falls 7% short (see `signoff/pending`). The DC set still converts with no function error at both.
-D is loaded on the edge that raises DONE and settles up to 1.07 ns after it, so a reader should take D no sooner than that after DONE rises; loading D before
-DONE rises is open work.
+Worst residue at each comparison over the DC set, in LSB, from the same logs (comparisons 1 to 3
+have redundancy, the row judges 4 to 11):
+
+| Comparison | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.20 | 0.43 | 0.25 | 0.30 | 0.34 | 0.16 | 0.18 | 0.23 | 0.23 | 0.26 | 0.04 |
+| ss -40 C | 0.08 | 0.06 | 0.07 | 0.12 | 0.15 | 0.13 | 0.11 | 0.10 | 0.06 | 0.07 | 0.02 |
+| ss 85 C | 0.09 | 0.07 | 0.11 | 0.26 | 0.37 | 0.30 | 0.21 | 0.11 | 0.09 | 0.06 | 0.02 |
+| ff | 0.57 | 1.84 | 1.10 | 0.75 | 0.89 | 0.39 | 0.25 | 0.68 | 0.63 | 0.73 | 0.06 |
+
+DONE rises from a flop on the last step through kept buffers, after the code register, so D can be
+taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which rises
+with the last step.
+
+## Crossings
+
+`make crossings` (outside CI) runs each block's shortest bench once at the architecture's crossings:
+ss -40 C at 1.98 V with high rc and ff 85 C at 1.62 V, as the configuration's corners with `--at
+vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its last run
+on this tree's circuits gave (schematic blocks, extracted array where the bench holds it):
+
+| Bench: figure (bound) | ss -40 C 1.98 V high rc | ff 85 C 1.62 V | ss -40 C low rc | ff 85 C high rc |
+|---|---|---|---|---|
+| sampler: error_lsb (at most 0.5) | 0.007 | 0.015 | 0.011 | 0.010 |
+| comparator: noise_mv (at most 0.7) | 0.25 | 0.46 | 0.23 | 0.44 |
+| comparator: decision_ns at 1 LSB (printed) | 0.78 | 0.77 | 1.31 | 0.57 |
+| dac_settle: settle_ns (stretch, at most 1.5) | 1.505, missed | 1.22 | 1.34 | 1.35 |
+| clock_timeout: step_faults (0) | 0 | 0 | 0 | 0 |
+| clock_timeout: decisions_near_timeout (at least 1) | 9 | 63 | 13 | 59 |
+| timeout_residue: residue_lsb (at most 0.5) | 0.15 | 1.57, missed | 0.67, missed | 0.90, missed |
+
+At ff 85 C and 1.62 V the first sweep of clock_timeout never reached the timeout, so the sweep now
+ends 0.3 V below the supply and the case is kept as the row timeout_single_step_fast_low_supply. The
+residue after a timeout misses at three crossings and stands in `signoff/pending`.
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 27 minutes of wall time on 8 cores, against an aim of
-30, of which `signoff run` took 26.6. Its 31 ngspice runs took 189 minutes between them, each on one
-thread (from the times of the files in each run folder): the twelve converter runs (four corners and
-eight mismatch samples) 132 minutes, 10 to 12 minutes each with eight runs at once, the four power
-runs 32, and the rest 25. The converter bench at one corner took 9.3 CPU minutes with two other
-runs beside it, against an aim of 5. What it costs is the transistor-level transient of the whole
-macro with a largest step of 50 ps, which the comparator's decisions need; KLU and the switch
-drivers written as fingered transistors brought it down from 13 minutes alone and 20 under load
-to these figures, and a looser step
-control of the logic's `d_cosim` device, which would save another 30%, moved the end of conversion
-by up to 1.2 ns and was not taken (`doc/failures.rst`).
+`.ci/run` on a clean clone of this tree took 28.8 minutes of wall time on 8 cores and 187.6 CPU
+minutes (user and system time of the whole run, from the shell's `time`), against the project's
+limit of 200. Per bench, from the times of the files in each run folder, with up to eight runs at once
+(wall minutes, each run on one thread):
+
+| Bench | Runs | Minutes, all runs | Architecture's CPU budget |
+|---|---|---|---|
+| converter (4 corners, 8 mismatch samples) | 12 | 132.8 (10.1 to 12.2 each) | 60 |
+| converter_20m (tt) | 1 | 10.3 | 4 |
+| power (4 corners) | 4 | 26.9 (5.1 to 8.5 each) | 16 |
+| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 34.3 | 20 |
+| planted circuit fault (sampler at ss -40 C) | 1 | 1.9 | part of 20 |
+| array: extraction, DRC, LVS, weight deck, layout fault | | under 1 | 20 |
+
+The run-folder minutes are wall time, so they add up to more than the CPU total. The converter and power decks hold a 40 ps step from the last 5 ns
+of tracking until DONE and up to 0.5 ns elsewhere, through a pacer of sources isolated from the
+circuit (`benches/gen_converter.py`). With up to seven other runs beside it, the converter took 7.1 minutes a run
+at tt and 6.9 at ss -40 C, and power 3.9 at tt, where the 50 ps decks took 15.3, 15.4 and 8.4
+(`signoff sim signoff/sar_adc.toml BENCH --corner CORNER --samples 0 -j 1`). Against a run at a 10 ps
+largest step (`make compare`) its codes and fit error are the same at tt and ss -40 C, and its ends
+of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at ss -40 C, over the 0.2 ns
+bound. A deck paced at 22 ps agrees at both corners but takes 10.2 and 11.4 minutes, about 1.5 times as
+long, which would take CI past its limit by about 40 CPU minutes. The converter stays over its aim of 5 minutes (`doc/failures.rst`,
+`signoff/pending`).
 
 ## Layout of the repository
 
@@ -129,20 +198,23 @@ by up to 1.2 ns and was not taken (`doc/failures.rst`).
 | `rtl/` | `sar_logic.sv`: one-hot sequencer, set-only UP and DN latches, correction and output register |
 | `logic/` | synthesis (Yosys), static timing of the path delays (OpenSTA) and the two views of the logic that the benches use, a timed `d_cosim` wrapper and the synthesised netlist as kit cells |
 | `sizing/` | Python that sizes the comparator and switches from gm/ID and delay tables made in ngspice on the kit |
-| `benches/` | ngspice decks (converter, power and their generator, sampler, comparator, dac_settle, clock_timeout) and their post scripts |
-| `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, decisions and STEP faults |
-| `signoff/` | `sar_adc.toml` (benches and the project's own rows), `sar_adc.limits.toml` (the specification's limits, a copy of the locked file) and `pending` |
-| `tests/` | pytest for the measurements, and the self-checking logic bench with its reset test |
+| `benches/` | ngspice decks (converter, power and their generator, sampler, comparator, dac_settle, clock_timeout, timeout_residue, the array's weight deck), their post scripts and the comparison of a converter run with its 10 ps reference |
+| `layout/` | `sar_cdac.py`, the gdstk script that draws the array, and the script that draws its PNG |
+| `crossings/` | the crossing runs of `make crossings`, their configuration and table |
+| `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, lead of D before DONE, decisions and STEP faults, agreement with a reference run |
+| `signoff/` | `sar_adc.toml` (benches and the project's own rows), `sar_adc.limits.toml` (the specification's limits, a copy of the locked file), `sar_cdac.toml` (the drawn array alone, the project's limits) and `pending` |
+| `tests/` | pytest for the measurements, the self-checking logic bench with its reset test, and the planted faults (`tests/faults/`) |
 | `doc/` | the design review (`design_review.rst`) and the design failures met (`failures.rst`) |
 
 ## Use
 
 The project needs ngspice 45 with `d_cosim`, Icarus Verilog, Yosys with `read_slang`, OpenSTA
-(`sta`), Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`) and
-`signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed
-off; today it ends in SIGNOFF OPEN, with every open item in `signoff/pending`.
+(`sta`), Magic, netgen and KLayout, Python 3 with numpy, gdstk and pytest, the SKY130 kit under
+`$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off command. Only a `signoff run`
+that ends in SIGNOFF PASS is signed off; today `signoff/sar_cdac.toml` ends in SIGNOFF PASS and
+`signoff/sar_adc.toml` in SIGNOFF OPEN, with every open item in `signoff/pending`.
 
     make          # builds the logic views and runs the converter at tt, printing codes and figures
-    make check    # the test command: pytest, the logic bench, signoff run signoff/sar_adc.toml, and the pending list
+    make check    # the test command: pytest, the logic bench, signoff run of both configurations, and the pending list
 
 `.ci/run` installs what these use and runs `make check` from a clean build.
