@@ -224,6 +224,16 @@ and DN, crashed ``sta`` with a segmentation fault whenever ``find_timing_paths``
 (``-fall_to``), which only that clear can make, and no search in ``logic/timing.tcl`` uses
 ``-through``.
 
+The residue after a timeout in a bench of its own
+-------------------------------------------------
+
+The residue after a timeout was first written into ``clock_timeout``, as a whole core converting
+beside the two comparator loops. That deck ran for more than 7 CPU minutes at tt before it was
+stopped (``signoff sim signoff/sar_adc.toml clock_timeout --corner tt_1v80_25c``), where the core
+alone took 1.6 and the loops alone about 2.5: the loops' sweep holds the step near 10 ps over all
+120 ns, and every step then solves the whole core. Fix: the zero-input conversion is the bench
+``timeout_residue``, and ``clock_timeout`` keeps the two loops.
+
 A zero input decided
 --------------------
 
