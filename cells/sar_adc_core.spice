@@ -10,32 +10,6 @@ xsample_n VINN topn CLKS VDD_SAMPLE VSS sar_bootstrap
 xdac_p topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 VCM VSS sar_cdac
 xdac_n topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VCM VSS sar_cdac
 
-* estimated wires between blocks not yet drawn: TOP to the sampler and comparator, about
-* 100 um of shielded met4 a side, and each bit line from its switch to the array's edge, about
-* 40 um of met2; the array's own wiring comes with its extraction
-CWTOPP topp VSS 20f
-CWTOPN topn VSS 20f
-CWBP9 bp9 VSS 4f
-CWBP8 bp8 VSS 4f
-CWBP7 bp7 VSS 4f
-CWBP6 bp6 VSS 4f
-CWBP5 bp5 VSS 4f
-CWBP4 bp4 VSS 4f
-CWBP3 bp3 VSS 4f
-CWBP2 bp2 VSS 4f
-CWBP1 bp1 VSS 4f
-CWBP0 bp0 VSS 4f
-CWBN9 bn9 VSS 4f
-CWBN8 bn8 VSS 4f
-CWBN7 bn7 VSS 4f
-CWBN6 bn6 VSS 4f
-CWBN5 bn5 VSS 4f
-CWBN4 bn4 VSS 4f
-CWBN3 bn3 VSS 4f
-CWBN2 bn2 VSS 4f
-CWBN1 bn1 VSS 4f
-CWBN0 bn0 VSS 4f
-
 * bit controls from the logic
 xup9 UP9 VSS VSS VDD_SWITCH VDD_SWITCH up_gate9 sky130_fd_sc_hd__buf_2
 xup8 UP8 VSS VSS VDD_SWITCH VDD_SWITCH up_gate8 sky130_fd_sc_hd__buf_2

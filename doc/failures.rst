@@ -228,10 +228,11 @@ The residue after a timeout in a bench of its own
 -------------------------------------------------
 
 The residue after a timeout was first written into ``clock_timeout``, as a whole core converting
-beside the two comparator loops. That deck ran for more than 7 CPU minutes at tt before it was
-stopped (``signoff sim signoff/sar_adc.toml clock_timeout --corner tt_1v80_25c``), where the core
-alone took 1.6 and the loops alone about 2.5: the loops' sweep holds the step near 10 ps over all
-120 ns, and every step then solves the whole core. Fix: the zero-input conversion is the bench
+beside the two comparator loops. That deck took 8.0 CPU minutes at tt, and with a 50 ps largest
+step it was still running after 6.7 when it was stopped (``signoff sim signoff/sar_adc.toml
+clock_timeout --corner tt_1v80_25c``), where the core alone took 1.6 and the loops alone take about
+2.5: the loops' sweep holds the step near 10 ps over all 120 ns, and every step then solves the
+whole core. Fix: the zero-input conversion is the bench
 ``timeout_residue``, and ``clock_timeout`` keeps the two loops.
 
 A zero input decided
@@ -324,3 +325,14 @@ sides, B9 and B8 first, then B7 (96C) and B6 (64C) the other way, and times the 
 deck gave 1.44 and 1.05 ns (``signoff sim signoff/sar_adc.toml dac_settle --corner ss_1v62_m40c``),
 since the VREF switch's overdrive is set by VREF and not by the supply. The residue printed by the
 converter remains the judge of each bit's window.
+
+A timeout at ss -40 C against the end margin
+--------------------------------------------
+
+With estimated loads for the wires between the blocks not yet drawn (20 fF on each TOP, 4 fF on
+each bit line) added to ``cells/sar_adc_core.spice``, the clean-clone ``signoff run`` gave an end
+margin of 9.9 ns at ss -40 C, under the specification's 10 ns. Two conversions of the DC set
+(inputs -380 and 380 mV) met a comparison that timed out, and each took 1.4 ns longer than the
+others, with a least window of 2.05 ns after the timeout against 2.5 ns after decisions. Without
+those loads no conversion of the set times out and the margin is 11.2 ns. The loads are left out
+until the margin covers a timeout at ss -40 C (``signoff/pending``).

@@ -40,8 +40,8 @@ VINN -50 ohm-> [sar_bootstrap]--TOPN--+          v             |
 Every figure below comes from the `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean
 clone of this tree (the run of `make check`), unless a line names another run. The capacitor array
 is its extraction from `layout/sar_cdac.py` (capacitance only); every other block is its schematic,
-the wires between blocks not yet drawn are estimated loads in `cells/sar_adc_core.spice`, and no
-mismatch sample is drawn unless a row says so. The converter benches co-simulate the logic
+the wires between blocks not yet drawn carry no load (see `signoff/pending`), and no mismatch sample
+is drawn unless a row says so. The converter benches co-simulate the logic
 through `d_cosim` with path delays from static timing of the synthesised netlist; the power bench
 runs the synthesised netlist as kit transistors. The real-number model is not built.
 
