@@ -62,7 +62,8 @@ The views are the extracted array with schematic blocks for the converter, conve
 sampler, dac_settle and timeout_residue benches, and schematics alone for comparator and
 clock_timeout. The codes of the DC set run from 13 to 1010 at tt (ideal 25 to 998): the gain is
 about 2.5% high, and the fit error is what the row judges. The power row holds at tt only; at ff the
-converter takes 491 uW. The project's own rows (`signoff/sar_adc.toml`) add:
+converter takes 491 uW. At ss -40 C a conversion that meets a timeout takes about 1.4 ns longer,
+which would leave about 9.9 ns of end margin; the DC set meets none (`signoff/pending`). The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
