@@ -74,7 +74,7 @@ def main():
     else:
         print(f"fit_error_lsb = {measure.fit_error(inputs / measure.LSB, codes):.3f}")
     for name, figure in (("residue_lsb", lambda: measure.worst_residue(residues)),
-                         ("code_lead_ns", lambda: measure.code_lead(dc_set) * 1e9)):
+                         ("code_ahead_ns", lambda: measure.code_ahead(dc_set) * 1e9)):
         try:
             print(f"{name} = {figure():.3f}")
         except ValueError as error:

@@ -166,7 +166,7 @@ with the top plates written out.
      - D was loaded on the edge that raised DONE and settled up to 1.07 ns after it.
      - serious
      - DONE is raised by a flop on the last step through kept buffers, after the code register.
-     - ``converter`` at every corner, row ``code_before_done`` (the lead of D before DONE, at
+     - ``converter`` at every corner, row ``code_before_done`` (the time by which D settles ahead of DONE, at
        least 0.1 ns).
    * - converter-cost, ci-overrun
      - The converter took 11 to 13 CPU minutes a corner, 145 of CI's 197, and with every part

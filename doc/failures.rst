@@ -211,7 +211,7 @@ after DONE rose (converter, ss -40 C), and a reader could not take D on DONE's r
 DONE now comes from a flop clocked by the same step through four kept ``buf_1``, so that it rises
 after the code register's outputs have settled. Static timing from the step gives D at 1.03, 2.15,
 1.99 and 0.69 ns and DONE at 1.33, 2.79, 2.55 and 0.89 ns (tt, ss -40 C, ss 85 C, ff), and the
-converter bench prints the lead of D before DONE (row ``code_before_done``). The loop is now
+converter bench prints the time by which D settles ahead of DONE (row ``code_before_done``). The loop is now
 stopped by a separate output, LAST, which rises with the last step, so the later DONE costs no
 comparison.
 

@@ -92,7 +92,7 @@ endmodule
 
 module sar_done_delay (input LOAD, CLEAR, output DONE);
 `ifdef SYNTHESIS
-  // a flop of the code register's kind, then a kept chain that gives D its lead at every corner
+  // a flop of the code register's kind, then a kept chain that lets D settle ahead of DONE at every corner
   wire loaded, delayed1, delayed2, delayed3;
   sky130_fd_sc_hd__dfrtp_1 flop (.D(1'b1), .CLK(LOAD), .RESET_B(~CLEAR), .Q(loaded));
   (* keep *) sky130_fd_sc_hd__buf_1 delay1 (.A(loaded), .X(delayed1));

@@ -238,18 +238,18 @@ def timeout_residues(time, waves, record):
     return after
 
 
-def code_lead(records):
+def code_ahead(records):
     """Smallest time by which the code's last change comes before DONE rises, over conversions that
     loaded a new code; a conversion with no DONE is an error."""
-    leads = []
+    aheads = []
     for number, record in enumerate(records, start=1):
         if record["done"] is None:
             raise ValueError(f"conversion {number} has no DONE")
         if record["code_lag"] is not None:
-            leads.append(-record["code_lag"])
-    if not leads:
+            aheads.append(-record["code_lag"])
+    if not aheads:
         raise ValueError("no conversion loaded a new code")
-    return min(leads)
+    return min(aheads)
 
 
 def unset_bits(switches):

@@ -362,19 +362,19 @@ def test_worst_residue_rejects_missing_comparisons(values):
         measure.worst_residue(values)
 
 
-def test_code_lead_takes_the_smallest_in_either_order():
+def test_code_ahead_takes_the_smallest_in_either_order():
     early = {"done": 1.0, "code_lag": -0.6e-9}
     close = {"done": 2.0, "code_lag": -0.2e-9}
     after = {"done": 3.0, "code_lag": 0.3e-9}
-    assert measure.code_lead([early, close]) == pytest.approx(0.2e-9)
-    assert measure.code_lead([close, early]) == pytest.approx(0.2e-9)
-    # D settling after DONE is a negative lead
-    assert measure.code_lead([early, after]) == pytest.approx(-0.3e-9)
-    assert measure.code_lead([early, {"done": 4.0, "code_lag": None}]) == pytest.approx(0.6e-9)
+    assert measure.code_ahead([early, close]) == pytest.approx(0.2e-9)
+    assert measure.code_ahead([close, early]) == pytest.approx(0.2e-9)
+    # D settling after DONE is a negative time ahead
+    assert measure.code_ahead([early, after]) == pytest.approx(-0.3e-9)
+    assert measure.code_ahead([early, {"done": 4.0, "code_lag": None}]) == pytest.approx(0.6e-9)
     with pytest.raises(ValueError):
-        measure.code_lead([early, {"done": None, "code_lag": None}])
+        measure.code_ahead([early, {"done": None, "code_lag": None}])
     with pytest.raises(ValueError):
-        measure.code_lead([{"done": 1.0, "code_lag": None}])
+        measure.code_ahead([{"done": 1.0, "code_lag": None}])
 
 
 def test_timeout_residues_read_the_comparison_after_each_timeout():

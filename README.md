@@ -68,7 +68,7 @@ which would leave about 9.9 ns of end margin; the DC set meets none (`signoff/pe
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
 | settled_residue: top plates' residue at a CLKC rise from comparison 4 (at most 0.5 LSB) | 0.34 LSB | 0.15 LSB | 0.37 LSB | 0.89 LSB, missed | converter |
-| code_before_done: lead of D before DONE (at least 0.1 ns) | 0.27 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
+| code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.27 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
 | timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.35 LSB | 0.29 LSB | 0.29 LSB | 1.12 LSB, missed | timeout_residue |
 | VCM switches' share of the tracking time constant (printed) | 5.7% | 9.4% | 8.3% | 1.0% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
@@ -203,7 +203,7 @@ long, which would take CI past its limit by about 40 CPU minutes. The converter 
 | `benches/` | ngspice decks (converter, power and their generator, sampler, comparator, dac_settle, clock_timeout, timeout_residue, the array's weight deck), their post scripts and the comparison of a converter run with its 10 ps reference |
 | `layout/` | `sar_cdac.py`, the gdstk script that draws the array, and the script that draws its PNG |
 | `crossings/` | the crossing runs of `make crossings`, their configuration and table |
-| `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, lead of D before DONE, decisions and STEP faults, agreement with a reference run |
+| `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, time by which D settles ahead of DONE, decisions and STEP faults, agreement with a reference run |
 | `signoff/` | `sar_adc.toml` (benches and the project's own rows), `sar_adc.limits.toml` (the specification's limits, a copy of the locked file), `sar_cdac.toml` (the drawn array alone, the project's limits) and `pending` |
 | `tests/` | pytest for the measurements, the self-checking logic bench with its reset test, and the planted faults (`tests/faults/`) |
 | `doc/` | the design review (`design_review.rst`) and the design failures met (`failures.rst`) |
