@@ -14,7 +14,7 @@ netlists: cells/sar_cdac.spice benches/converter.sp
 cells/sar_cdac.spice: cells/gen_cdac.py
 	$(PYTHON) cells/gen_cdac.py
 
-benches/converter.sp benches/converter_20m.sp benches/power.sp: benches/gen_converter.py sar/measure.py
+benches/converter.sp benches/converter_20m.sp benches/power.sp benches/timeout_residue.sp: benches/gen_converter.py sar/measure.py
 	$(PYTHON) benches/gen_converter.py
 
 gds: build/gds/sar_cdac.gds

@@ -201,7 +201,7 @@ long, which would take CI past its limit by about 40 CPU minutes. The converter 
 | `rtl/` | `sar_logic.sv`: one-hot sequencer, set-only UP and DN latches, correction and output register |
 | `logic/` | synthesis (Yosys), static timing of the path delays (OpenSTA) and the two views of the logic that the benches use, a timed `d_cosim` wrapper and the synthesised netlist as kit cells |
 | `sizing/` | Python that sizes the comparator and switches from gm/ID and delay tables made in ngspice on the kit |
-| `benches/` | ngspice decks (converter, power and their generator, sampler, comparator, dac_settle, clock_timeout, timeout_residue, the array's weight deck), their post scripts and the comparison of a converter run with its 10 ps reference |
+| `benches/` | ngspice decks (converter, power, timeout_residue and their generator, sampler, comparator, dac_settle, clock_timeout, the array's weight deck), their post scripts and the comparison of a converter run with its 10 ps reference |
 | `layout/` | `sar_cdac.py`, the gdstk script that draws the array, and the script that draws its PNG |
 | `crossings/` | the crossing runs of `make crossings`, their configuration and table |
 | `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, time by which D settles ahead of DONE, decisions and STEP faults, agreement with a reference run |
