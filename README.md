@@ -167,19 +167,19 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 27.7 minutes of wall time on 8 cores and 189.6 CPU
+`.ci/run` on a clean clone of this tree took 27.0 minutes of wall time on 8 cores and 188.9 CPU
 minutes (user and system time of the whole run, from the shell's `time`), against the project's
-limit of 200 (an earlier clean-clone run of the same benches took 181.9: the total moves with the
+limit of 200 (earlier clean-clone runs of the same benches took 181.9 and 189.6: the total moves with the
 machine's load). Per bench, from the times of the files in each run folder, with up to eight runs at once
 (wall minutes, each run on one thread):
 
 | Bench | Runs | Minutes, all runs | Architecture's CPU budget |
 |---|---|---|---|
-| converter (4 corners, 8 mismatch samples) | 12 | 120.3 (8.4 to 11.6 each) | 60 |
-| converter_20m (tt) | 1 | 9.0 | 4 |
-| power (4 corners) | 4 | 25.2 (4.8 to 8.1 each) | 16 |
-| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 29.5 | 20 |
-| planted circuit fault (sampler at ss -40 C) | 1 | 2.7 | part of 20 |
+| converter (4 corners, 8 mismatch samples) | 12 | 114.7 (8.8 to 10.9 each) | 60 |
+| converter_20m (tt) | 1 | 10.8 | 4 |
+| power (4 corners) | 4 | 24.3 (4.8 to 7.5 each) | 16 |
+| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 33.8 | 20 |
+| planted circuit fault (sampler at ss -40 C) | 1 | 2.2 | part of 20 |
 | array: extraction, DRC, LVS, weight deck, layout fault | | under 1 | 20 |
 
 The run-folder minutes are wall time, so they add up to more than the CPU total. The converter and power decks hold a 40 ps step from the last 5 ns
