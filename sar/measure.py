@@ -371,3 +371,56 @@ def agreement_failures(figures, bounds=AGREEMENT_BOUNDS):
         if not isinstance(value, (int, float)) or not value <= bound:
             failures.append(name)
     return failures
+
+
+def residue_fractions(time, waves, record, least_step_lsb=1.0):
+    """Part of the step into each comparison still unsettled at its CLKC rise: the top plates'
+    distance from their settled value (read as in residues) over the step from the previous
+    comparison's settled value, positive while the plates are still on their way. The first
+    comparison follows no step, and a step under least_step_lsb gives no fraction (None)."""
+    half = float(np.median(waves["supply"])) / 2
+    window = (time >= record["start"]) & (time <= record["next_rise"])
+    t = time[window]
+    top = waves["top"][window]
+    clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
+    moves = changes(t, waves["switches"][window])
+    fractions = []
+    previous = None
+    for clock in clkc_rises:
+        later = moves[moves > clock]
+        if not len(later):
+            fractions.append(None)
+            previous = None
+            continue
+        settled = float(np.interp(later[0] - SETTLED_BEFORE, t, top))
+        if previous is None or abs(settled - previous) < least_step_lsb * LSB:
+            fractions.append(None)
+        else:
+            fractions.append((settled - float(np.interp(clock, t, top))) / (settled - previous))
+        previous = settled
+    return fractions
+
+
+def loop_timing(time, waves, record):
+    """For each comparison of one conversion that VALID ended: how long VALID stayed high, when the
+    STEP after it rose and when the next CLKC rose, each from the VALID rise; a comparison with no
+    VALID, no STEP after it or no next CLKC rise is left out."""
+    half = float(np.median(waves["supply"])) / 2
+    window = (time >= record["start"]) & (time <= record["next_rise"])
+    t = time[window]
+    clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
+    valid_rises = crossings(t, waves["valid"][window], half, rising=True)
+    valid_falls = crossings(t, waves["valid"][window], half, rising=False)
+    step_rises = crossings(t, waves["step"][window], half, rising=True)
+    cycles = []
+    for clock, following in zip(clkc_rises[:-1], clkc_rises[1:]):
+        valid = valid_rises[(valid_rises > clock) & (valid_rises < following)]
+        if not len(valid):
+            continue
+        fall = valid_falls[valid_falls > valid[0]]
+        step = step_rises[(step_rises > valid[0]) & (step_rises < following)]
+        if not len(fall) or not len(step):
+            continue
+        cycles.append({"valid_width": fall[0] - valid[0], "valid_to_step": step[0] - valid[0],
+                       "step_to_clock": following - step[0]})
+    return cycles

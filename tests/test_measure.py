@@ -428,3 +428,42 @@ def test_check_decision_step(step, passes):
     else:
         with pytest.raises(ValueError):
             measure.check_decision_step(step)
+
+
+def test_residue_fractions_known_answer_for_either_sign():
+    steps = [100.0, -60.0, 40.0, -20.0, 10.0, 5.0, -2.0, 2.0, 1.5, 1.5, 0.0]
+    time, waves, record = residue_train(steps)
+    fractions = measure.residue_fractions(time, waves, record)
+    assert len(fractions) == 11
+    assert fractions[0] is None
+    # each rise leaves exp(-1 / 0.3) of its step, whatever the step's sign
+    left = np.exp(-1.0 / 0.3)
+    assert fractions[1:] == pytest.approx([left] * 10, abs=0.005)
+    # a longer window leaves less
+    longer = measure.residue_fractions(*residue_train(steps, window=2.0e-9))
+    assert longer[3] == pytest.approx(np.exp(-2.0 / 0.3), abs=0.002)
+
+
+def test_residue_fractions_skip_steps_under_the_least():
+    steps = [100.0, 0.5, 40.0] + [10.0] * 7 + [0.0]
+    fractions = measure.residue_fractions(*residue_train(steps))
+    assert fractions[2] is None
+    assert fractions[3] is not None
+
+
+def test_loop_timing_known_answer():
+    time, waves = waveforms([100, 200], step=0.01e-9)
+    record = measure.conversions(time, waves)[0]
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(4)]
+    waves["clkc"] = sum(square(time, clock, clock + 0.8e-9) for clock in clocks)
+    # comparison 2 times out: no VALID, its STEP at 2.5 ns
+    decided = [0, 2]
+    waves["valid"] = sum(square(time, clocks[k] + 0.8e-9, clocks[k] + 1.4e-9) for k in decided)
+    waves["step"] = (sum(square(time, clocks[k] + 1.6e-9, clocks[k] + 1.9e-9) for k in decided)
+                     + square(time, clocks[1] + 2.5e-9, clocks[1] + 2.8e-9))
+    cycles = measure.loop_timing(time, waves, record)
+    assert len(cycles) == 2
+    for cycle in cycles:
+        assert cycle["valid_width"] == pytest.approx(0.6e-9, abs=0.02e-9)
+        assert cycle["valid_to_step"] == pytest.approx(0.8e-9, abs=0.02e-9)
+        assert cycle["step_to_clock"] == pytest.approx(1.4e-9, abs=0.02e-9)
