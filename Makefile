@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
 
-.PHONY: all build netlists gds png converter reference compare check test signoff pending clean
+.PHONY: all build netlists gds png converter reference compare check test signoff pending clean linearity plots
 
 all: converter
 
@@ -45,6 +45,14 @@ compare: converter reference
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
+
+# the model's full-code DNL and INL at each corner, from the parameters of the last signoff run
+linearity:
+	$(PYTHON) model/linearity_report.py build/signoff/sar_adc/spec/model
+
+# the datasheet's plots, from the last signoff run and make linearity
+plots: png
+	$(PYTHON) doc/plots.py
 
 signoff: build
 	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/sar_cdac.toml || status=1; exit $$status
