@@ -7,7 +7,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model.run_model import load_params, parameter_lines  # noqa: E402
+
 BENCH = ROOT / "tests" / "logic" / "tb_sar_logic.sv"
+MODEL = ROOT / "model" / "sar_adc_model.sv"
+PARAMS = ROOT / "tests" / "cases" / "logic_bench_params.json"
+SEED = 1
 RTL = ROOT / "rtl" / "sar_logic.sv"
 NETLIST = ROOT / "build" / "logic" / "sar_logic.syn.v"
 RESULTS = ("failures", "unknown_outputs")
@@ -38,12 +44,18 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     defines, files = sources(args.netlist, args.unit_delay)
 
+    params = work / "logic_bench.params"
+    params.write_text(parameter_lines(load_params(PARAMS)))
+
     compiled = work / "tb_sar_logic.vvp"
-    command = ["iverilog", "-g2012", "-s", "tb_sar_logic", *defines, "-o", str(compiled), str(BENCH), *map(str, files)]
+    command = ["iverilog", "-g2012", "-s", "tb_sar_logic", *defines, "-o", str(compiled), str(BENCH), str(MODEL),
+               *map(str, files)]
     if subprocess.run(command, cwd=work).returncode != 0:
         sys.exit("iverilog failed")
 
-    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=work, capture_output=True, text=True)
+    # noiseless, so that the timeouts fall where the bench aims them; the model still needs a seed
+    plusargs = [f"+params={params}", f"+seed={SEED}", "+noiseless"]
+    run = subprocess.run(["vvp", "-n", str(compiled), *plusargs], cwd=work, capture_output=True, text=True)
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
     (work / "run.log").write_text(run.stdout + run.stderr)

@@ -2,25 +2,31 @@
 
 module tb_sar_logic;
 
+  localparam real LSB = 2.4 / 1024.0;
+  localparam real VCM = 0.6;
   localparam real CLKS_HIGH = 25.0;
   localparam real CLKS_LOW = 75.0;
-  localparam real START_DELAY = 1.0;
-  localparam real DECISION_DELAY = 0.8;
-  localparam real OUTPUT_AHEAD = 0.1;
-  localparam real VALID_WIDTH = 0.3;
-  localparam real STEP_GAP = 1.0;
-  localparam real STEP_WIDTH = 0.3;
-  localparam real SETTLE_DELAY = 1.0;
-  localparam real TIMEOUT = 2.5;
-  localparam real FREEZE_AHEAD = 0.4;
+  localparam real FREEZE_AHEAD = 0.2;
   localparam real RESET_WIDTH = 5.0;
   localparam real OUTPUT_DELAY = 2.0;
+  // the comparator of tests/cases/logic_bench_params.json regenerates slowly (0.22 ns), so a comparison
+  // times out below about 0.03 LSB of residue and the fastest decision (512 LSB) still takes 0.43 ns
+  localparam real NEAR_ZERO = 0.03;
   localparam int RANDOM_CONVERSIONS = 300;
   localparam int SEED = 12345;
 
-  logic CLKS, RST_N, STEP, VALID, OUTP, OUTN;
+  real near_zero_targets [5] = '{-0.1, -0.01, 0.0, 0.01, 0.1};
+
+  logic CLKS, RST_N;
+  logic [63:0] vinp, vinn, slope;
+  wire STEP, VALID, OUTP, OUTN;
+  wire [10:0] RAW, TIMED_OUT;
   wire [9:0] UP, DN, D;
   wire DONE, LAST;
+
+  sar_analog_model analog (.CLKS(CLKS), .RST_N(RST_N), .VINP(vinp), .VINN(vinn), .SLOPEP(slope),
+                           .SLOPEN(slope), .UP(UP), .DN(DN), .DONE(DONE), .LAST(LAST), .STEP(STEP),
+                           .VALID(VALID), .OUTP(OUTP), .OUTN(OUTN), .RAW(RAW), .TIMED_OUT(TIMED_OUT));
 
   sar_logic dut (.CLKS(CLKS), .RST_N(RST_N), .STEP(STEP), .VALID(VALID), .OUTP(OUTP), .OUTN(OUTN),
                  .UP(UP), .DN(DN), .D(D), .DONE(DONE), .LAST(LAST));
@@ -43,6 +49,7 @@ module tb_sar_logic;
   int done_rises = 0;
   real done_time = -1.0e9;
   real valid_time = -1.0e9;
+  real clock_time = -1.0e9;
   real landing_until = -1.0e9;
   real phase_start = 0.0;
   bit monitors_on = 0;
@@ -58,7 +65,32 @@ module tb_sar_logic;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // array and reference model
+  // differential input in LSB about VCM
+  task automatic set_input(real x);
+    vinp = $realtobits(VCM + x * LSB / 2.0);
+    vinn = $realtobits(VCM - x * LSB / 2.0);
+  endtask
+
+  // correction
+  function automatic int code_weight(int comparison);
+    case (comparison)
+      1: return 320;
+      2: return 256;
+      3: return 192;
+      default: return 1 << (11 - comparison);
+    endcase
+  endfunction
+
+  // a comparison that timed out counts as r = 0
+  function automatic int expected_code(logic [10:0] raw, logic [10:0] timed_out);
+    int code;
+    code = 0;
+    for (int n = 1; n <= 11; n++)
+      if (raw[11 - n] === 1'b1 && timed_out[11 - n] !== 1'b1) code += code_weight(n);
+    return code;
+  endfunction
+
+  // ideal array, in LSB
   function automatic real dac_weight(int index);
     case (index)
       9: return 160.0;
@@ -66,34 +98,6 @@ module tb_sar_logic;
       7: return 96.0;
       default: return 1.0 * (1 << index);
     endcase
-  endfunction
-
-  function automatic real residue(real x, logic [9:0] up, logic [9:0] dn);
-    real value;
-    value = x;
-    for (int index = 0; index < 10; index++) begin
-      if (up[index]) value += dac_weight(index);
-      if (dn[index]) value -= dac_weight(index);
-    end
-    return value;
-  endfunction
-
-  // a timed-out comparison counts as r = 0 and its capacitor moves up
-  function automatic int reference_code(real x, int timed_out);
-    real value;
-    int code;
-    bit decision;
-    value = x;
-    code = 0;
-    for (int n = 1; n <= 11; n++) begin
-      decision = n != timed_out && value > 0.0;
-      if (n == 11) code += decision;
-      else begin
-        code += decision * 2 * int'(dac_weight(10 - n));
-        value += decision ? -dac_weight(10 - n) : dac_weight(10 - n);
-      end
-    end
-    return code;
   endfunction
 
   function automatic real ideal_residue(real x, int comparison);
@@ -104,76 +108,41 @@ module tb_sar_logic;
     return value;
   endfunction
 
+  // the residue must not pass near the target earlier, so that the comparison aimed at is the first
   function automatic real input_for_residue(int comparison, real target);
     real x;
+    bit earlier;
     for (int count = 0; count <= 1024; count++) begin
       x = (count % 2 ? (count + 1) / 2 : -(count / 2)) + target;
-      if (magnitude(ideal_residue(x, comparison) - target) < 1.0e-6) return x;
+      earlier = 0;
+      for (int n = 1; n < comparison; n++)
+        if (magnitude(ideal_residue(x, n) - target) < 0.5) earlier = 1;
+      if (!earlier && magnitude(ideal_residue(x, comparison) - target) < 1.0e-6) return x;
     end
     return 1.0e9;
   endfunction
 
-  // comparator and clock generator
-  real x_input = 0.0;
-  real x_sampled = 0.0;
-  int timeout_at = 0;
-  int comparison = 0;
-  logic CLKC = 1'b0;
-
-  always @(negedge CLKS) x_sampled = x_input;
-
-  function automatic bit loop_enabled();
-    return CLKS === 1'b0 && RST_N === 1'b1 && DONE !== 1'b1;
+  // a timed-out bit moves up, and the residue can come back to zero further on
+  function automatic logic [10:0] ideal_timeouts(real x);
+    real value;
+    logic [10:0] timeouts;
+    value = x;
+    timeouts = '0;
+    for (int n = 1; n <= 11; n++) begin
+      timeouts[11 - n] = magnitude(value) < NEAR_ZERO;
+      if (n < 11)
+        value += value > 0.0 && !timeouts[11 - n] ? -dac_weight(10 - n) : dac_weight(10 - n);
+    end
+    return timeouts;
   endfunction
 
-  task automatic decide();
-    real value;
-    if ((^{UP, DN}) === 1'bx) begin
-      fail($sformatf("UP or DN unknown at comparison %0d (UP = %b, DN = %b)", comparison, UP, DN));
-      value = 0.0;
-    end
-    else value = residue(x_sampled, UP, DN);
-    OUTP = value > 0.0;
-    OUTN = !(value > 0.0);
-  endtask
-
-  task automatic pulse_step();
-    STEP = 1'b1;
-    #(STEP_WIDTH) STEP = 1'b0;
-  endtask
-
-  // a decision already started completes even if CLKS rises or RST_N falls
-  task automatic run_loop();
-    comparison = 0;
-    #(START_DELAY);
-    while (loop_enabled()) begin
-      comparison++;
-      CLKC = 1'b1;
-      if (comparison == timeout_at) begin
-        #(TIMEOUT) CLKC = 1'b0;
-        if (!loop_enabled()) break;
-        pulse_step();
-      end
-      else begin
-        #(DECISION_DELAY - OUTPUT_AHEAD) decide();
-        #(OUTPUT_AHEAD) VALID = 1'b1;
-        CLKC = 1'b0;
-        #(VALID_WIDTH) VALID = 1'b0;
-        #(STEP_GAP);
-        if (!loop_enabled()) break;
-        pulse_step();
-      end
-      #(SETTLE_DELAY);
-    end
-  endtask
-
-  // the loop also restarts when RST_N is released with CLKS low, and the logic must ignore it
-  initial forever begin
-    @(negedge CLKS or posedge RST_N);
-    if (CLKS === 1'b0 && RST_N === 1'b1) run_loop();
+  // monitors
+  always @(posedge analog.CLKC) begin
+    clock_time = $realtime;
+    if (monitors_on && (^{UP, DN}) === 1'bx)
+      fail($sformatf("UP or DN unknown at comparison %0d (UP = %b, DN = %b)", analog.comparison, UP, DN));
   end
 
-  // monitors
   always @(UP or DN)
     if (monitors_on) begin
       if (CLKS === 1'b1 && RST_N !== 1'b0 && $realtime > landing_until)
@@ -227,11 +196,10 @@ module tb_sar_logic;
     phase_start = $realtime;
   endtask
 
-  task automatic high_phase(real x, int timed_out, string name);
+  task automatic high_phase(real x, string name);
     CLKS = 1'b1;
     quiet = 0;
-    x_input = x;
-    timeout_at = timed_out;
+    set_input(x);
     #(CLKS_HIGH);
     case_name = name;
     start_low_phase();
@@ -241,32 +209,45 @@ module tb_sar_logic;
     if ($realtime < phase_start + CLKS_LOW) #(phase_start + CLKS_LOW - $realtime);
   endtask
 
-  task automatic check_code(real x, int timed_out, bit bounded);
+  task automatic check_code(real x);
     int expected;
-    expected = reference_code(x, timed_out);
     if (done_rises != 1) fail($sformatf("DONE rose %0d times", done_rises));
-    if (D !== expected) fail($sformatf("D = %0d, expected %0d", D, expected));
-    else if (bounded && magnitude(D - (x + 511.5)) > 1.0)
+    if ((^{RAW, TIMED_OUT}) === 1'bx) fail($sformatf("RAW = %b, TIMED_OUT = %b unknown", RAW, TIMED_OUT));
+    expected = expected_code(RAW, TIMED_OUT);
+    if (D !== expected)
+      fail($sformatf("D = %0d, expected %0d (RAW = %b, TIMED_OUT = %b)", D, expected, RAW, TIMED_OUT));
+    else if (magnitude(D - (x + 511.5)) > 1.0)
       fail($sformatf("D = %0d is more than 1 from x + 511.5", D));
   endtask
 
-  task automatic convert(real x, int timed_out, bit bounded, string name);
-    high_phase(x, timed_out, name);
+  task automatic convert(real x, string name);
+    high_phase(x, name);
     finish_low_phase();
-    check_code(x, timed_out, bounded);
+    check_code(x);
+  endtask
+
+  task automatic convert_near_zero(int n, real target);
+    real x;
+    logic [10:0] expected;
+    x = input_for_residue(n, target);
+    expected = ideal_timeouts(x);
+    convert(x, $sformatf("residue %0.2f at comparison %0d, x = %0.2f", target, n, x));
+    if (expected[11 - n] !== (magnitude(target) < NEAR_ZERO))
+      fail("the bench's ideal residue misses the comparison aimed at");
+    if (TIMED_OUT !== expected) fail($sformatf("TIMED_OUT = %b, expected %b", TIMED_OUT, expected));
   endtask
 
   // point 0 waits for CLKC, 1 for VALID rising and 2 for VALID falling
   task automatic wait_comparison(int n, int point);
     fork
       if (n > 11) @(posedge DONE);
-      else if (point == 0) do @(posedge CLKC); while (comparison != n);
-      else if (point == 1) do @(posedge VALID); while (comparison != n);
-      else do @(negedge VALID); while (comparison != n);
+      else if (point == 0) do @(posedge analog.CLKC); while (analog.comparison != n);
+      else if (point == 1) do @(posedge VALID); while (analog.comparison != n);
+      else do @(negedge VALID); while (analog.comparison != n);
       #(CLKS_LOW);
     join_any
     disable fork;
-    if (n > 11 ? DONE !== 1'b1 : comparison != n) fail($sformatf("comparison %0d never reached", n));
+    if (n > 11 ? DONE !== 1'b1 : analog.comparison != n) fail($sformatf("comparison %0d never reached", n));
   endtask
 
   task automatic freeze(int n, int point);
@@ -274,13 +255,16 @@ module tb_sar_logic;
     if (point == 0) name = $sformatf("freeze before VALID of comparison %0d", n);
     else if (point == 1) name = $sformatf("freeze while VALID of comparison %0d is high", n);
     else name = $sformatf("freeze after VALID of comparison %0d", n);
-    high_phase(300.3, 0, name);
+    high_phase(300.3, name);
     wait_comparison(n, point);
-    if (point == 0) #(FREEZE_AHEAD);
-    else if (point == 1) #(VALID_WIDTH / 3);
-    else #(STEP_GAP / 2);
+    if (point == 0) begin
+      #(FREEZE_AHEAD);
+      if (valid_time > clock_time) fail("VALID rose ahead of the freeze");
+    end
+    else if (point == 1) #(analog.valid_width / 3.0);
+    else #((analog.valid_to_step - analog.valid_width) / 2.0);
     CLKS = 1'b1;
-    x_input = -150.6;
+    set_input(-150.6);
     #(CLKS_HIGH);
     if (done_rises != 0) fail("DONE rose in a frozen conversion");
     case_name = {name, ", next phase"};
@@ -288,7 +272,7 @@ module tb_sar_logic;
     // with nothing latched yet, the next phase may either convert or be held clear
     if (n == 1 && point == 0) begin
       finish_low_phase();
-      if (done_rises != 0) check_code(-150.6, 0, 1);
+      if (done_rises != 0) check_code(-150.6);
       else if (UP !== 10'd0 || DN !== 10'd0) fail($sformatf("UP = %b, DN = %b not cleared", UP, DN));
     end
     else begin
@@ -299,14 +283,14 @@ module tb_sar_logic;
       finish_low_phase();
       if (done_rises != 0) fail("DONE rose in the phase after a frozen conversion");
     end
-    convert(-150.6, 0, 1, {name, ", recovery"});
+    convert(-150.6, {name, ", recovery"});
   endtask
 
   task automatic reset_during(int n);
     string name;
     if (n > 11) name = "reset after DONE";
     else name = $sformatf("reset at comparison %0d", n);
-    high_phase(-300.3, 0, name);
+    high_phase(-300.3, name);
     wait_comparison(n, 0);
     #(FREEZE_AHEAD) RST_N = 1'b0;
     #(OUTPUT_DELAY);
@@ -318,7 +302,7 @@ module tb_sar_logic;
     quiet_reason = "after RST_N was released with CLKS low";
     finish_low_phase();
     if (done_rises != 0) fail("DONE rose after RST_N was released with CLKS low");
-    convert(200.7, 0, 1, {name, ", recovery"});
+    convert(200.7, {name, ", recovery"});
   endtask
 
   function automatic int unknown_bits(logic [31:0] outputs);
@@ -353,48 +337,38 @@ module tb_sar_logic;
   initial begin
     int seed;
     real x;
-    real target;
 
-    STEP = 1'b0;
-    VALID = 1'b0;
+    slope = $realtobits(0.0);
+    set_input(0.0);
     #1 CLKS = 1'b1;
     #1 RST_N = 1'b0;
     #8 RST_N = 1'b1;
     #10 monitors_on = 1;
 
-    case_name = "reference model";
-    if (reference_code(0.0, 0) != 511) fail("x = 0 should give 511");
-    if (reference_code(0.4, 0) != 512) fail("x = 0.4 should give 512");
-    if (reference_code(300.3, 0) != 812) fail("x = 300.3 should give 812");
-    if (reference_code(-100.2, 0) != 411) fail("x = -100.2 should give 411");
-    if (reference_code(-511.6, 0) != 0) fail("x = -511.6 should give 0");
-    if (reference_code(511.6, 0) != 1023) fail("x = 511.6 should give 1023");
+    case_name = "correction";
+    if (expected_code('0, '0) != 0) fail("no decisions should give 0");
+    if (expected_code('1, '0) != 1023) fail("every decision should give 1023");
+    if (expected_code(11'b10000000000, '0) != 320) fail("r1 alone should give 320");
+    if (expected_code(11'b00010000000, '0) != 128) fail("r4 alone should give 128");
+    if (expected_code('1, 11'b01000000001) != 766) fail("timeouts at comparisons 2 and 11 should give 766");
 
-    convert(0.0, 0, 1, "first after reset");
-    convert(-512.0, 0, 1, "x = -512");
-    convert(-511.6, 0, 1, "x = -511.6");
-    convert(-0.4, 0, 1, "x = -0.4");
-    convert(0.4, 0, 1, "x = 0.4");
-    convert(511.6, 0, 1, "x = 511.6");
-    convert(512.0, 0, 1, "x = 512");
+    convert(0.0, "first after reset");
+    convert(-512.0, "x = -512");
+    convert(-511.6, "x = -511.6");
+    convert(-0.4, "x = -0.4");
+    convert(0.4, "x = 0.4");
+    convert(511.6, "x = 511.6");
+    convert(512.0, "x = 512");
 
     seed = SEED;
     for (int count = 0; count < RANDOM_CONVERSIONS; count++) begin
       x = (int'($unsigned($random(seed)) % 1024001) - 512000) / 1000.0;
-      convert(x, 0, 1, $sformatf("random %0d, x = %0.3f", count, x));
+      convert(x, $sformatf("random %0d, x = %0.3f", count, x));
     end
 
-    // forced timeouts
-    // A real timeout only happens with the residue below the comparator's resolution, so the bound
-    // on the code is skipped where the timed-out residue at zero input is far from zero.
+    // timeouts where the residue is near zero, and none a tenth of an LSB away
     for (int n = 1; n <= 11; n++)
-      for (int sign = -1; sign <= 1; sign++) begin
-        target = 0.4 * sign;
-        convert(target, n, magnitude(ideal_residue(target, n)) < 0.5,
-                $sformatf("timeout at comparison %0d, x = %0.1f", n, target));
-        x = input_for_residue(n, target);
-        convert(x, n, 1, $sformatf("timeout at comparison %0d, residue %0.1f, x = %0.1f", n, target, x));
-      end
+      foreach (near_zero_targets[index]) convert_near_zero(n, near_zero_targets[index]);
 
     for (int n = 1; n <= 11; n++) begin
       freeze(n, 0);
