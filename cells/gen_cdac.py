@@ -4,6 +4,9 @@ import pathlib
 
 WEIGHTS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 UNIT_UM = 2.0
+# the smaller units that layout/sar_cdac.py draws in B9
+TRIM_UNITS = {"B9": 2}
+TRIM_UM = 1.9
 
 
 def netlist():
@@ -16,7 +19,8 @@ def netlist():
     for bit, weight in zip(bits, WEIGHTS):
         lines.append(f"* {bit} {weight} units")
         for unit in range(weight):
-            lines.append(f"XC{bit}_{unit:03d} TOP {bit} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}")
+            size = TRIM_UM if unit < TRIM_UNITS.get(bit, 0) else UNIT_UM
+            lines.append(f"XC{bit}_{unit:03d} TOP {bit} sky130_fd_pr__cap_mim_m3_1 w={size} l={size}")
     lines.append("* termination")
     lines.append(f"XCBT_000 TOP BT sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}")
     lines.append(".ends sar_cdac")

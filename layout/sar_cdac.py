@@ -20,6 +20,11 @@ ROWS = 32
 
 # unit and pitches, um
 CAP = 2.0
+# A redundant bit whose weight is above its correction weight makes the code fall by one where its
+# comparison changes, so B9 (extracted at 320.1 LSB) has two units drawn smaller, about 1.7 fF or
+# 0.35 LSB less, which keeps it below 320 under mismatch. Two units of a pair about the centre.
+TRIM_UNITS = {"B9": 2}
+TRIM_CAP = 1.9
 PLATE = 0.14
 TAB = 0.6
 ROW_PITCH = 3.5
@@ -100,6 +105,20 @@ def placement():
     return grid
 
 
+def trimmed(grid):
+    """Positions of the smaller units: for each trimmed bit, the pairs of its units nearest the centre."""
+    middle = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    chosen = set()
+    for bit, count in TRIM_UNITS.items():
+        positions = sorted((position for position, name in grid.items() if name == bit),
+                           key=lambda item: ((item[0] - middle[0]) ** 2 + (item[1] - middle[1]) ** 2, item))
+        for position in positions:
+            if len([item for item in chosen if grid[item] == bit]) >= count:
+                break
+            chosen |= {position, (COLUMNS - 1 - position[0], ROWS - 1 - position[1])}
+    return chosen
+
+
 class Drawing:
     def __init__(self):
         self.shapes = []
@@ -130,9 +149,10 @@ def track_width(bit):
     return TRACK_W.get(bit, NARROW)
 
 
-def unit(drawing, x, y, tab_right, dummy):
+def unit(drawing, x, y, tab_right, dummy, size=CAP):
     """One MIM unit, capm at (x, y); returns the centre of its bottom plate's via stack."""
-    drawing.box(CAPM, x, y, x + CAP, y + CAP)
+    inset = (CAP - size) / 2
+    drawing.box(CAPM, x + inset, y + inset, x + CAP - inset, y + CAP - inset)
     tab_x = x + CAP + TAB if tab_right else x - TAB
     drawing.box(MET3, x - PLATE, y - PLATE, x + CAP + PLATE, y + CAP + PLATE)
     drawing.box(MET3, tab_x, y - PLATE, x + CAP / 2, y + CAP + PLATE)
@@ -239,10 +259,12 @@ def build():
 
     # units, with the ring of dummies
     stacks = {}
+    smaller = trimmed(grid)
     for column in column_x:
         for row in range(-1, ROWS + 1):
             dummy = column in (-1, COLUMNS) or row in (-1, ROWS)
-            stack = unit(drawing, column_x[column], row_y(row), tab_right[column], dummy)
+            size = TRIM_CAP if (column, row) in smaller else CAP
+            stack = unit(drawing, column_x[column], row_y(row), tab_right[column], dummy, size)
             if stack:
                 stacks[(column, row)] = stack
 

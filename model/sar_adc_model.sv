@@ -135,10 +135,12 @@ module sar_analog_model (input CLKS, RST_N,
 
   // comparator: offset, noise and regeneration time
   function automatic real decision_time(real input_v);
-    real magnitude;
+    real magnitude, delay;
     magnitude = input_v < 0.0 ? -input_v : input_v;
     if (magnitude < 1.0e-9) magnitude = 1.0e-9;
-    return decision_1lsb + regeneration_tau * $ln(LSB / magnitude);
+    delay = decision_1lsb + regeneration_tau * $ln(LSB / magnitude);
+    // the two-point fit runs below zero far above 16 LSB, where the latch is fastest anyway
+    return delay < 2 * OUTPUT_AHEAD ? 2 * OUTPUT_AHEAD : delay;
   endfunction
 
   function automatic bit loop_enabled();
