@@ -336,3 +336,22 @@ margin of 9.9 ns at ss -40 C, under the specification's 10 ns. Two conversions o
 others, with a least window of 2.05 ns after the timeout against 2.5 ns after decisions. Without
 those loads no conversion of the set times out and the margin is 11.2 ns. The loads are left out
 until the margin covers a timeout at ss -40 C (``signoff/pending``).
+
+The code fell by one at mid-scale
+---------------------------------
+
+The first runs of the model bench printed one code reversal on the noiseless ramp at tt and ff
+(``signoff sim signoff/sar_adc.toml model --corner CORNER``), and ``model_mismatch`` printed one in
+six of its eight samples, each where the code passes from 512 to 511 next to the first comparison's
+threshold. The weights deck put B9 of the extracted array at 320.12 LSB against its correction
+weight of 320, and the samples at 320.08 to 320.15. A redundant bit whose weight is above its
+correction weight makes the code fall where its comparison changes sign, by the excess, so the
+ramp in eighth-LSB steps finds a place where the two paths round to codes one apart.
+
+Two B9 units of a pair about the centre are now drawn 1.9 um square (``layout/sar_cdac.py``,
+``cells/gen_cdac.py``), which takes about 1.7 fF from B9 and leaves it 0.2 to 0.3 LSB under 320,
+so the mid-scale step is a wider code and never a fall. With the same model parameters but B9
+lowered by that much, every one of the nine ramps above ran without a reversal, and the redrawn
+array gave none in the eight samples of ``signoff sim signoff/sar_adc.toml model_mismatch --corner
+tt_1v80_25c --samples 8``. The array's weight row stays met (0.11 LSB worst at tt, ``signoff run
+signoff/sar_cdac.toml``).
