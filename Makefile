@@ -2,6 +2,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
+# at most four runs at once, since CI is bounded by its CPU time: whole-converter runs took 8.8 to
+# 10.9 CPU minutes each with eight at once on eight cores, and about 7 to 8 with fewer
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: all build netlists gds png converter reference compare check test signoff pending clean linearity plots
 
@@ -55,7 +58,7 @@ plots: png
 	$(PYTHON) doc/plots.py
 
 signoff: build
-	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/sar_cdac.toml || status=1; exit $$status
+	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; signoff run -j $(JOBS) signoff/sar_cdac.toml || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending (open rows and parts not yet built):"

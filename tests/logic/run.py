@@ -16,26 +16,29 @@ PARAMS = ROOT / "tests" / "cases" / "logic_bench_params.json"
 SEED = 1
 RTL = ROOT / "rtl" / "sar_logic.sv"
 NETLIST = ROOT / "build" / "logic" / "sar_logic.syn.v"
+# the netlist that the ORFS flow routed (flow/run.sh)
+ROUTED = ROOT / "build" / "flow" / "results" / "sky130hd" / "sar_logic" / "base" / "6_final.v"
 RESULTS = ("failures", "unknown_outputs")
 
 
 def sources(netlist, unit_delay):
     if netlist == "rtl":
         return [], [RTL]
-    if not NETLIST.exists():
-        sys.exit(f"{NETLIST} is missing, run 'mkdir -p build/logic && TMPDIR=/tmp yosys -c logic/synth.tcl' first")
+    gates = ROUTED if netlist == "routed" else NETLIST
+    if not gates.exists():
+        sys.exit(f"{gates} is missing, run 'make logic' first")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         sys.exit("PDK_ROOT is not set")
     models = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     defines = ["-DFUNCTIONAL", f"-DUNIT_DELAY=#{unit_delay}"]
-    return defines, [NETLIST, models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    return defines, [gates, models / "primitives.v", models / "sky130_fd_sc_hd.v"]
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run the sar_logic testbench in Icarus Verilog.")
-    parser.add_argument("--netlist", choices=("rtl", "gates"), default="rtl")
-    parser.add_argument("--work", type=Path, help="run folder (default build/logic/tb_rtl or build/logic/tb_gates)")
+    parser.add_argument("--netlist", choices=("rtl", "gates", "routed"), default="rtl")
+    parser.add_argument("--work", type=Path, help="run folder (default build/logic/tb_NETLIST)")
     # the kit's cells put this delay on every flop and latch and none on gates
     parser.add_argument("--unit-delay", default="0.3", help="cell delay in ns for the gate netlist (default 0.3)")
     args = parser.parse_args()
