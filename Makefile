@@ -2,9 +2,10 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
-# at most four runs at once, since CI is bounded by its CPU time: whole-converter runs took 8.8 to
-# 10.9 CPU minutes each with eight at once on eight cores, and about 7 to 8 with fewer
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# at most three runs at once, since CI is bounded by its CPU time: a whole-converter run took 9.6 CPU
+# minutes on average with eight at once on eight cores, 9.1 with four or five and about 7.8 with
+# one to three
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
 
 .PHONY: all build netlists gds png converter reference compare check test signoff pending clean linearity plots
 

@@ -95,7 +95,8 @@ xswitch_n n_b9 n_b8 n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 n_up9 n_up8 n_up7 n_
 
 .control
 save v(vdd) v(topp) v(topn) v(p_up7) v(p_dn6)
-tran 5p 60n
+* steps up to 20 ps: a 5 ps bound moved settle_ns by 0.2 ps in three times the CPU time
+tran 5p 60n 0 20p
 let half = v(vdd)[0] / 2
 let band = 2.4 / 1024 / 2
 let top = v(topp) - v(topn)

@@ -83,7 +83,8 @@ xdirect step_inp step_inn clks_source vdd direct_front
 .control
 save v(vdd) v(xstep.topp) v(xstep.topn) v(xfinal.topp) v(xfinal.topn) v(xdirect.topp) v(xdirect.topn)
 save v(xfinal.xcore.clks)
-tran 10p 70n
+* steps up to 100 ps: a 10 ps bound gave the same figures in 2.6 times the CPU time
+tran 10p 70n 0 100p
 
 let half = v(vdd)[0] / 2
 let lsb = 2.4 / 1024

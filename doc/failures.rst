@@ -355,3 +355,63 @@ lowered by that much, every one of the nine ramps above ran without a reversal, 
 array gave none in the eight samples of ``signoff sim signoff/sar_adc.toml model_mismatch --corner
 tt_1v80_25c --samples 8``. The array's weight row stays met (0.11 LSB worst at tt, ``signoff run
 signoff/sar_cdac.toml``).
+
+The logic's path from VALID to UP and DN
+----------------------------------------
+
+The flow bench times the routed logic at ss_n40C_1v60 and ff_100C_1v95 with a 5% derate. Its
+setup slack is set by the paths from VALID through a decision latch to UP and DN, which the SDC
+bounds by what the settling window allows. Three attempts, each a full flow and the flow bench
+(``make build``, ``signoff sim signoff/sar_adc.toml flow --corner tt_1v80_25c``):
+
+#. ORFS's own synthesis of the RTL, with the bound taken from the timing table (the cycle less
+   the decision, the 96C settling and the drive from the logic's output to the switch gate, 0.57
+   ns slow and 0.15 ns fast): -1.75 ns slow, -0.54 ns fast. That synthesis put VALID two or three
+   gates ahead of the latches, where ``logic/synth.tcl`` puts one, and its routed netlist was a
+   different circuit from the one the power bench runs as transistors.
+#. The flow given the netlist of ``logic/synth.tcl`` (``SYNTH_NETLIST_FILES``), same bound:
+   -1.46 and -0.47 ns. The table's share for the logic is shorter than any latch, so no edit of
+   the logic could meet it.
+#. The bound from the clock generator's own copy of the path (``flow/replica_copy.v``: the set
+   gate, the latch and the adder's load, timed by ``flow/replica.tcl`` at each corner, less 5%
+   for a fast copy), which is where the settling window really starts: 1.04 ns slow and 0.31 ns
+   fast. Slack -0.98 and -0.31 ns.
+
+In the third, VALID to DN[0] takes 2.03 ns at the slow corner: 0.47 ns in the buffer that the
+flow puts on VALID for its fan-out of 21 gates, 0.33 ns in the latch's gate, 0.82 ns in the
+latch and 0.21 ns in an output buffer. The copy in the clock generator has neither the fan-out
+nor the output buffer, so the window starts up to a nanosecond before the bits switch at ss -40
+C. The converter runs with the co-simulated logic (path delays from the synthesised netlist)
+still meet the residue rows at tt and both ss corners, since the settling replica carries its own
+margin. Closing the slack needs the copy to carry VALID's buffer and the output buffer, at about
+0.7 ns a comparison at ss -40 C against an end margin of 11.2 ns, or a logic that drives the
+latches' gates from VALID through one strong gate. Both rows stay in ``signoff/pending``.
+
+Path delays from the routed netlist
+-----------------------------------
+
+With the routed netlist of ORFS's own synthesis the wrapper's path delays grew by 20 to 40%
+(VALID to UP or DN 0.78 to 1.01 ns at tt, 1.73 to 2.21 ns at ss -40 C). At tt the codes were
+unchanged, but the least window fell from 1.69 to 1.45 ns and ``settled_residue`` rose to 0.99
+LSB, and ``timeout_settled_residue`` was missed at every corner. At both ss corners DONE's fall,
+now 2.2 to 2.4 ns after CLKS rose, came inside an idle step of 0.5 ns, longer than the 0.3 ns
+latency that ``logic/cosim.py`` gives d_cosim, so Icarus was asked to go back in time at ss -40 C
+and DONE stayed high through CLKS at ss 85 C. The wrapper keeps the synthesised netlist's delays,
+and the flow now routes that netlist; putting its routed delays into the wrapper needs the idle
+step under the latency first (``signoff/pending``, cosim-routed-delays).
+
+CI over its CPU limit with the model bench
+------------------------------------------
+
+The model bench runs the converter bench's deck once at each corner, so the clean-clone CI run
+holds 16 whole-converter runs. With four runs at once it took 211 CPU minutes, over the limit of
+200: the converter 109.5 (7.7 to 9.9 a run), the model 34.8, power 21.5, the sampler 9.6 and
+clock_timeout 9.0 (run-folder minutes). A deck for the model paced at 40 ps only while CLKC is
+high, and at 200 ps elsewhere in a conversion, took 6% fewer time points and no less CPU time: the
+circuit's own error control sets the step, and ngspice rejected 27% of its time points and spent
+two thirds of its time loading devices (``rusage all`` on the first 230 ns), so it was dropped.
+Raising trtol changed nothing, since XSPICE lowers it, and Gear integration took 1.3 times as
+long. The sampler and settling decks had their largest step bound by their print step (10 and 5
+ps); bounds of 100 and 20 ps give the same figures (error_lsb 0.0072533 LSB at ss -40 C either
+way, settle_ns 1.50398 against 1.50376 ns) in 38% and 33% of the time. CI now runs three benches
+at once, where a whole-converter run took about 7.8 CPU minutes against 9.6 with eight at once.

@@ -184,16 +184,20 @@ def cycle_timing(time, waves, record):
     return cycles
 
 
+def top_plates(time, waves, record):
+    """Time, top plates' differential, CLKC rises and switch changes within one conversion."""
+    half = float(np.median(waves["supply"])) / 2
+    window = (time >= record["start"]) & (time <= record["next_rise"])
+    t = time[window]
+    return t, waves["top"][window], crossings(t, waves["clkc"][window], half, rising=True), \
+        changes(t, waves["switches"][window])
+
+
 def residues(time, waves, record):
     """Top plates' differential at each CLKC rise of one conversion against its settled value, read
     just before the next change of the switch word, in LSB. The comparison that meets a residue is
     the one that the rise starts; a rise with no later switch change in the conversion gets None."""
-    half = float(np.median(waves["supply"])) / 2
-    window = (time >= record["start"]) & (time <= record["next_rise"])
-    t = time[window]
-    top = waves["top"][window]
-    clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
-    moves = changes(t, waves["switches"][window])
+    t, top, clkc_rises, moves = top_plates(time, waves, record)
     values = []
     for clock in clkc_rises:
         later = moves[moves > clock]
@@ -378,12 +382,7 @@ def residue_fractions(time, waves, record, least_step_lsb=1.0):
     distance from their settled value (read as in residues) over the step from the previous
     comparison's settled value, positive while the plates are still on their way. The first
     comparison follows no step, and a step under least_step_lsb gives no fraction (None)."""
-    half = float(np.median(waves["supply"])) / 2
-    window = (time >= record["start"]) & (time <= record["next_rise"])
-    t = time[window]
-    top = waves["top"][window]
-    clkc_rises = crossings(t, waves["clkc"][window], half, rising=True)
-    moves = changes(t, waves["switches"][window])
+    t, top, clkc_rises, moves = top_plates(time, waves, record)
     fractions = []
     previous = None
     for clock in clkc_rises:
