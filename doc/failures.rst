@@ -415,3 +415,16 @@ long. The sampler and settling decks had their largest step bound by their print
 ps); bounds of 100 and 20 ps give the same figures (error_lsb 0.0072533 LSB at ss -40 C either
 way, settle_ns 1.50398 against 1.50376 ns) in 38% and 33% of the time. CI now runs three benches
 at once, where a whole-converter run took about 7.8 CPU minutes against 9.6 with eight at once.
+
+A fall at mid-scale left at ff
+------------------------------
+
+``make linearity`` on the parameters of the clean-clone CI run (a ramp in 1/16-LSB steps, noise
+off) found no reversal at tt and at both ss corners and one at ff, where the code goes from 512 to
+511 between -0.0625 and 0 LSB as the first comparison changes sign. The model at ff takes from its
+whole-converter run residue fractions of 0.027, 0.019, -0.054 and 0.018 of the step at comparisons
+8 to 11, the unsettled top plates that also miss ``settled_residue`` there, so the last decisions
+move by up to 0.2 LSB with the direction of the step before them, and the two paths at mid-scale
+end 0.2 LSB further apart than B9's trim allows for. The row's ramp in eighth-LSB steps passes
+between the two points. It stays listed in ``signoff/pending`` with the ff settling; a third
+smaller B9 unit would widen the margin at the cost of a wider mid-scale code.

@@ -1,0 +1,220 @@
+# saker-sar: 10-bit 10 MS/s SAR ADC for SKY130
+
+saker-sar is a fully differential 10-bit successive-approximation ADC hard macro for a SKY130
+microcontroller, on 1.8 V devices and `sky130_fd_sc_hd` logic. Bootstrapped switches sample the
+input on the top plates of two MIM capacitor arrays, the bottom plates use VCM-based switching,
+and a sub-radix-2 array (160, 128, 96, 64, 32, 16, 8, 4, 2 and 1 units and a 1-unit
+termination) with eleven comparisons and digital correction gives each code. A self-timed clock
+generator paces the comparisons from the comparator's VALID, so CLKS is the only clock.
+
+Every figure below names its view: **model** (the real-number model with its parameters from
+block simulations at the corner), **schematic** (transistor-level blocks with the extracted
+capacitor array) or **logic** (Icarus or OpenSTA). Unless a line says otherwise, figures come from
+the `signoff run signoff/sar_adc.toml` of the clean-clone CI run recorded in the README (the run of
+`make check`). No block but the capacitor array is drawn, and no figure comes from an extracted
+layout of the whole macro.
+
+## Features
+
+- 10 bits, 10 MS/s, one CLKS clock: high tracks, the falling edge samples and starts the conversion
+- 2.4 Vpp differential input range at a 0.6 V common mode, 1 LSB = 2.34 mV
+- VREF = 1.2 V and VCM = 0.6 V from outside buffers
+- one supply of 1.62 to 1.98 V, -40 to 85 C
+- SNDR near Nyquist 59.5 dB at the worst corner (model)
+- 391 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic)
+- D[9:0] settled ahead of DONE's rising edge; asynchronous reset RST_N
+
+## Block diagram
+
+```
+VINP -50 ohm-> [sar_bootstrap]--TOPP--+--[sar_cdac P]--B--[sar_dac_switches P]--VREF VCM VSS
+                                      |                            ^
+                               [sar_comparator]--OUTP OUTN VALID   | UP[9:0] DN[9:0], swapped on N
+                                      |              |             |
+VINN -50 ohm-> [sar_bootstrap]--TOPN--+      [sar_clockgen]--STEP--[sar_logic]--D[9:0] DONE
+                                      |        ^       |CLKC          ^
+                                      +--[sar_cdac N]  CLKS DONE      CLKS RST_N
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VINP, VINN | analog in | 0 to 1.2 V each, 0.6 V common mode | differential input |
+| VREF | analog in | 1.2 V | reference, from an outside buffer |
+| VCM | analog in | 0.6 V | bottom-plate common mode, from an outside buffer |
+| CLKS | in | VDD logic | high tracks the input, the falling edge samples and starts a conversion |
+| RST_N | in | VDD logic | asynchronous reset while low: D = 0, DONE = 0, DAC at VCM, loop stopped |
+| D[9:0] | out | VDD logic | corrected code, offset binary, valid from DONE rising until the next DONE rising |
+| DONE | out | VDD logic | rises when D is loaded, falls at the next CLKS rising edge |
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
+
+The code is D = 320 r1 + 256 r2 + 192 r3 + 128 r4 + 64 r5 + 32 r6 + 16 r7 + 8 r8 + 4 r9 + 2 r10
++ r11 from the eleven raw decisions, 0 to 1023, with 512 just above zero input.
+
+## Electrical characteristics
+
+Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and capacitance), ff
+1.98 V 85 C (low). Min and max are over the four corners unless a line names one.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | View, run |
+|---|---|---|---|---|---|---|
+| Resolution | | | 10 | | bits | |
+| Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
+| Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
+| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.5 | 60.4 | 61.2 | dB | model, model bench |
+| SFDR | same | 80.3 | 82.7 | 83.9 | dB | model, model bench |
+| SNR | same | 59.6 | 60.5 | 61.2 | dB | model, model bench log |
+| THD | same | -82.1 | -81.7 | -78.1 | dBc | model, model bench log |
+| DNL | 1/16-LSB ramp, noise off | -0.23 | -0.10 to 0.15 | 0.29 | LSB | model, make linearity |
+| INL, end points | same | -0.26 | -0.22 to 0.22 | 0.28 | LSB | model, make linearity |
+| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.29 | 0.29 | 0.45 | LSB | schematic, converter |
+| same, eight mismatch samples at tt | | 0.46 | | 0.78 | LSB | schematic, converter |
+| Gain, code against input | DC set | | 1.025 | | | schematic, converter |
+| Model against transistor codes | DC set, model noise off | 0 | 0 | 1 | LSB | model bench |
+| Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
+| Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.062 | LSB | schematic, sampler |
+| Conversion end before the next CLKS rise | DC set | 11.2 | 38.5 | 48.7 | ns | schematic, converter |
+| Conversion, CLKS falling to DONE | DC set, longest | 26.2 | 36.4 | 63.7 | ns | schematic, converter |
+| D settled before DONE rises | DC set, least | 0.18 | 0.28 | 0.62 | ns | schematic, converter |
+| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.29 LSB fit | | | schematic, converter_20m |
+| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 325 | 391 | 491 | uW | schematic, power |
+| Supply | | 1.62 | 1.80 | 1.98 | V | |
+| Temperature | | -40 | 25 | 85 | C | |
+
+SNR and THD come from the model bench's log. The comparator's noise is an estimate from `.noise`
+at the evaluation-start bias point, because ngspice has no periodic noise analysis and its devices
+are silent in transient, and the model draws it as a seeded normal value at each decision.
+
+![DC codes and their distance from the best-fit line](dc_codes.png)
+
+![Spectrum of the model near Nyquist](model_spectrum.png)
+
+## Linearity
+
+`make linearity` runs the model with its noise off on a ramp in 1/16-LSB steps at each corner,
+with the parameters of the CI run's model bench, and gives the transition levels, DNL and
+end-point INL. It is outside CI.
+
+| make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
+|---|---|---|---|---|
+| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.15 LSB | -0.23 to 0.29 LSB |
+| INL, end points | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.19 to 0.19 LSB | -0.26 to 0.28 LSB |
+| missing codes | 0 | 0 | 0 | 0 |
+| code reversals | 0 | 0 | 0 | 1 |
+
+At ff one code falls from 512 to 511 at mid-scale in the 1/16-LSB ramp. The model takes the
+top plates' unsettled part at each comparison from its whole-converter run, and at ff the last
+comparisons still carry 2 to 5% of their steps, which moves them by up to 0.2 LSB with the
+direction of the step before them. The eighth-LSB ramp of the row `ramp_reversals` passes between
+the two points, so this case is listed in `signoff/pending` with the settling at ff.
+
+![DNL and INL of the model](linearity.png)
+
+The array is drawn with B9 slightly under its correction weight of 320 LSB (two of its 160 units
+are 1.9 um square), so the mid-scale transition gives a wider code and never a falling one. The
+largest DNL sits at that transition. Bit weights of the extracted array stay within 0.5 LSB of
+their nominal values at every corner (`signoff run signoff/sar_cdac.toml`).
+
+## Timing
+
+```
+CLKS   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________/‾‾‾‾‾‾
+              tracking 25 ns  | start |cmp 1|cmp 2| ... |cmp 11| D, DONE   |
+CLKC   _______________________|_____/‾\___/‾\_____ ... __/‾\____________________
+VALID  _________________________________/‾\___/‾\ ... ____/‾\___________________
+STEP   ___________________________________/\____/\ ... ______/\_________________
+D      ==========================================================X=== code =====
+DONE   ___________________________________________________________/‾‾‾‾‾‾‾\_____
+```
+
+CLKC rises a start delay after CLKS falls, falls when VALID rises, and rises again a settling
+window after the decision's bit has switched. The window is timed through a replica of the
+logic's latch and bit buffer and scaled copies of the VSS and VREF switches into MIM units, so it
+follows the corner. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
+r = 0 position when STEP moves on. D is loaded after the eleventh comparison and DONE rises after
+it, so D can be taken on DONE's rising edge.
+
+Cycle timing from the converter bench over the DC set (schematic, ns):
+
+| Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
+|---|---|---|---|---|
+| CLKS falling to the first CLKC rise (clock deck of the model bench) | 0.74 | 1.29 | 1.11 | 0.55 |
+| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.95 | 1.08, 1.48 | 0.50, 0.69 |
+| timeout, CLKC rise to fall (clock_timeout) | 1.40 | 2.33 | 2.20 | 1.06 |
+| VALID to UP or DN at the logic's output | 0.80 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.54 to 0.56 |
+| settling window after the 96C bit, least | 1.68 | 2.51 | 2.43 | 1.25 |
+| conversion, CLKS falling to DONE, longest | 36.4 | 63.7 | 57.8 | 26.2 |
+| end of conversion before the next CLKS rise | 38.5 | 11.2 | 17.1 | 48.7 |
+
+![Cycle timing per corner](cycle_timing.png)
+
+## Power by block
+
+From the power bench, with the logic's synthesised netlist as kit transistors, four conversions at
+-75, -25, 25 and 75% of full scale at 10 MS/s (schematic, uW):
+
+| Block | tt | ss -40 C | ss 85 C | ff 85 C |
+|---|---|---|---|---|
+| sampling switches | 2.0 | 1.6 | 1.7 | 2.9 |
+| DAC switches and drivers | 55.9 | 41.7 | 45.7 | 75.1 |
+| comparator | 52.0 | 39.9 | 43.3 | 66.7 |
+| clock generator with its replica | 126.8 | 99.2 | 104.0 | 169.8 |
+| logic | 56.9 | 43.3 | 45.1 | 78.1 |
+| charge from VREF and VCM | 97.3 | 99.7 | 101.6 | 97.8 |
+| total (the specification's limit is 400 uW at tt) | 390.9 | 325.2 | 341.5 | 490.5 |
+
+## What changed from the reference design, and why
+
+The technique comes from "A 10-bit 100 MS/s VCM-based Switching Analog-to-Digital Converter for
+PNN systems" (sections II-A to II-D): VCM-based switching, the sub-radix-2 array of 160C, 128C,
+96C, 64C down to 1C with a 1C termination, eleven comparisons with digital error correction, a
+dynamic comparator, a shift register with latched switch control and a clock generator. Three
+things differ.
+
+**Sample rate.** The reference converts at 100 MS/s from a 1 V supply in a 40 nm process. Here
+the devices are SKY130's 1.8 V transistors and `sky130_fd_sc_hd` cells, and the converter must
+work from 1.62 V at ss and -40 C. One comparison there takes about 5.5 ns (a decision of 1.3 ns,
+1.8 ns from VALID through the latch to the switch and a settling window of 2.5 ns), so eleven
+comparisons and the return to VCM take about 64 ns. At 10 MS/s with 25 ns of tracking the
+conversion has 75 ns, which leaves the specification's 10 ns of margin at that corner. The clock generator is self-timed, where the reference's is
+synchronous, so each comparison takes only as long as its corner needs and CLKS is the only clock.
+
+**Unit capacitor.** The reference draws a custom metal capacitor of about 0.4 fF (section II-A-2),
+with the top plate enclosed by the bottom plate's metal for a small top-plate parasitic. This
+design uses the kit's `cap_mim_m3_1` in units of 2 by 2 um, about 9.2 fF each (9.7 fF with the
+array's wiring) and about 5 pF a side.
+The MIM's density (2 fF/um2) gives a compact array with a published matching figure (0.47% um per
+square root of area, about 0.24% a unit), which the kit's models carry into every mismatch sample.
+Its 2kT/C noise is negligible (0.03 mV rms a side), and the top plate's other load, mostly the
+array's own wiring with the comparator pair and the switch junctions, stays near 2.4% of the side
+(123 fF at tt from the model bench's charge-sharing deck). The larger units cost input
+bandwidth and reference charge: the bootstrapped switch is sized for a 1.5 ns tracking time
+constant, and the reference charge is about 97 uW at tt. The drawn array's B9 carries two units
+drawn 1.9 um square, so its weight stays just under its correction weight (see Linearity).
+
+**Supply and corner range.** The reference was simulated at 0.9 to 1.1 V and -40 to 85 C. This
+macro is specified from 1.62 to 1.98 V and -40 to 85 C with the kit's ss and ff corners and their
+high and low resistance and capacitance, because it sits on a microcontroller's 1.8 V domain. The
+VREF switch is a low-threshold PMOS with its well at VREF, so its overdrive is set by VREF and
+not the supply, and the settling window is timed by a replica of the logic path and of the
+switches, so that it follows the corner.
+
+## Capacitor array
+
+![sar_cdac layout](sar_cdac_layout.png)
+
+One side's array is 151.5 by 137.7 um: 512 units of 2 by 2 um `cap_mim_m3_1` in common centroid
+with a ring of dummy units on VSS, TOP on met4 and met5, and each bit's bottom plates on its own
+met2 track under met3 VSS shields. Its DRC (Magic and KLayout), LVS (netgen) and bit-weight row
+pass in `signoff run signoff/sar_cdac.toml`.
+
+## Open items
+
+The items not yet met are listed in `signoff/pending` with their best figures:
+- the residue at each comparison from the fourth on at ff, 0.80 LSB against 0.5 (row `settled_residue`), and after a timeout at ff, 1.11 LSB (row `timeout_settled_residue`)
+- the one falling code at mid-scale at ff in `make linearity`
+- the logic's setup slack, -0.98 ns slow and -0.31 ns fast, on VALID to UP and DN against the clock generator's copy of that path
+- the converter's co-simulation still uses the synthesised netlist's path delays, not the routed ones
+- a whole-converter run takes about 9 CPU minutes against its aim of 5
+- the wires between blocks that are not yet drawn carry no estimated load
