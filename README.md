@@ -253,8 +253,9 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 
 `.ci/run` on a clean clone of this tree took 67.8 minutes of wall time on 8 cores and 198.4 CPU
 minutes (user and system time of the whole run, from the shell's `time`), against the project's
-limit of 200. `make check` runs three benches at once (`JOBS` in the Makefile): with eight at once
-an earlier clean-clone run of nearly the same benches took 211.2 CPU minutes. Per bench, from the
+limit of 200. `make check` runs three benches at once (`JOBS` in the Makefile): with four at once,
+and the sampler and settling decks at steps of 10 and 5 ps, an earlier clean-clone run of the same
+circuits took 211.2 CPU minutes. Per bench, from the
 times of the files in each run folder (wall minutes, each run on one thread):
 
 | Bench | Runs | Minutes, all runs | Architecture's CPU budget |
