@@ -3,8 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
 # at most three runs at once, since CI is bounded by its CPU time: a whole-converter run took 9.6 CPU
-# minutes on average with eight at once on eight cores, 9.1 with four or five and about 7.8 with
-# one to three
+# minutes on average with eight at once on eight cores, 9.1 with four and 8.9 with three
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
 
 .PHONY: all build netlists gds png converter reference compare check test signoff pending clean linearity plots
