@@ -251,21 +251,22 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 67.8 minutes of wall time on 8 cores and 198.4 CPU
+`.ci/run` on a clean clone of this tree took 59.8 minutes of wall time on 8 cores and 175.0 CPU
 minutes (user and system time of the whole run, from the shell's `time`), against the project's
-limit of 200. `make check` runs three benches at once (`JOBS` in the Makefile): with four at once,
+limit of 200; the run before it, of the same benches with other work on the machine, took 67.8
+minutes and 198.4 CPU minutes, so the total moves with the machine's load. `make check` runs three benches at once (`JOBS` in the Makefile): with four at once,
 and the sampler and settling decks at steps of 10 and 5 ps, an earlier clean-clone run of the same
 circuits took 211.2 CPU minutes. Per bench, from the
 times of the files in each run folder (wall minutes, each run on one thread):
 
 | Bench | Runs | Minutes, all runs | Architecture's CPU budget |
 |---|---|---|---|
-| converter (4 corners, 8 mismatch samples) | 12 | 106.6 (7.2 to 11.3 each) | 60 |
-| model (4 corners: block decks, a whole-converter run and the model) | 4 | 35.3 (8.4 to 9.4 each) | 28 |
-| converter_20m (tt) | 1 | 8.4 | 4 |
-| power (4 corners) | 4 | 21.6 (3.8 to 7.2 each) | 16 |
-| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 18.1 | 20 |
-| model_mismatch (tt and eight samples) | 9 | 4.8 | 8 |
+| converter (4 corners, 8 mismatch samples) | 12 | 92.9 (7.3 to 8.7 each) | 60 |
+| model (4 corners: block decks, a whole-converter run and the model) | 4 | 34.9 (7.8 to 9.5 each) | 28 |
+| converter_20m (tt) | 1 | 7.1 | 4 |
+| power (4 corners) | 4 | 19.0 (3.6 to 6.0 each) | 16 |
+| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 14.3 | 20 |
+| model_mismatch (tt and eight samples) | 9 | 4.1 | 8 |
 | planted faults (model_mismatch at tt, sampler at ss -40 C, logic bench) | 3 | 0.7 wall, run side by side | 20 |
 | logic bench, flow bench (the flow itself runs in `make build`, 1.3 CPU minutes) | 2 | under 0.1 | 8 |
 | array: extraction, DRC, LVS, weight deck, layout fault | | under 1 | 20 |
@@ -275,9 +276,9 @@ converter and power decks hold a 40 ps step from the last 5 ns of tracking until
 ns elsewhere, through a pacer of sources isolated from the circuit (`benches/gen_converter.py`).
 Against a run at a 10 ps largest step (`make compare`) its codes and fit error are the same at tt
 and ss -40 C, and its ends of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at
-ss -40 C, over the 0.2 ns bound. A whole-converter run stays near 9 CPU minutes against the
-architecture's 5, and the CPU total has less than 2 minutes to spare (`doc/failures.rst`,
-`signoff/pending`).
+ss -40 C, over the 0.2 ns bound. A whole-converter run stays at 7 to 9 CPU minutes against the
+architecture's 5, and a loaded machine can bring the CPU total within 2 minutes of the limit
+(`doc/failures.rst`, `signoff/pending`).
 
 ## Layout of the repository
 
