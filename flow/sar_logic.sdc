@@ -10,7 +10,7 @@ set table(settle)   {1.5 1.5 1.0 0.7}   ;# 96C step settled
 set table(loop)     {0.4 0.4 0.3 0.2}   ;# comparator reset and loop
 set table(cycle)    {4.2 4.0 2.6 1.7}   ;# one cycle: decision, switch, settle and loop
 # the comparator's outputs settle ahead of its VALID by its o22ai (ngspice, outputs loaded by buf_2)
-set table(lead)     {0.12 0.10 0.07 0.05}
+set table(ahead)    {0.12 0.10 0.07 0.05}
 set code_ahead 0.1                      ;# D settled before DONE rises
 
 # slow: ss -40 C, the column of the ss_n40C_1v60 Liberty; fast: ff 85 C, that of ff_100C_1v95
@@ -83,7 +83,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # the comparator outputs settle a little before VALID rises and hold until the next decision
-set_input_delay [expr {$step_to_valid - $at(lead)}] -clock step [get_ports {OUTP OUTN}]
+set_input_delay [expr {$step_to_valid - $at(ahead)}] -clock step [get_ports {OUTP OUTN}]
 
 # the logic's ports: kit buffers drive the inputs, a bit buffer or the macro's edge loads the outputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
