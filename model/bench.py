@@ -15,9 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import gen_converter  # noqa: E402
 from model import linearity, run_model, spectrum  # noqa: E402
+from model.params import SPICEINIT, ParamsError, Runner  # noqa: E402
 from sar import measure  # noqa: E402
 
-SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 SINE_POINTS = 4096
 SINE_DBFS = -0.5
 NYQUIST_FRACTION = 0.4975
@@ -35,13 +35,6 @@ def environment(name):
     return value
 
 
-def run_ngspice(folder, deck_name, log_name):
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
-    (folder / log_name).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("errors = 0", ""):
-        raise SystemExit(f"ngspice failed on {deck_name}, see {folder / log_name}")
-
-
 def block_parameters(folder):
     out = folder / "blocks.json"
     result = subprocess.run([sys.executable, str(ROOT / "model" / "params.py"), "--out", str(out)],
@@ -54,15 +47,15 @@ def block_parameters(folder):
 
 def converter_run(folder, header, netlist):
     """The whole converter on the DC set, the converter bench's deck, through this corner's header."""
-    run = folder / "converter"
-    run.mkdir(exist_ok=True)
-    (run / ".spiceinit").write_text(SPICE_INIT)
+    runner = Runner(folder / "converter")
     text = gen_converter.deck("SAR ADC converter on the DC set at 10 MS/s, for the model", 100.0, 25.0)
     title, body = text.split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
-    (run / "converter.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    run_ngspice(run, "converter.sp", "converter.log")
-    time, waves = measure.load(run / "converter.txt", measure.CONVERTER_COLUMNS)
+    try:
+        runner.run("converter", f"{title}\n.include {header}\n.include {netlist}\n{body}", outputs=("converter.txt",))
+    except ParamsError as error:
+        raise SystemExit(str(error))
+    time, waves = measure.load(runner.folder / "converter.txt", measure.CONVERTER_COLUMNS)
     records = measure.dc_set(measure.conversions(time, waves))
     measure.check_decision_step(measure.largest_decision_step(time, records))
     return time, waves, records
@@ -86,14 +79,10 @@ def transistor_parameters(time, waves, records):
         raise SystemExit("no comparison with VALID and STEP in the transistor run")
     timing = {f"{name}_ns": float(np.median([cycle[name] for cycle in cycles])) * 1e9
               for name in ("valid_width", "valid_to_step", "step_to_clock")}
-    after = [value for record in records for _, value in measure.timeout_residues(time, waves, record)]
-    notes = []
-    if after:
-        residue_after_timeout = max(residue)
-        notes.append(f"{len(after)} timeouts in the DC set; the residue after them is taken as the largest fraction")
-    else:
-        residue_after_timeout = max(residue)
-        notes.append("no timeout in the DC set: the residue after a timeout is taken as the largest fraction")
+    # the DC set meets few timeouts or none, too few for a fraction of their own
+    timeouts = sum(len(measure.timeout_residues(time, waves, record)) for record in records)
+    residue_after_timeout = max(residue)
+    notes = [f"{timeouts} timeouts in the DC set: the residue after a timeout is taken as the largest fraction"]
     codes = [record["code"] for record in records]
     return residue, residue_after_timeout, timing, codes, notes
 
@@ -135,7 +124,7 @@ def main():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     params = block_parameters(folder)
     sources = dict(params.get("sources", {}))

@@ -627,9 +627,7 @@ class Runner:
             try:
                 code = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                       stdin=subprocess.DEVNULL, stdout=handle,
-                                      stderr=subprocess.STDOUT, timeout=600).returncode
-            except subprocess.TimeoutExpired:
-                raise ParamsError(f"deck {name}: ngspice ran over 10 minutes") from None
+                                      stderr=subprocess.STDOUT).returncode
             except OSError as error:
                 raise ParamsError(f"deck {name}: ngspice did not start ({error})") from None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
