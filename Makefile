@@ -2,9 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/sar_adc.toml
 CORNER ?= tt_1v80_25c
-# at most three runs at once, since CI is bounded by its CPU time: a whole-converter run took 9.6 CPU
-# minutes on average with eight at once on eight cores, 9.1 with four and 8.9 with three
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 3 ] && n=3; echo $$n)
+JOBS ?= $(shell nproc)
 
 .PHONY: all build netlists gds png converter reference compare check test signoff pending clean linearity plots
 
@@ -35,7 +33,7 @@ include crossings/crossings.mk
 
 converter: build
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --out build/sim/converter
-	sed -n '/^conversion/,$$p' build/sim/converter/spec/converter/$(CORNER)/post.log
+	sed -n '/^conversion/,$$p' build/sim/converter/spec/converter/$(CORNER)/command.log
 
 # the converter at a 10 ps largest step, and its agreement with the committed deck
 reference: build
@@ -43,7 +41,7 @@ reference: build
 	signoff sim build/reference/reference.toml converter_reference --corner $(CORNER) --samples 0 --out build/sim/reference
 
 compare: converter reference
-	$(PYTHON) benches/compare_reference.py build/sim/converter/spec/converter/$(CORNER) build/sim/reference/spec/converter_reference/$(CORNER)
+	$(PYTHON) benches/compare_reference.py build/sim/converter/spec/converter/$(CORNER)/converter build/sim/reference/spec/converter_reference/$(CORNER)
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -51,14 +49,18 @@ test: build
 
 # the model's full-code DNL and INL at each corner, from the parameters of the last signoff run
 linearity:
-	$(PYTHON) model/linearity_report.py build/signoff/sar_adc/spec/model
+	$(PYTHON) model/linearity_report.py build/signoff/sar_adc/spec/converter
 
 # the datasheet's plots, from the last signoff run and make linearity
 plots: png
 	$(PYTHON) doc/plots.py
 
+# the array's configuration runs beside the converter's, on the cores that its last runs leave idle
 signoff: build
-	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; signoff run -j $(JOBS) signoff/sar_cdac.toml || status=1; exit $$status
+	status=0; \
+	signoff run -j 2 signoff/sar_cdac.toml > build/sar_cdac.signoff.log 2>&1 & array=$$!; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	wait $$array || status=1; cat build/sar_cdac.signoff.log; exit $$status
 
 pending:
 	@echo "signoff/pending (open rows and parts not yet built):"

@@ -13,9 +13,9 @@ def nanoseconds(value):
     return "-" if value is None else f"{value * 1e9:.2f}"
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, waves = measure.load(folder / "converter.txt", measure.CONVERTER_COLUMNS)
+def report(time, waves):
+    """Prints the converter's tables and figures from its waveforms and returns the DC set's
+    records; SystemExit when a figure can't be computed."""
     try:
         records = measure.conversions(time, waves)
         dc_set = measure.dc_set(records)
@@ -81,6 +81,16 @@ def main():
             missing.append(f"{name}: {error}")
     if missing:
         raise SystemExit("not computed: " + "; ".join(missing))
+    return dc_set
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, waves = measure.load(folder / "converter.txt", measure.CONVERTER_COLUMNS)
+    except (OSError, ValueError) as error:
+        raise SystemExit(str(error))
+    report(time, waves)
 
 
 if __name__ == "__main__":

@@ -37,7 +37,7 @@ def table(text, header):
 
 
 def post_log(runs, corner):
-    path = runs / "converter" / corner / "post.log"
+    path = runs / "converter" / corner / "command.log"
     if not path.exists():
         raise SystemExit(f"missing {path}: run make check first")
     return path.read_text()
@@ -64,7 +64,7 @@ def dc_codes(runs, out):
 
 
 def model_spectrum(runs, corner, out):
-    path = runs / "model" / corner / "model" / "sine.codes"
+    path = runs / "converter" / corner / "model" / "sine.codes"
     if not path.exists():
         raise SystemExit(f"missing {path}: run make check first")
     codes = np.array([int(line.split()[0]) for line in path.read_text().splitlines()])

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Command bench of the real-number model at one corner (model), or under one mismatch sample
-(model_mismatch, --mismatch): block simulations for the parameters, then the model on a sine near
-Nyquist, a noiseless ramp in eighth-LSB steps and the DC set."""
-import argparse
+"""The real-number model at one corner or mismatch sample: block decks for its parameters, then a
+sine near Nyquist, a noiseless ramp in eighth-LSB steps and the DC set. The converter bench
+(benches/converter_bench.py) runs it on the residues, loop timing and codes of its own transistor
+run; run alone (model_mismatch) it takes the block decks only, with a settled DAC."""
 import json
 import os
 import pathlib
@@ -13,9 +13,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import gen_converter  # noqa: E402
 from model import linearity, run_model, spectrum  # noqa: E402
-from model.params import SPICEINIT, ParamsError, Runner  # noqa: E402
+from model.params import SPICEINIT  # noqa: E402
 from sar import measure  # noqa: E402
 
 SINE_POINTS = 4096
@@ -43,22 +42,6 @@ def block_parameters(folder):
     if result.returncode != 0:
         raise SystemExit(f"block simulations failed:\n{result.stdout}{result.stderr}")
     return json.loads(out.read_text())
-
-
-def converter_run(folder, header, netlist):
-    """The whole converter on the DC set, the converter bench's deck, through this corner's header."""
-    runner = Runner(folder / "converter")
-    text = gen_converter.deck("SAR ADC converter on the DC set at 10 MS/s, for the model", 100.0, 25.0)
-    title, body = text.split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
-    try:
-        runner.run("converter", f"{title}\n.include {header}\n.include {netlist}\n{body}", outputs=("converter.txt",))
-    except ParamsError as error:
-        raise SystemExit(str(error))
-    time, waves = measure.load(runner.folder / "converter.txt", measure.CONVERTER_COLUMNS)
-    records = measure.dc_set(measure.conversions(time, waves))
-    measure.check_decision_step(measure.largest_decision_step(time, records))
-    return time, waves, records
 
 
 def median_or_none(values):
@@ -116,20 +99,14 @@ def print_parameters(params, sources, log):
         raise SystemExit(f"no source for {', '.join(missing)}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--mismatch", action="store_true",
-                        help="block decks only, under the sample's seed (model_mismatch)")
-    args = parser.parse_args()
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+def run(folder, transistor=None):
+    """Block decks, then the model; transistor is (time, waves, DC set records) of the converter
+    run at this corner and sample, or None for the block decks alone with a settled DAC."""
     (folder / ".spiceinit").write_text(SPICEINIT)
-
     params = block_parameters(folder)
     sources = dict(params.get("sources", {}))
     log = []
-    if args.mismatch:
+    if transistor is None:
         params["residue_fraction"] = [0.0] * len(measure.WEIGHTS)
         params["residue_after_timeout"] = 0.0
         params["timing"] = dict(TABLE_TIMING)
@@ -137,13 +114,12 @@ def main():
         sources["timing"] = "conversion-timing table, typical column (no whole-converter run)"
         transistor_codes = None
     else:
-        time, waves, records = converter_run(folder, header, netlist)
-        residue, after, timing, transistor_codes, notes = transistor_parameters(time, waves, records)
+        residue, after, timing, transistor_codes, notes = transistor_parameters(*transistor)
         params["residue_fraction"] = residue
         params["residue_after_timeout"] = after
         params["timing"] = timing
-        sources["residue_fraction"] = sources["residue_after_timeout"] = "converter (whole converter, DC set)"
-        sources["timing"] = "converter (whole converter, DC set)"
+        sources["residue_fraction"] = sources["residue_after_timeout"] = "benches/converter.sp (this run, DC set)"
+        sources["timing"] = "benches/converter.sp (this run, DC set)"
         log += notes
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     print_parameters(params, sources, log)
@@ -188,6 +164,13 @@ def main():
         if any(code is None for code in transistor_codes) or np.any(dc_codes < 0):
             raise SystemExit("a conversion of the DC set gave no code, so the agreement can't be judged")
         print(f"agreement_lsb = {int(np.max(np.abs(dc_codes - np.array(transistor_codes))))}")
+
+
+def main():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    environment("SIGNOFF_HEADER")
+    environment("SIGNOFF_NETLIST")
+    run(folder)
 
 
 if __name__ == "__main__":

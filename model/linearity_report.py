@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Full-code DNL and INL of the model, noise off, at each corner whose model bench folder holds
+"""Full-code DNL and INL of the model, noise off, at each corner whose converter bench folder holds
 its params.json (make linearity, after a signoff run)."""
 import argparse
 import json
@@ -17,12 +17,12 @@ STEP_LSB = 1 / 16
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=pathlib.Path, help="the model bench's folder of a signoff run, one folder a corner")
+    parser.add_argument("runs", type=pathlib.Path, help="the converter bench's folder of a signoff run, one folder a corner")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "linearity")
     args = parser.parse_args()
     corners = sorted(path.parent for path in args.runs.glob("*/params.json"))
     if not corners:
-        raise SystemExit(f"no params.json under {args.runs}: run the model bench first")
+        raise SystemExit(f"no params.json under {args.runs}: run the converter bench first")
     args.out.mkdir(parents=True, exist_ok=True)
 
     print("corner  dnl_min  dnl_max  inl_min  inl_max  missing_codes  reversals")

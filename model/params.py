@@ -13,35 +13,21 @@ import resource
 import subprocess
 import sys
 import time
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
 
-VREF = 1.2
-VCM = 0.6
-LSB = 2.4 / 1024
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ["weights", "charge_sharing", "sampler", "comparator", "clock"]
 UNITS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 BITS = [f"b{bit}" for bit in range(9, -1, -1)]
 SIDES = ["p", "n"]
 
-# sampler: five DC levels, a 10 mV step centred on each
-LEVELS = [0.03, 0.315, 0.6, 0.885, 1.17]
-SAMPLER_STEP = 10e-3
-SAMPLER_T_STEP = 3e-9
-SAMPLER_T_FALL = 25e-9
-SAMPLER_T_END = 28e-9
-
-# comparator: bisection bracket and steps (80 mV / 2**11 = 0.039 mV)
-BRACKET = 40e-3
-BISECTIONS = 11
+# finest offset bracket that the comparator's bisection may leave
 RESOLUTION = 0.05e-3
-TRIAL_END = 6e-9
 
-# charge sharing: CLKS falls at 2.5 ns, the p side moves at 4.5 ns, the n side at 10.5 ns
-SHARE_T_FALL = 2.5e-9
-SHARE_T_P = 4.5e-9
-SHARE_T_N = 10.5e-9
-SHARE_T_END = 16.5e-9
+# largest top-plate or held-value movement still counted as settled
 SETTLED_V = 20e-6
 
 
@@ -210,11 +196,6 @@ def read_table(path, names):
     return columns
 
 
-def result(name, expression):
-    """Control lines that print a value for read_results, at twelve digits (set numdgt=12)."""
-    return [f"let result_{name} = {expression}", f"print result_{name}"]
-
-
 def read_results(log, names):
     """Values that a deck printed as 'result_NAME = VALUE'."""
     found = {}
@@ -223,379 +204,87 @@ def read_results(log, names):
     return {name: number(name, found.get(name)) for name in names}
 
 
-# decks
+# the block decks
 
 
-# ngspice draws each capacitor's mismatch in instance order, so every deck that holds the arrays
-# places them first and the weights, charge-sharing and sampler decks see the same sample
-ARRAYS_FIRST = "* the arrays come first, so that their mismatch draws are the same in every deck"
+# the sampler deck's level for each run
+LEVEL_LINE = r"^\s*alter\s+vlevel\s+dc\s*=(.*)$"
+
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 
 
-def deck_start(title, env):
-    return f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
+def spice_number(name, text):
+    """A plain SPICE number with an optional scale factor (25n, 10m, 1meg), or ParamsError. The
+    scale shifts the decimal exponent, so that 25n reads exactly as 25e-9."""
+    match = NUMBER.fullmatch(text.strip()) if isinstance(text, str) else None
+    if match is None:
+        raise ParamsError(f"{name}: {text!r} is not a plain number")
+    mantissa, scale = match.groups()
+    return float(Decimal(mantissa).scaleb(SCALES[scale.lower()] if scale else 0))
 
 
-def ports(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in BITS)
+def bench_text(name):
+    path = ROOT / "benches" / f"model_{name}.sp"
+    if not path.is_file():
+        raise ParamsError(f"{path} does not exist")
+    return path.read_text()
 
 
-def weights_deck(env):
-    lines = [deck_start("weights: bit and termination capacitance of each side's extracted array", env),
-             ARRAYS_FIRST]
-    for side in SIDES:
-        lines.append(f"xdac_{side} top_{side} {ports(side + '_')} {side}_bt {side}_vss sar_cdac")
-    for side in SIDES:
-        lines.append(f"vtop_{side} top_{side} 0 dc {VCM} ac 1")
-        for port in BITS + ["bt", "vss"]:
-            lines.append(f"v{side}_{port} {side}_{port} 0 0")
-    lines += [".control", "set numdgt=12", "ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
-    for side in SIDES:
-        for port in BITS + ["bt", "vss"]:
-            lines += result(f"c_{side}_{port}", f"1e15 * abs(imag(i(v{side}_{port}))) / omega")
-        lines += result(f"c_{side}_top", f"1e15 * abs(imag(i(vtop_{side}))) / omega")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def deck(name, env):
+    """benches/model_NAME.sp with the corner's header and netlist included after its title line."""
+    first, _, body = bench_text(name).partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{first}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
 
 
-def buffers(source, prefix, names, cell="sky130_fd_sc_hd__buf_2"):
-    return [f"x{prefix}{name} {source} 0 0 vdd vdd {prefix}{name} {cell}" for name in names]
+def title(text):
+    return text.partition("\n")[0]
 
 
-def charge_sharing_deck(env):
-    vdd = env["vdd"]
-    ns = 1e9
-    lines = [deck_start("charge_sharing: top-plate step over bottom-plate step of each side as built",
-                        env), ARRAYS_FIRST]
-    for side in SIDES:
-        lines.append(f"xdac_{side} top{side} {ports(side + '_')} vcm 0 sar_cdac")
-    lines += [
-        "",
-        f"VDD vdd 0 {vdd}",
-        f"VREF vref_source 0 {VREF}",
-        "RREF vref_source vref 20",
-        f"VCM vcm_source 0 {VCM}",
-        "RCM vcm_source vcm 20",
-        "",
-        "* a DC input at VCM on both sides through 50 ohm; the 1 Gohm only gives the top plates a DC",
-        "* level for the operating point, in hold (under 1 uV of drift in the 6 ns after a 0.58 V step)",
-    ]
-    for side in SIDES:
-        lines += [f"VIN{side.upper()} in{side}_source 0 {VCM}",
-                  f"RIN{side.upper()} in{side}_source vin{side} 50",
-                  f"ROP{side.upper()} top{side} in{side}_source 1e9"]
-    lines += [
-        "",
-        "* CLKS: hold at the operating point (bootstrap capacitors charged), tracking, then sampling",
-        f"VCLKS clks_source 0 PWL(0 0 0.2n 0 0.3n {vdd} {SHARE_T_FALL*ns:g}n {vdd} "
-        f"{SHARE_T_FALL*ns+0.1:g}n 0)",
-        "xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4",
-        "xsample_p vinp topp clks vdd 0 sar_bootstrap",
-        "xsample_n vinn topn clks vdd 0 sar_bootstrap",
-        "",
-        "* every UP of one side at once through kit buffers, DN held low",
-        f"VUPP up_p_source 0 PWL(0 0 {SHARE_T_P*ns:g}n 0 {SHARE_T_P*ns+0.1:g}n {vdd})",
-        f"VUPN up_n_source 0 PWL(0 0 {SHARE_T_N*ns:g}n 0 {SHARE_T_N*ns+0.1:g}n {vdd})",
-        "VLOW low 0 0",
-    ]
-    for side in SIDES:
-        lines += buffers(f"up_{side}_source", f"{side}_up", [str(b) for b in range(9, -1, -1)])
-        lines += buffers("low", f"{side}_dn", [str(b) for b in range(9, -1, -1)])
-        ups = " ".join(f"{side}_up{b}" for b in range(9, -1, -1))
-        dns = " ".join(f"{side}_dn{b}" for b in range(9, -1, -1))
-        lines.append(f"xswitch_{side} {ports(side + '_')} {ups} {dns} vref vcm vdd 0 sar_dac_switches")
-    lines += [
-        "",
-        "* comparator held in reset, with its output buffers as in the core",
-        "xclkc low 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2",
-        "xcompare topp topn clkc outp_raw outn_raw valid_raw vdd 0 sar_comparator",
-        "xoutp outp_raw 0 0 vdd vdd outp sky130_fd_sc_hd__buf_2",
-        "xoutn outn_raw 0 0 vdd vdd outn sky130_fd_sc_hd__buf_2",
-        "xvalid valid_raw 0 0 vdd vdd valid sky130_fd_sc_hd__buf_2",
-        "",
-        "* tight absolute tolerances for uV on the top plates; reltol=1e-5 gave the same gain to 1e-8",
-        "* at twice the time",
-        ".options reltol=1e-4 vntol=1e-7 abstol=1e-13",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 0.1n {SHARE_T_END*ns:g}n",
-        "wrdata charge_sharing.txt v(clks) v(topp) v(topn) v(p_b9) v(p_b0) v(n_b9) v(n_b0) "
-        "v(up_p_source) v(up_n_source)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def deck_parameters(text):
+    """The .param assignments of a deck by lower-case name, as written."""
+    found = {}
+    for line in text.splitlines():
+        if not re.match(r"\.param\s", line, re.IGNORECASE):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s=]*)", line[len(".param"):]):
+            if name.lower() in found:
+                raise ParamsError(f"'{title(text)}' sets {name} twice")
+            found[name.lower()] = value
+    return found
 
 
-def sampler_deck(env):
-    vdd = env["vdd"]
-    ns = 1e9
-    half = SAMPLER_STEP / 2
-    lines = [deck_start("sampler: tracking time constant and pedestal of one side at five levels", env),
-             ARRAYS_FIRST]
-    lines += [
-        f"xdac_p top {ports('')} vcm 0 sar_cdac",
-        "",
-        f"VDD vdd 0 {vdd}",
-        f"VREF vref_source 0 {VREF}",
-        "RREF vref_source vref 20",
-        f"VCM vcm_source 0 {VCM}",
-        "RCM vcm_source vcm 20",
-        "",
-        f"* the level, altered for each run, and a {SAMPLER_STEP*1e3:g} mV step centred on it",
-        f"VLEVEL level 0 dc {VCM}",
-        f"VSTEP source level PWL(0 {-half} {SAMPLER_T_STEP*ns:g}n {-half} "
-        f"{SAMPLER_T_STEP*ns+0.02:g}n {half})",
-        "RIN source vin 50",
-        "* gives the top plate its DC level at the operating point, in hold; afterwards 10 pA for each",
-        "* mV across it, which moves the held value by 5 nV in 2.5 ns",
-        "ROP top source 1e8",
-        "",
-        "* hold at the operating point (bootstrap capacitor charged), tracking, then sampling",
-        f"VCLKS clks_source 0 PWL(0 0 0.2n 0 0.3n {vdd} {SAMPLER_T_FALL*ns:g}n {vdd} "
-        f"{SAMPLER_T_FALL*ns+0.1:g}n 0)",
-        "xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4",
-        "xsample vin top clks vdd 0 sar_bootstrap",
-        "",
-        "* bottom plates held at VCM by the DAC switches, every UP and DN low",
-        "VLOW low 0 0",
-        f"xswitch {ports('')} {' '.join(['low'] * 20)} vref vcm vdd 0 sar_dac_switches",
-        "",
-        "* comparator load in reset, its other input at VCM",
-        f"VOTHER other 0 {VCM}",
-        "xclkc low 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2",
-        "xcompare top other clkc outp outn valid vdd 0 sar_comparator",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for index, level in enumerate(LEVELS):
-        lines += [
-            f"alter vlevel dc = {level}",
-            f"tran 0.2n {SAMPLER_T_END*ns:g}n",
-            f"wrdata sampler_{index}.txt v(source) v(top) v(clks)",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+def deck_parameter(text, name):
+    """The number that a deck's .param lines give name, or ParamsError."""
+    value = deck_parameters(text).get(name.lower())
+    if value is None:
+        raise ParamsError(f"'{title(text)}' sets no .param {name}")
+    return spice_number(f".param {name}", value)
 
 
-def comparator_deck(env):
-    vdd = env["vdd"]
-    ns = 1e9
-    lines = [deck_start("comparator: offset, decision times and noise estimate", env)]
-    lines += [
-        "* no array here: the comparator draws its own mismatch",
-        f".param vcm={VCM} lsb={LSB} warm=10m",
-        "",
-        "* supplies",
-        "vsupply vdd 0 {vdd}",
-        "vsense vdd vddcmp 0",
-        "",
-        "* array-like sources as in benches/comparator.sp: a DC level, altered for each comparison, and",
-        "* in series its sequence less vcm, a warm-up comparison then 1 lsb of alternating sign, which",
-        "* drives the first run (tint) and is then set to zero",
-        "vinp levelp 0 dc {vcm}",
-        "vinn leveln 0 dc {vcm}",
-        "vseqp sourcep levelp pwl(0 {-warm/2} 5n {-warm/2} 6n {lsb/2} 13n {lsb/2} 14n {-lsb/2}",
-        "+ 21n {-lsb/2} 22n {lsb/2} 29n {lsb/2} 30n {-lsb/2})",
-        "vseqn sourcen leveln pwl(0 {warm/2} 5n {warm/2} 6n {-lsb/2} 13n {-lsb/2} 14n {lsb/2}",
-        "+ 21n {lsb/2} 22n {-lsb/2} 29n {-lsb/2} 30n {lsb/2})",
-        "rsourcep sourcep arrayp 100",
-        "rsourcen sourcen arrayn 100",
-        "carrayp arrayp 0 5p",
-        "carrayn arrayn 0 5p",
-        "vprobe arrayp inp dc 0 ac 1",
-        "vbalance arrayn inn dc 0 ac 0",
-        "",
-        "* clock as in benches/comparator.sp for the first run, then one comparison a run: reset at the",
-        "* operating point, CLKC up at 0.3 ns",
-        "vclock clocksource 0 dc 0 pulse(0 {vdd} 1.9n 200p 200p 2.3n 8n)",
-        "rclock clocksource clockdrive 50",
-        "xdrive clockdrive 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2",
-        "",
-        "xdut inp inn clkc outp outn valid vddcmp 0 sar_comparator",
-        "",
-        "* next stage",
-        "xloadp outp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_2",
-        "xloadn outn 0 0 vdd vdd loadn sky130_fd_sc_hd__buf_2",
-        "xloadv valid 0 0 vdd vdd loadv sky130_fd_sc_hd__buf_2",
-        "",
-        "* integration-phase hold, open in the transient, as in benches/comparator.sp",
-        "* .noise sees the pair's drain noise with its drains held at their reset level, as at the start of evaluation.",
-        "* noise_mv is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient,",
-        "* so the density is integrated up to 1/(2 tint), tint running from the tail switch turning on until the latch outputs leave ground.",
-        "rholdp xdut.xp 0 1e12 noisy=0",
-        "rholdn xdut.xn 0 1e12 noisy=0",
-        "",
-        ".options klu=0",
-        "",
-        ".control",
-        "set numdgt=12",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "* every vector that outlives a run is made here, before the first, so that it lives in the",
-        "* constant plot: one first made after a run belongs to that run's plot and is lost at the next",
-        f"let vcm = {VCM}",
-        "let supply = 0",
-        "let half = 0",
-        "let tint = -1",
-        "let step = 0",
-        "let low = 0",
-        "let high = 0",
-        "let k = 0",
-        "let ksum = 0",
-        "let trial = 0",
-        "let vp = 0",
-        "let vn = 0",
-        "let centre = 0",
-        "",
-        "* tint exactly as benches/comparator.sp takes it: the +1 lsb comparison after the warm-up",
-        "tran 5p 14n",
-        "let supply = v(vdd)[0]",
-        "let half = supply/2",
-        "let latchsum = v(xdut.latchp) + v(xdut.latchn)",
-        "let xmean = (v(xdut.xp) + v(xdut.xn))/2",
-        "let xslope = deriv(xmean)",
-        "let start = 9n",
-        "let tail_on = -1",
-        "let latch_on = -1",
-        "let slope = -1",
-        "let level = -1",
-        "meas tran tail_on when v(xdut.reset)=$&half fall=1 td=$&start",
-        "meas tran latch_on when latchsum=0.2 rise=1 td=$&tail_on",
-        "meas tran slope max xslope from=$&tail_on to=$&latch_on",
-        "meas tran level find xmean at=$&latch_on",
-        "if tail_on > 0 & latch_on > 0 & slope > 0 & level > 0",
-        "  let tint = level/slope",
-        "  let result_tint_ns = 1e9*tint",
-        "  print result_tint_ns",
-        "end",
-        "",
-        "* from here on the inputs are DC and each run is one comparison",
-        "alter @vseqp[pwl] = [ 0 0 1 0 ]",
-        "alter @vseqn[pwl] = [ 0 0 1 0 ]",
-        f"alter @vclock[pulse] = [ 0 {vdd} 0.3n 200p 200p 20n 40n ]",
-        "",
-        f"* bisection of the differential input on a grid of {2 * BRACKET * 1e3:g} mV / 2^{BISECTIONS}, counted in",
-        "* whole steps so that the log holds them exactly and shifted by half a step so that no trial",
-        "* is exactly zero, where a comparator without mismatch is balanced: the ends, then the halvings",
-        f"let step = {2 * BRACKET} / {2 ** BISECTIONS}",
-        f"let low = {-2 ** (BISECTIONS - 1)}",
-        f"let high = {2 ** (BISECTIONS - 1)}",
-    ]
-    trials = ["low", "high"] + ["mid"] * BISECTIONS
-    for index, kind in enumerate(trials):
-        lines.append("let k = (low + high) / 2" if kind == "mid" else f"let k = {kind}")
-        lines += [
-            "let trial = (k + 0.5) * step",
-            "let vp = vcm + trial / 2",
-            "let vn = vcm - trial / 2",
-            "alter vinp dc = vp",
-            "alter vinn dc = vn",
-            f"tran 10p {TRIAL_END*ns:g}n",
-            "let last = length(v(outp)) - 1",
-            "let level_p = v(outp)[last]",
-            "let level_n = v(outn)[last]",
-            "let level_v = v(valid)[last]",
-            f'echo "trial {index} $&k $&level_p $&level_n $&level_v"',
-        ]
-        if kind == "mid":
-            lines += [
-                "if level_p > level_n",
-                "  let high = k",
-                "else",
-                "  let low = k",
-                "end",
-            ]
-    lines += [
-        "let ksum = low + high",
-        "let result_ksum = ksum",
-        "print result_ksum",
-        "let centre = (ksum + 1) * step / 2",
-        "",
-        "* decision times at 16 and 1 lsb either side of the offset",
-    ]
-    for name, multiple in [("p16", 16), ("n16", -16), ("p1", 1), ("n1", -1)]:
-        sign = "+" if multiple > 0 else "-"
-        lines += [
-            f"let vp = vcm + (centre {sign} {abs(multiple) * LSB}) / 2",
-            f"let vn = vcm - (centre {sign} {abs(multiple) * LSB}) / 2",
-            "alter vinp dc = vp",
-            "alter vinn dc = vn",
-            f"tran 5p {TRIAL_END*ns:g}n",
-            f"wrdata comparator_{name}.txt v(clkc) v(valid) v(outp) v(outn)",
-        ]
-    lines += [
-        "",
-        "* noise at the start of evaluation, as benches/comparator.sp: its inputs' levels at t = 0",
-        f"alter vinp dc = {VCM - 5e-3:.6g}",
-        f"alter vinn dc = {VCM + 5e-3:.6g}",
-        "let band = 1/(2*tint)",
-        'set band = "$&band"',
-        'set integration = "$&tint"',
-        'set supply = "$&supply"',
-        "alter vclock dc = $supply",
-        "alter rholdp = 10",
-        "alter rholdn = 10",
-        "save all",
-        "noise v(xdut.xp,xdut.xn) vprobe dec 20 1k $band",
-        "let noise_mv = 1e3*inoise_total",
-        "let result_noise_mv = noise_mv",
-        "print result_noise_mv",
-        "",
-        "* the pair alone, which must show in the total",
-        "alter @vbalance[acmag] = 1",
-        "alter @vbalance[acphase] = 180",
-        "ac lin 1 10meg 10meg",
-        "let gm_pair = abs(v(xdut.xp)-v(xdut.xn))/10/abs(v(inp)-v(inn))",
-        "let noise_pair_mv = 1e3*sqrt(4*1.380649e-23*($temp+273.15)/(gm_pair*$integration))",
-        "let result_noise_pair_mv = noise_pair_mv",
-        "print result_noise_pair_mv",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def deck_numbers(text, pattern, name):
+    """The numbers caught by the one group of pattern, line by line in deck order, or ParamsError
+    when no line matches."""
+    values = re.findall(pattern, text, re.IGNORECASE | re.MULTILINE)
+    if not values:
+        raise ParamsError(f"'{title(text)}' gives no {name}")
+    return [spice_number(name, value) for value in values]
 
 
-def clock_deck(env):
-    vdd = env["vdd"]
-    lines = [deck_start("clock: start delay and timeout of sar_clockgen alone, no VALID", env)]
-    lines += [
-        "* no array here",
-        f"VDD vdd 0 {vdd}",
-        f"VREF vref_source 0 {VREF}",
-        "RREF vref_source vref 20",
-        "",
-        "* CLKS falls at 1 ns and stays low; reset released, LAST and VALID low",
-        f"VCLKS clks_source 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)",
-        "xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4",
-        f"VRST rst_n 0 {vdd}",
-        "VLOW low 0 0",
-        "xclock clks low low rst_n vref clkc step vdd 0 sar_clockgen",
-        "",
-        "* CLKC loaded by the comparator, as in the core, deciding on a 10 mV input; STEP by a logic input",
-        f"VCP cinp 0 {VCM + 5e-3}",
-        f"VCN cinn 0 {VCM - 5e-3}",
-        "xcompare cinp cinn clkc outp_raw outn_raw valid_raw vdd 0 sar_comparator",
-        "xoutp outp_raw 0 0 vdd vdd outp sky130_fd_sc_hd__buf_2",
-        "xoutn outn_raw 0 0 vdd vdd outn sky130_fd_sc_hd__buf_2",
-        "xvalid valid_raw 0 0 vdd vdd valid sky130_fd_sc_hd__buf_2",
-        "xloads step 0 0 vdd vdd loads sky130_fd_sc_hd__inv_1",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "tran 20p 8n",
-        "wrdata clock.txt v(clks) v(clkc) v(step)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def references():
+    """vref and vcm of the model, which every block deck that sets them must set alike."""
+    found = {"vref": set(), "vcm": set()}
+    for name in DECKS:
+        text = bench_text(name)
+        settings = deck_parameters(text)
+        for key in found:
+            if key in settings:
+                found[key].add(deck_parameter(text, key))
+    for key, values in found.items():
+        if len(values) != 1:
+            raise ParamsError(f"the block decks set {key} to {sorted(values) or 'nothing'}, one value needed")
+    return found["vref"].pop(), found["vcm"].pop()
 
 
 # running
@@ -648,7 +337,7 @@ class Runner:
 
 
 def measure_weights(runner, env):
-    log = runner.run("weights", weights_deck(env))
+    log = runner.run("weights", deck("weights", env))
     names = [f"c_{side}_{port}" for side in SIDES for port in BITS + ["bt", "vss", "top"]]
     values = read_results(log, names)
     sides = {}
@@ -666,19 +355,21 @@ def measure_weights(runner, env):
 
 
 def measure_charge_sharing(runner, env, weights):
-    runner.run("charge_sharing", charge_sharing_deck(env), ["charge_sharing.txt"])
+    text = deck("charge_sharing", env)
+    t_fall, t_p, t_n, t_end = (deck_parameter(text, name) for name in ("t_fall", "t_p", "t_n", "t_end"))
+    runner.run("charge_sharing", text, ["charge_sharing.txt"])
     table = read_table(runner.folder / "charge_sharing.txt",
                        ["v(clks)", "v(topp)", "v(topn)", "v(p_b9)", "v(p_b0)", "v(n_b9)", "v(n_b0)",
                         "v(up_p_source)", "v(up_n_source)"])
     t = table["time"]
     half = env["vdd"] / 2
     fall = crossing(t, table["v(clks)"], half, rising=False, after=1e-9)
-    if not SHARE_T_FALL < fall < SHARE_T_P - 1.5e-9:
+    if not t_fall < fall < t_p - 1.5e-9:
         raise ParamsError(f"charge_sharing: CLKS fell at {fall * 1e9:.3f} ns, not before the switch")
     results = {}
-    for side, switch, end in (("p", SHARE_T_P, SHARE_T_N), ("n", SHARE_T_N, SHARE_T_END)):
+    for side, switch, end in (("p", t_p, t_n), ("n", t_n, t_end)):
         edge = crossing(t, table[f"v(up_{side}_source)"], half, rising=True)
-        if abs(edge - switch - 0.05e-9) > 0.1e-9:
+        if not switch < edge < switch + 0.15e-9:
             raise ParamsError(f"charge_sharing: side {side}'s UP source rose at {edge * 1e9:.3f} ns")
 
         def mean(name, start, stop):
@@ -718,21 +409,24 @@ def measure_charge_sharing(runner, env, weights):
 
 
 def measure_sampler(runner, env):
-    outputs = [f"sampler_{index}.txt" for index in range(len(LEVELS))]
-    runner.run("sampler", sampler_deck(env), outputs)
+    text = deck("sampler", env)
+    levels = deck_numbers(text, LEVEL_LINE, "sampler level")
+    step, t_step, vcm = (deck_parameter(text, name) for name in ("step", "t_step", "vcm"))
+    outputs = [f"sampler_{index}.txt" for index in range(len(levels))]
+    runner.run("sampler", text, outputs)
     half = env["vdd"] / 2
     rows = []
-    for index, level in enumerate(LEVELS):
+    for index, level in enumerate(levels):
         table = read_table(runner.folder / outputs[index], ["v(source)", "v(top)", "v(clks)"])
         t = table["time"]
         source = table["v(source)"]
         top = table["v(top)"]
-        if abs(source[-1] - (level + SAMPLER_STEP / 2)) > 1e-6:
+        if abs(source[-1] - (level + step / 2)) > 1e-6:
             raise ParamsError(f"sampler: run {index} did not hold the level {level} V")
-        fall = crossing(t, table["v(clks)"], half, rising=False, after=SAMPLER_T_STEP)
-        track = (t > SAMPLER_T_STEP) & (t < fall - 0.2e-9)
-        tau = time_constant(t[track], (source - top)[track], SAMPLER_STEP)
-        residue = SAMPLER_STEP * math.exp(-(fall - SAMPLER_T_STEP) / tau)
+        fall = crossing(t, table["v(clks)"], half, rising=False, after=t_step)
+        track = (t > t_step) & (t < fall - 0.2e-9)
+        tau = time_constant(t[track], (source - top)[track], step)
+        residue = step * math.exp(-(fall - t_step) / tau)
         if residue > 10e-6:
             raise ParamsError(f"sampler: at {level} V the step is not settled at the CLKS fall "
                               f"(tau {tau * 1e9:.2f} ns)")
@@ -745,34 +439,39 @@ def measure_sampler(runner, env):
         pedestal = float(np.mean(held)) - source[-1]
         rows.append((level, check_range(f"sampler: tau at {level} V (ns)", tau * 1e9, 0.2, 10.0),
                      check_range(f"sampler: pedestal at {level} V (mV)", pedestal * 1e3, -20.0, 20.0)))
-    levels = np.array([row[0] for row in rows])
-    tau_fit = quadratic(levels - VCM, [row[1] for row in rows])
-    pedestal_fit = quadratic(levels + SAMPLER_STEP / 2 - VCM, [row[2] for row in rows])
+    levels = np.array(levels)
+    tau_fit = quadratic(levels - vcm, [row[1] for row in rows])
+    pedestal_fit = quadratic(levels + step / 2 - vcm, [row[2] for row in rows])
     return {"tau_ns": tau_fit, "pedestal_mv": pedestal_fit, "points": rows}
 
 
 def measure_comparator(runner, env):
     names = ["p16", "n16", "n1", "p1"]
     outputs = [f"comparator_{name}.txt" for name in names]
-    log = runner.run("comparator", comparator_deck(env), outputs)
+    text = deck("comparator", env)
+    bracket, bisections, trial_end = (deck_parameter(text, name) for name in ("bracket", "bisections", "trial_end"))
+    if bisections != int(bisections) or bisections < 1:
+        raise ParamsError(f"comparator: .param bisections = {bisections:g} is not a positive whole number")
+    bisections = int(bisections)
+    log = runner.run("comparator", text, outputs)
     vdd = env["vdd"]
     trials = []
     for match in re.finditer(r"^trial (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
-        trial = (number("comparator trial input", match.group(2)) + 0.5) * 2 * BRACKET / 2 ** BISECTIONS
+        trial = (number("comparator trial input", match.group(2)) + 0.5) * 2 * bracket / 2 ** bisections
         level_p, level_n, level_v = (number("comparator trial output", match.group(k)) for k in (3, 4, 5))
         if level_v < 0.5 * vdd or min(level_p, level_n) > 0.1 * vdd or max(level_p, level_n) < 0.9 * vdd:
             raise ParamsError(f"comparator: no decision at {trial * 1e3:.4f} mV within "
-                              f"{TRIAL_END * 1e9:g} ns")
+                              f"{trial_end * 1e9:g} ns")
         trials.append((trial, level_p > level_n))
-    if len(trials) != BISECTIONS + 2:
-        raise ParamsError(f"comparator: {len(trials)} bisection trials logged, {BISECTIONS + 2} expected")
+    if len(trials) != bisections + 2:
+        raise ParamsError(f"comparator: {len(trials)} bisection trials logged, {bisections + 2} expected")
     if trials[0][1] or not trials[1][1]:
-        raise ParamsError(f"comparator: the offset lies outside +-{BRACKET * 1e3:g} mV")
+        raise ParamsError(f"comparator: the offset lies outside +-{bracket * 1e3:g} mV")
     offset, width = offset_from_trials([row[0] for row in trials], [row[1] for row in trials])
     if width > RESOLUTION:
         raise ParamsError(f"comparator: the offset's bracket is {width * 1e3:.3f} mV wide")
     results = read_results(log, ["ksum", "tint_ns", "noise_mv", "noise_pair_mv"])
-    if abs((results["ksum"] + 1) / 2 * 2 * BRACKET / 2 ** BISECTIONS - offset) > 1e-12:
+    if abs((results["ksum"] + 1) / 2 * 2 * bracket / 2 ** bisections - offset) > 1e-12:
         raise ParamsError("comparator: the deck's centre differs from the trials' bracket")
     half = vdd / 2
     times = {}
@@ -792,7 +491,7 @@ def measure_comparator(runner, env):
         raise ParamsError(f"comparator: .noise gives {results['noise_mv']:.3g} mV, under half of the "
                           f"pair's own {results['noise_pair_mv']:.3g} mV: a device has lost its noise")
     return {
-        "offset_mv": check_range("comparator.offset_mv", offset * 1e3, -BRACKET * 1e3, BRACKET * 1e3),
+        "offset_mv": check_range("comparator.offset_mv", offset * 1e3, -bracket * 1e3, bracket * 1e3),
         "noise_mv": check_range("comparator.noise_mv", results["noise_mv"], 0.05, 3.0),
         "decision_1lsb_ns": check_range("comparator.decision_1lsb_ns", t1 * 1e9, 0.1, 5.0),
         "regeneration_tau_ns": check_range("comparator.regeneration_tau_ns", tau * 1e9, 0.005, 1.0),
@@ -804,7 +503,7 @@ def measure_comparator(runner, env):
 
 
 def measure_clock(runner, env):
-    runner.run("clock", clock_deck(env), ["clock.txt"])
+    runner.run("clock", deck("clock", env), ["clock.txt"])
     table = read_table(runner.folder / "clock.txt", ["v(clks)", "v(clkc)", "v(step)"])
     t = table["time"]
     half = env["vdd"] / 2
@@ -876,6 +575,7 @@ def main(argv=None):
     started = time.time()
     try:
         env = environment()
+        vref, vcm = references()
         runner = Runner(env["folder"])
         weights = measure_weights(runner, env)
         sharing = measure_charge_sharing(runner, env, weights)
@@ -892,18 +592,18 @@ def main(argv=None):
                     "gain": sharing[side]["gain"]} for side in SIDES}
     sources = {}
     for side in SIDES:
-        sources[f"sides.{side}.bit_caps_ff"] = "weights"
-        sources[f"sides.{side}.termination_ff"] = "weights"
-        sources[f"sides.{side}.top_load_ff"] = "charge_sharing"
-        sources[f"sides.{side}.gain"] = "charge_sharing"
+        sources[f"sides.{side}.bit_caps_ff"] = "benches/model_weights.sp"
+        sources[f"sides.{side}.termination_ff"] = "benches/model_weights.sp"
+        sources[f"sides.{side}.top_load_ff"] = "benches/model_charge_sharing.sp"
+        sources[f"sides.{side}.gain"] = "benches/model_charge_sharing.sp"
     for key in ("offset_mv", "noise_mv", "decision_1lsb_ns", "regeneration_tau_ns"):
-        sources[f"comparator.{key}"] = "comparator"
+        sources[f"comparator.{key}"] = "benches/model_comparator.sp"
     for key in ("tau_ns", "pedestal_mv"):
-        sources[f"sampler.{key}"] = "sampler"
+        sources[f"sampler.{key}"] = "benches/model_sampler.sp"
     for key in ("start_ns", "timeout_ns"):
-        sources[f"clock.{key}"] = "clock"
+        sources[f"clock.{key}"] = "benches/model_clock.sp"
     params = {
-        "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"], "vref": VREF, "vcm": VCM,
+        "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"], "vref": vref, "vcm": vcm,
         "seed": env["seed"],
         "sides": sides,
         "comparator": {key: comparator[key] for key in

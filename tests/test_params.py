@@ -257,20 +257,29 @@ def test_check_range():
 ENV = {"header": "/h/header.spice", "netlist": "/n/cells.spice", "vdd": 1.8}
 
 
-@pytest.mark.parametrize("deck", ["weights_deck", "charge_sharing_deck", "sampler_deck", "comparator_deck",
-                                  "clock_deck"])
-def test_decks_include_the_header_and_netlist_and_put_the_arrays_first(deck):
-    text = getattr(params, deck)(ENV)
-    assert ".include /h/header.spice\n.include /n/cells.spice\n" in text
+@pytest.mark.parametrize("name", params.DECKS)
+def test_decks_include_the_header_and_netlist_and_put_the_arrays_first(name):
+    text = params.deck(name, ENV)
+    bench = (ROOT / "benches" / f"model_{name}.sp").read_text()
+    title, _, body = bench.partition("\n")
+    assert text == f"{title}\n.include /h/header.spice\n.include /n/cells.spice\n{body}"
     assert "$ROOT" not in text
+    assert not any(line.lower().startswith((".include", ".lib")) for line in body.splitlines())
     instances = [line for line in text.splitlines() if line[:1].lower() == "x"]
     arrays = [line for line in instances if line.endswith(" sar_cdac")]
     assert instances[:len(arrays)] == arrays
 
 
+def test_deck_substitutes_root(monkeypatch):
+    monkeypatch.setattr(params, "bench_text", lambda name: "title\n.include $ROOT/cells/extra.spice\n.end\n")
+    text = params.deck("weights", ENV)
+    assert f".include {params.ROOT}/cells/extra.spice" in text.splitlines()
+    assert text.splitlines()[:3] == ["title", ".include /h/header.spice", ".include /n/cells.spice"]
+
+
 def test_comparator_noise_is_the_bench_estimate():
     bench = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
-    deck = params.comparator_deck(ENV).splitlines()
+    deck = params.deck("comparator", ENV).splitlines()
     for line in ["noise v(xdut.xp,xdut.xn) vprobe dec 20 1k $band", "let band = 1/(2*tint)",
                  "let noise_mv = 1e3*inoise_total", "alter rholdp = 10", "alter vclock dc = $supply",
                  "let tint = level/slope", "rholdp xdut.xp 0 1e12 noisy=0"]:
@@ -280,6 +289,82 @@ def test_comparator_noise_is_the_bench_estimate():
         if "estimate" in line or line.startswith(("meas tran tail_on", "meas tran latch_on", "meas tran slope",
                                                   "meas tran level find")):
             assert line in deck
+
+
+# ---------------------------------------------------------------------------- numbers in the decks
+
+@pytest.mark.parametrize("text, value", [("25n", 25e-9), ("10m", 10e-3), ("1.2", 1.2), ("0.00234375", 0.00234375),
+                                         ("16.5n", 16.5e-9), ("1MEG", 1e6), ("2k", 2e3), ("-5m", -5e-3),
+                                         ("3e-9", 3e-9), (".5p", 0.5e-12), ("11", 11)])
+def test_spice_number_reads_scale_factors_exactly(text, value):
+    assert params.spice_number("x", text) == value
+
+
+@pytest.mark.parametrize("text", ["", "n", "25x", "25ns", "{vdd}", "1.2.3", "1e", None])
+def test_spice_number_refuses_a_garbled_value(text):
+    with pytest.raises(ParamsError):
+        params.spice_number("x", text)
+
+
+DECK = """sampler
+.param vcm=0.6 step=10m
+.param t_step = 3n t_fall=25n
+.csparam t_fall={t_fall}
+.control
+alter vlevel dc = 0.03
+alter vlevel dc = 1.17
+.endc
+"""
+
+
+def test_deck_parameter_reads_a_known_value():
+    assert params.deck_parameter(DECK, "t_fall") == 25e-9
+    assert params.deck_parameter(DECK, "step") == 10e-3
+    assert params.deck_parameter(DECK, "t_step") == 3e-9
+    assert params.deck_parameter(DECK, "VCM") == 0.6
+    assert params.deck_numbers(DECK, params.LEVEL_LINE, "level") == [0.03, 1.17]
+
+
+@pytest.mark.parametrize("text", [DECK.replace("step=10m", "step=10x"), DECK.replace("step=10m", "step={vdd/2}"),
+                                  DECK.replace("step=10m", "step="), DECK.replace("step=10m", ""),
+                                  DECK.replace(".param vcm", "* .param vcm"), DECK + ".param step=20m\n"])
+def test_deck_parameter_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(ParamsError):
+        params.deck_parameter(text, "step")
+
+
+def test_deck_numbers_refuses_a_missing_or_garbled_value():
+    with pytest.raises(ParamsError):
+        params.deck_numbers(DECK, r"^alter vother dc = (\S*)$", "level")
+    for garbled in ("1.17.1", "1.17 ; top", ""):
+        with pytest.raises(ParamsError):
+            params.deck_numbers(DECK.replace("1.17", garbled), params.LEVEL_LINE, "level")
+
+
+def test_the_decks_hold_what_the_measures_read():
+    sampler = params.bench_text("sampler")
+    levels = params.deck_numbers(sampler, params.LEVEL_LINE, "level")
+    vcm = params.deck_parameter(sampler, "vcm")
+    assert len(levels) >= 3 and levels == sorted(levels)
+    assert levels[0] < vcm < levels[-1]
+    sharing = params.bench_text("charge_sharing")
+    times = [params.deck_parameter(sharing, name) for name in ("t_fall", "t_p", "t_n", "t_end")]
+    assert times == sorted(times)
+    comparator = params.bench_text("comparator")
+    bracket = params.deck_parameter(comparator, "bracket")
+    bisections = params.deck_parameter(comparator, "bisections")
+    assert bisections == int(bisections)
+    assert 2 * bracket / 2 ** bisections <= params.RESOLUTION
+    assert params.deck_parameter(comparator, "trial_end") > 0
+    assert params.references()[1] == vcm
+
+
+def test_references_refuse_decks_that_disagree(monkeypatch):
+    texts = {name: params.bench_text(name) for name in params.DECKS}
+    texts["clock"] = texts["clock"].replace("vcm=0.6", "vcm=0.65")
+    monkeypatch.setattr(params, "bench_text", texts.__getitem__)
+    with pytest.raises(ParamsError, match="vcm"):
+        params.references()
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")

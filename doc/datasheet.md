@@ -62,16 +62,16 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Resolution | | | 10 | | bits | |
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
 | Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
-| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.5 | 60.4 | 61.2 | dB | model, model bench |
-| SFDR | same | 80.3 | 82.7 | 83.9 | dB | model, model bench |
-| SNR | same | 59.6 | 60.5 | 61.2 | dB | model, model bench log |
-| THD | same | -82.1 | -81.7 | -78.1 | dBc | model, model bench log |
+| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.5 | 60.4 | 61.2 | dB | model, converter |
+| SFDR | same | 80.3 | 82.7 | 83.9 | dB | model, converter |
+| SNR | same | 59.6 | 60.5 | 61.2 | dB | model, converter log |
+| THD | same | -82.1 | -81.7 | -78.1 | dBc | model, converter log |
 | DNL | 1/16-LSB ramp, noise off | -0.23 | -0.10 to 0.15 | 0.29 | LSB | model, make linearity |
 | INL, end points | same | -0.26 | -0.22 to 0.22 | 0.28 | LSB | model, make linearity |
 | DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.29 | 0.29 | 0.45 | LSB | schematic, converter |
 | same, eight mismatch samples at tt | | 0.46 | | 0.78 | LSB | schematic, converter |
 | Gain, code against input | DC set | | 1.025 | | | schematic, converter |
-| Model against transistor codes | DC set, model noise off | 0 | 0 | 1 | LSB | model bench |
+| Model against transistor codes | DC set, model noise off | 0 | 0 | 1 | LSB | model and schematic, converter |
 | Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
 | Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.062 | LSB | schematic, sampler |
 | Conversion end before the next CLKS rise | DC set | 11.2 | 38.5 | 48.7 | ns | schematic, converter |
@@ -82,7 +82,7 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
 | Temperature | | -40 | 25 | 85 | C | |
 
-SNR and THD come from the model bench's log. The comparator's noise is an estimate from `.noise`
+SNR and THD come from the converter bench's log. The comparator's noise is an estimate from `.noise`
 at the evaluation-start bias point, because ngspice has no periodic noise analysis and its devices
 are silent in transient, and the model draws it as a seeded normal value at each decision.
 
@@ -93,7 +93,7 @@ are silent in transient, and the model draws it as a seeded normal value at each
 ## Linearity
 
 `make linearity` runs the model with its noise off on a ramp in 1/16-LSB steps at each corner,
-with the parameters of the CI run's model bench, and gives the transition levels, DNL and
+with the parameters of the CI run's converter bench, and gives the transition levels, DNL and
 end-point INL. It is outside CI.
 
 | make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
@@ -139,7 +139,7 @@ Cycle timing from the converter bench over the DC set (schematic, ns):
 
 | Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise (clock deck of the model bench) | 0.74 | 1.29 | 1.11 | 0.55 |
+| CLKS falling to the first CLKC rise (`benches/model_clock.sp`) | 0.74 | 1.29 | 1.11 | 0.55 |
 | comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.95 | 1.08, 1.48 | 0.50, 0.69 |
 | timeout, CLKC rise to fall (clock_timeout) | 1.40 | 2.33 | 2.20 | 1.06 |
 | VALID to UP or DN at the logic's output | 0.80 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.54 to 0.56 |
@@ -188,7 +188,7 @@ The MIM's density (2 fF/um2) gives a compact array with a published matching fig
 square root of area, about 0.24% a unit), which the kit's models carry into every mismatch sample.
 Its 2kT/C noise is negligible (0.03 mV rms a side), and the top plate's other load, mostly the
 array's own wiring with the comparator pair and the switch junctions, stays near 2.4% of the side
-(123 fF at tt from the model bench's charge-sharing deck). The larger units cost input
+(123 fF at tt from `benches/model_charge_sharing.sp`). The larger units cost input
 bandwidth and reference charge: the bootstrapped switch is sized for a 1.5 ns tracking time
 constant, and the reference charge is about 97 uW at tt. The drawn array's B9 carries two units
 drawn 1.9 um square, so its weight stays just under its correction weight (see Linearity).
