@@ -122,6 +122,9 @@ def deck(title, period_ns, high_ns, max_step_ns=IDLE_STEP_NS, solver=FAST_SOLVER
 
 VDD vdd 0 {{vdd}}
 
+* the core ahead of every other device, so that a mismatch sample draws the same arrays, comparator
+* and clock generator as the model's block decks
+{core_and_logic()}
 * inputs through 50 ohm, a warm-up level then the DC set
 VINP inp_source 0 PWL({input_pwl(levels, period_ns, +1)})
 RINP inp_source vinp 50
@@ -140,7 +143,6 @@ xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
 VRST rst_source 0 PWL(0 0 2n 0 2.2n {{vdd}})
 xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-{core_and_logic()}
 {pacer(len(levels), period_ns, high_ns, trtol=1) if paced else ""}.tran 20p {stop_ns:g}n 0 {max_step_ns:g}n
 {solver}{readout("converter.txt")}"""
 

@@ -13,7 +13,11 @@ Comparator offset, decision times and noise estimate, for the real-number model
 .csparam bisections={bisections}
 .csparam trial_end={trial_end}
 
-* no array here: the comparator draws its own mismatch
+* both arrays first and then the comparator, as in the core, so that a mismatch sample draws the
+* same comparator as the converter's; the arrays are shorted and carry no signal
+xdac_p 0 0 0 0 0 0 0 0 0 0 0 0 0 sar_cdac
+xdac_n 0 0 0 0 0 0 0 0 0 0 0 0 0 sar_cdac
+xdut inp inn clkc outp outn valid vddcmp 0 sar_comparator
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -40,8 +44,6 @@ vbalance arrayn inn dc 0 ac 0
 vclock clocksource 0 dc 0 pulse(0 {vdd} 1.9n 200p 200p 2.3n 8n)
 rclock clocksource clockdrive 50
 xdrive clockdrive 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
-
-xdut inp inn clkc outp outn valid vddcmp 0 sar_comparator
 
 * next stage
 xloadp outp 0 0 vdd vdd loadp sky130_fd_sc_hd__buf_2

@@ -2,13 +2,26 @@
 
 * separate supply pins per block, so a bench can read each share; the macro ties them to VDD
 
-* sampling
-xsample_p VINP topp CLKS VDD_SAMPLE VSS sar_bootstrap
-xsample_n VINN topn CLKS VDD_SAMPLE VSS sar_bootstrap
+* ngspice draws mismatch in instance order, so the arrays, the comparator and the clock generator
+* come first, in the order that the model's block decks place them, and a sample draws the same
+* devices in both
 
 * arrays, termination unit held at vcm
 xdac_p topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 VCM VSS sar_cdac
 xdac_n topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VCM VSS sar_cdac
+
+* comparator and its output buffers
+xcompare topp topn clkc outp_raw outn_raw valid_raw VDD_COMPARE VSS sar_comparator
+xoutp outp_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTP sky130_fd_sc_hd__buf_2
+xoutn outn_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTN sky130_fd_sc_hd__buf_2
+xvalid valid_raw VSS VSS VDD_COMPARE VDD_COMPARE VALID sky130_fd_sc_hd__buf_2
+
+* self-timed loop, stopped by the logic's last step
+xclock CLKS VALID LAST RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
+
+* sampling
+xsample_p VINP topp CLKS VDD_SAMPLE VSS sar_bootstrap
+xsample_n VINN topn CLKS VDD_SAMPLE VSS sar_bootstrap
 
 * bit controls from the logic
 xup9 UP9 VSS VSS VDD_SWITCH VDD_SWITCH up_gate9 sky130_fd_sc_hd__buf_2
@@ -35,14 +48,5 @@ xdn0 DN0 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate0 sky130_fd_sc_hd__buf_2
 * bottom-plate switches, up and down swapped on the n side
 xswitch_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up_gate9 up_gate8 up_gate7 up_gate6 up_gate5 up_gate4 up_gate3 up_gate2 up_gate1 up_gate0 dn_gate9 dn_gate8 dn_gate7 dn_gate6 dn_gate5 dn_gate4 dn_gate3 dn_gate2 dn_gate1 dn_gate0 VREF VCM VDD_SWITCH VSS sar_dac_switches
 xswitch_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 dn_gate9 dn_gate8 dn_gate7 dn_gate6 dn_gate5 dn_gate4 dn_gate3 dn_gate2 dn_gate1 dn_gate0 up_gate9 up_gate8 up_gate7 up_gate6 up_gate5 up_gate4 up_gate3 up_gate2 up_gate1 up_gate0 VREF VCM VDD_SWITCH VSS sar_dac_switches
-
-* comparator and its output buffers
-xcompare topp topn clkc outp_raw outn_raw valid_raw VDD_COMPARE VSS sar_comparator
-xoutp outp_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTP sky130_fd_sc_hd__buf_2
-xoutn outn_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTN sky130_fd_sc_hd__buf_2
-xvalid valid_raw VSS VSS VDD_COMPARE VDD_COMPARE VALID sky130_fd_sc_hd__buf_2
-
-* self-timed loop, stopped by the logic's last step
-xclock CLKS VALID LAST RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
 
 .ends sar_adc_core

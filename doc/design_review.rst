@@ -48,8 +48,8 @@ First review
    * - reversal-blind
      - 16 DC codes about 65 LSB apart cannot show a sub-LSB code reversal from a layout weight error.
      - serious
-     - A noiseless ramp in eighth-LSB steps in the model bench, and a bound on each extracted bit weight in ``signoff/sar_cdac.toml``.
-     - ``signoff run signoff/sar_cdac.toml``: row ``weight_error`` on the extracted array at tt, ss -40 C with high rc and ff with low rc, and the planted fault of one unit on the wrong bit, which LVS passes and the row fails. The model bench's ramp at every corner and ``model_mismatch`` on eight samples (rows ``ramp_reversals`` and ``ramp_reversals_mismatch``): the first runs found a fall of one code at mid-scale, mended by two smaller B9 units (``doc/failures.rst``), and the clean-clone run shows none.
+     - A noiseless ramp in eighth-LSB steps in the model, run by the converter bench, and a bound on each extracted bit weight in ``signoff/sar_cdac.toml``.
+     - ``signoff run signoff/sar_cdac.toml``: row ``weight_error`` on the extracted array at tt, ss -40 C with high rc and ff with low rc, and the planted fault of one unit on the wrong bit, which LVS passes and the row fails. The model's ramp in the converter bench at every corner and ``model_mismatch`` on eight samples (rows ``ramp_reversals`` and ``ramp_reversals_mismatch``): the first runs found a fall of one code at mid-scale, mended by two smaller B9 units (``doc/failures.rst``), and the clean-clone run shows none.
    * - loop-start
      - What starts and stops the loop was unstated, so a CLKS rising edge in mid conversion could move the DAC while tracking.
      - minor
@@ -59,7 +59,7 @@ First review
      - A -64 dBc distortion budget cannot meet the 68 dB SFDR stretch row.
      - minor
      - Distortion budget of -70 dBc for the bootstrap switch and the DAC together.
-     - Model ``sfdr_db`` at every corner (stretch row ``sfdr_nyquist``, 80 to 84 dB in the clean-clone run), and ``model_mismatch`` at tt (row ``sfdr_from_block_decks``), which the planted fault ``bootstrap_cap_undersized`` fails. No separate bootstrap distortion run was made: the sampler deck of the model bench gives the tracking time constant over the input range.
+     - Model ``sfdr_db`` at every corner (stretch row ``sfdr_nyquist``, 80 to 84 dB in the clean-clone run), and ``model_mismatch`` at tt (row ``sfdr_from_block_decks``), which the planted fault ``bootstrap_cap_undersized`` fails. No separate bootstrap distortion run was made: the model's sampler deck (``benches/model_sampler.sp``) gives the tracking time constant over the input range.
    * - margin-estimate
      - The first margin estimate of 20 ns at ss and -40 C was 10 to 14 ns with the first timing.
      - minor
@@ -126,7 +126,7 @@ Each case below held for the plan as written; the last column says what answers 
      - serious
      - A binding row on the model's noiseless ramp: no code reversal at any corner, with the
        extracted weights and for each mismatch sample.
-     - Rows ``ramp_reversals`` (model bench, every corner) and ``ramp_reversals_mismatch``
+     - Rows ``ramp_reversals`` (converter bench, every corner) and ``ramp_reversals_mismatch``
        (``model_mismatch``, eight samples at tt), met in the clean-clone run after the B9 trim
        (``doc/failures.rst``).
 
@@ -209,7 +209,7 @@ with the top plates written out.
      - serious
      - The model takes the top-plate load and the DAC-to-input gain from a charge-sharing deck of
        one whole side at each corner.
-     - Model bench at every corner: the charge-sharing deck's gain (0.974 at tt) and row
+     - Converter bench at every corner: the charge-sharing deck's gain (0.974 at tt) and row
        ``model_agreement``, 0 LSB at tt and both ss corners and 1 LSB at ff in the clean-clone run.
    * - async-sdc
      - The flow's slacks would come from an SDC that times none of the self-timed paths.

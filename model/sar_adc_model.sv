@@ -166,7 +166,8 @@ module sar_analog_model (input CLKS, RST_N,
       compared = settled - (after_timeout ? residue_after_timeout : residue_fraction[comparison])
                            * (settled - previous);
       previous = settled;
-      compared += offset * 1.0e-3 + (noise_on ? normal() * noise_rms * 1.0e-3 : 0.0);
+      // the offset is the input at which the comparator turns, so it is taken off the input
+      compared += -offset * 1.0e-3 + (noise_on ? normal() * noise_rms * 1.0e-3 : 0.0);
       delay = decision_time(compared);
 
       if (delay >= timeout) begin

@@ -113,19 +113,25 @@ add 28 uW of reference charge.
 and 2kT/C noise, the top-plate charge of each side with its extracted bit capacitances and its
 other top-plate load, VCM-based switching with the part of each step still unsettled at the next
 comparison, a comparator with offset, noise and a regeneration time, the self-timed loop with its
-timeout, and the logic's own correction. The `model` command bench (`model/bench.py`) simulates
-the blocks at its corner for the parameters (`model/params.py`: weights of the extracted array,
-charge sharing of one whole side for the DAC-to-input gain and top-plate load, the comparator's
-offset, decision time and `.noise` estimate, the sampler's tracking over the input range, the clock
-generator's start and timeout), runs the converter bench's deck for the residue fractions, loop
-timing and transistor codes of the DC set, and lists each parameter with the deck that gave it.
-It then converts a coherent sine near Nyquist (4096 points, bin 2037, 4.97 MHz, -0.5 dBFS, noise
-on, fixed seed), a noiseless ramp in eighth-LSB steps and the DC set. `model_mismatch` does the
-same at tt for each of the eight mismatch samples from the short decks alone, with a settled DAC.
-`model/spectrum.py` gives SNDR, SFDR, SNR and THD, and `model/linearity.py` DNL, INL and code
-reversals; both have pytest tests on signals of known answer.
+timeout, and the logic's own correction. It runs inside the `converter` command bench
+(`benches/converter_bench.py`), after that bench's transistor run, so one whole-converter transient
+a corner and a mismatch sample serves both. The bench runs `benches/converter.sp` through the
+corner's header and netlist and prints the converter's figures from its waveforms, then runs the
+model's block decks through the same header (`model/params.py` reads them): the weights of the
+extracted array (`benches/model_weights.sp`), charge sharing of one whole side for the
+DAC-to-input gain and top-plate load (`benches/model_charge_sharing.sp`), the sampler's tracking
+over the input range (`benches/model_sampler.sp`), the comparator's offset, decision time and
+`.noise` estimate (`benches/model_comparator.sp`) and the clock generator's start and timeout
+(`benches/model_clock.sp`). Each is a plain deck that runs on its own through a corner's header.
+The residue fractions, loop timing and DC codes come from the transistor run just made, and the
+log lists every parameter with the deck that gave it. The model then converts a coherent sine near
+Nyquist (4096 points, bin 2037, 4.97 MHz, -0.5 dBFS, noise on, fixed seed), a noiseless ramp in
+eighth-LSB steps and the DC set. `model_mismatch` does the same at tt for each of the eight
+mismatch samples from the block decks alone, with a settled DAC. `model/spectrum.py` gives SNDR,
+SFDR, SNR and THD, and `model/linearity.py` DNL, INL and code reversals; both have pytest tests on
+signals of known answer.
 
-| Model bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
+| Model in the converter bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
 | SNDR near Nyquist | 60.41 dB | 61.16 dB | 60.37 dB | 59.52 dB |
 | SFDR | 82.7 dB | 81.3 dB | 80.3 dB | 83.9 dB |
@@ -288,9 +294,9 @@ architecture's 5, and a loaded machine can bring the CPU total within 2 minutes 
 | `rtl/` | `sar_logic.sv`: one-hot sequencer, set-only UP and DN latches, correction and output register |
 | `logic/` | synthesis (Yosys), static timing of the path delays (OpenSTA) and the two views of the logic that the benches use, a timed `d_cosim` wrapper and the synthesised netlist as kit cells |
 | `flow/` | the OpenROAD flow of the logic (`run.sh`, `config.mk` and hooks), its SDC, the clock generator's copy of the logic path with its timing script, and the flow bench |
-| `model/` | the real-number model (`sar_adc_model.sv`) with its testbench and Icarus runner, the block simulations for its parameters, the model benches, the spectrum and linearity measures and `make linearity` |
+| `model/` | the real-number model (`sar_adc_model.sv`) with its testbench and Icarus runner, the reading of its block decks (`params.py`), the model's part of the converter bench and `model_mismatch` (`bench.py`), the spectrum and linearity measures and `make linearity` |
 | `sizing/` | Python that sizes the comparator and switches from gm/ID and delay tables made in ngspice on the kit |
-| `benches/` | ngspice decks (converter, power, timeout_residue and their generator, sampler, comparator, dac_settle, clock_timeout, the array's weight deck), their post scripts and the comparison of a converter run with its 10 ps reference |
+| `benches/` | ngspice decks (converter, power, timeout_residue and their generator, sampler, comparator, dac_settle, clock_timeout, the array's weight deck, the model's five block decks), the converter's command bench, the post scripts and the comparison of a converter run with its 10 ps reference |
 | `layout/` | `sar_cdac.py`, the gdstk script that draws the array, and the script that draws its PNG |
 | `crossings/` | the crossing runs of `make crossings`, their configuration and table |
 | `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, time by which D settles ahead of DONE, decisions and STEP faults, agreement with a reference run |
@@ -307,7 +313,7 @@ netgen and KLayout, Python 3 with numpy, gdstk and pytest (matplotlib for `make 
 that ends in SIGNOFF PASS is signed off; today `signoff/sar_cdac.toml` ends in SIGNOFF PASS and
 `signoff/sar_adc.toml` in SIGNOFF OPEN, with every open item in `signoff/pending`.
 
-    make          # builds the logic views and runs the converter at tt, printing codes and figures
+    make          # builds the logic views and runs the converter bench at tt: codes, figures and the model's
     make check    # the test command: pytest, the logic bench, signoff run of both configurations, and the pending list
 
 `make linearity` and `make plots` (outside CI) write the model's DNL and INL and the datasheet's
