@@ -210,7 +210,8 @@ with the top plates written out.
      - The model takes the top-plate load and the DAC-to-input gain from a charge-sharing deck of
        one whole side at each corner.
      - Converter bench at every corner: the charge-sharing deck's gain (0.974 at tt) and row
-       ``model_agreement``, 0 LSB at tt and both ss corners and 1 LSB at ff in the clean-clone run.
+       ``model_agreement``, 0 LSB at tt and both ss corners and 1 LSB at ff in the clean-clone run,
+       and 0 to 1 LSB under each of the eight mismatch samples at tt, where no row judges it.
    * - async-sdc
      - The flow's slacks would come from an SDC that times none of the self-timed paths.
      - serious

@@ -428,3 +428,40 @@ move by up to 0.2 LSB with the direction of the step before them, and the two pa
 end 0.2 LSB further apart than B9's trim allows for. The row's ramp in eighth-LSB steps passes
 between the two points. It stays listed in ``signoff/pending`` with the ff settling; a third
 smaller B9 unit would widen the margin at the cost of a wider mid-scale code.
+
+The model's comparator offset had its sign swapped
+--------------------------------------------------
+
+With the model inside the converter bench, each mismatch sample compares the model with the
+transistor run of that same sample. The first clean-clone run of this bench agreed within 1 LSB at
+every corner and missed by 1 to 9 LSB under the samples, with every code of a sample shifted by the
+same amount. Two faults added up. ngspice draws mismatch in instance order, and the converter deck
+placed the clock and reset buffers, the samplers and the arrays ahead of the comparator, while the
+comparator deck held the comparator alone, so the model's offset came from another draw than the
+converter's. The core, the converter deck and the comparator and clock decks now place the arrays,
+the comparator with its buffers and the clock generator first and in the same order, and the input
+pair's threshold shifts printed from the converter deck and the comparator deck under sample 2 are
+equal (-1.287 and 6.542 mV). The model then still missed by 5 to 6 LSB at sample 2, twice its
+offset of -6.25 mV: it added the offset to the comparator's input, where the offset is the input at
+which the comparator turns and must be taken off. The sign is mended and ``tests/test_model.py``
+moves the offset both ways and checks the input at which the mid-scale code turns. Sample 2 then
+agrees within 0 LSB and sample 1 within 1 LSB on the same transistor runs. The nominal corners were
+never affected, since their offset is zero.
+
+CI run time with every core in use
+----------------------------------
+
+The model's own whole-converter run is gone, so CI holds twelve whole-converter runs (four corners
+and eight samples) where it held sixteen, and ``make check`` runs as many benches at once as the
+machine has cores. The first clean-clone run of this tree (with the sign fault above) still took
+51.6 minutes of wall time and 384.4 CPU minutes on 8 cores, against the project's 30 and 200, and
+the run after the mend 46.6 minutes and 349.5 CPU minutes (17.9 to 20.8 CPU minutes a deck). On
+this machine the converter deck takes 14.0 to 14.3 CPU minutes a run at tt with three runs at once
+(``converter_cpu_s`` of ``signoff sim`` with two samples) and 20.5 to 24.1 with eight at once in
+the first CI run, against 7.7 to 9.9 in the runs recorded before, so eight decks at once cost 1.3
+to 1.5 times the CPU time of three. ``signoff run`` starts the rows' runs in the order of
+the rows, so the first eight converter runs take the eight cores, and the last four run beside
+converter_20m and power for a second 22 minutes. At this deck's cost no choice of the number of
+runs at once meets both limits: fewer at once lowers the CPU time and lengthens the wall time. The
+leaner loop, with a whole-converter run at 5 CPU minutes, is what brings CI within both
+(``signoff/pending``, converter-run-time).

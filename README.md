@@ -46,21 +46,22 @@ the wires between blocks not yet drawn carry no load (see `signoff/pending`), an
 is drawn unless a row says so. The converter benches co-simulate the logic
 through `d_cosim` with path delays from static timing of the synthesised netlist; the power bench
 runs the synthesised netlist as kit transistors. The model's figures are the real-number model's,
-with every parameter from block simulations at the corner on the same views.
+which the converter bench runs after its transistor run at the same corner and sample, with every
+parameter from block decks on the same views and the residues, loop timing and codes of that run.
 
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 38.5 ns | 11.2 ns | 17.1 ns | 48.7 ns | converter |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 38.5 ns | 11.3 ns | 17.1 ns | 48.7 ns | converter |
 | dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.29 LSB | 0.44 LSB | 0.44 LSB | 0.45 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.78 LSB (samples 0.46 to 0.78) | | | | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.60 LSB (samples 0.29 to 0.60) | | | | converter |
 | sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.062 LSB | 0.016 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
 | power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 391 uW | 325 uW | 341 uW | 491 uW | power |
-| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.29 LSB, end margin 0.96 ns | | | | converter_20m |
-| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.41 dB | 61.16 dB | 60.37 dB | 59.52 dB | model |
-| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 0 LSB | 0 LSB | 0 LSB | 1 LSB | model |
-| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 82.7 dB | 81.3 dB | 80.3 dB | 83.9 dB | model |
+| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.29 LSB, end margin 1.01 ns | | | | converter_20m |
+| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.40 dB | 61.17 dB | 60.37 dB | 59.52 dB | converter |
+| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 0 LSB | 0 LSB | 0 LSB | 1 LSB | converter |
+| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 82.6 dB | 81.3 dB | 80.3 dB | 83.6 dB | converter |
 | logic_route: violations after routing (0) | 0 | | | | flow |
 | logic setup slack with a 5% derate, slow and fast Liberty corners (at least 0) | -0.98 ns slow, -0.31 ns fast, missed | | | | flow |
 | logic hold slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.70 ns slow, 0.22 ns fast | | | | flow |
@@ -70,20 +71,37 @@ sampler, dac_settle and timeout_residue benches, and schematics alone for compar
 clock_timeout. The codes of the DC set run from 13 to 1010 at tt (ideal 25 to 998): the gain is
 about 2.5% high, and the fit error is what the row judges. The power row holds at tt only; at ff the
 converter takes 491 uW. At ss -40 C a conversion that meets a timeout takes about 1.4 ns longer,
-which would leave about 9.9 ns of end margin; the DC set meets none (`signoff/pending`). The project's own rows (`signoff/sar_adc.toml`) add:
+which would leave about 9.9 ns of end margin; the DC set meets none (`signoff/pending`).
+
+Under each of the eight mismatch samples at tt the converter bench runs the model on that sample's
+transistor run, with the array weights and the comparator offset from block decks that draw the
+same devices as the converter deck (the arrays, the comparator and the clock generator come first
+in both):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| fit_error_lsb (dc_linearity_mismatch) | 0.29 | 0.56 | 0.50 | 0.49 | 0.57 | 0.60 | 0.50 | 0.57 |
+| comparator offset, model's deck (mV) | -0.23 | -6.25 | 4.84 | -3.09 | -1.29 | 11.88 | -3.28 | -12.85 |
+| agreement_lsb, model against transistor codes | 1 | 0 | 1 | 1 | 1 | 1 | 0 | 1 |
+| sndr_db, model | 60.44 | 60.54 | 60.51 | 60.48 | 60.54 | 60.52 | 60.42 | 60.34 |
+| sfdr_db, model | 79.6 | 82.9 | 84.7 | 81.3 | 84.3 | 82.9 | 82.5 | 78.5 |
+| residue_lsb, from comparison 4 | 0.30 | 0.30 | 0.36 | 0.30 | 0.32 | 0.33 | 0.46 | 0.33 |
+
+model_agreement is the specification's row at the corners alone; under the samples it is printed,
+and no row judges it there. The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
-| settled_residue: top plates' residue at a CLKC rise from comparison 4 (at most 0.5 LSB) | 0.35 LSB | 0.15 LSB | 0.37 LSB | 0.80 LSB, missed | converter |
-| code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.28 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
-| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.34 LSB | 0.29 LSB | 0.29 LSB | 1.11 LSB, missed | timeout_residue |
+| settled_residue: top plates' residue at a CLKC rise from comparison 4 (at most 0.5 LSB) | 0.33 LSB | 0.15 LSB | 0.37 LSB | 0.85 LSB, missed | converter |
+| code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.27 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
+| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.35 LSB | 0.29 LSB | 0.27 LSB | 1.11 LSB, missed | timeout_residue |
 | VCM switches' share of the tracking time constant (printed) | 5.7% | 9.4% | 8.3% | 0.9% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
 | narrowest VALID pulse (printed) | 0.87 ns | 0.71 ns | 1.09 ns | 0.70 ns | power |
 | timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0, and 0 at 1.62 V | clock_timeout |
 | timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 73 | clock_timeout |
 | switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.504 ns at 1.62 V, 1.505 ns at 1.98 V, missed | | | dac_settle |
-| ramp_reversals: code reversals on the model's noiseless ramp in eighth-LSB steps (0) | 0 | 0 | 0 | 0 | model |
+| ramp_reversals: code reversals on the model's noiseless ramp in eighth-LSB steps (0) | 0 | 0 | 0 | 0 | converter |
 | ramp_reversals_mismatch: the same on each of eight mismatch samples at tt (0) | 0 in every sample | | | | model_mismatch |
 | sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.6 dB | | | | model_mismatch |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
@@ -98,7 +116,7 @@ when the next switch changes and the windows are short of what the array needs; 
 attempts are recorded in `doc/failures.rst`, and both rows stand in `signoff/pending`. The
 settling deck now switches both sides with the two largest bits decided, so its 96C step takes
 1.50 ns at ss -40 C at either supply, 4 to 5 ps over the budget of the stretch row. At 20 MS/s the
-DC set converts with 0.96 ns to spare at tt.
+DC set converts with 1.01 ns to spare at tt.
 
 Power at tt by block (power bench, tt): sampling switches 2.0 uW, DAC switches and drivers 55.9 uW,
 comparator 52.0 uW, clock generator with its replica 126.8 uW, logic 56.9 uW, and charge from VREF
@@ -133,23 +151,24 @@ signals of known answer.
 
 | Model in the converter bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| SNDR near Nyquist | 60.41 dB | 61.16 dB | 60.37 dB | 59.52 dB |
-| SFDR | 82.7 dB | 81.3 dB | 80.3 dB | 83.9 dB |
-| SNR, THD (log) | 60.45 dB, -81.7 dBc | 61.20 dB, -82.1 dBc | 60.45 dB, -78.1 dBc | 59.56 dB, -80.3 dBc |
+| SNDR near Nyquist | 60.40 dB | 61.17 dB | 60.37 dB | 59.52 dB |
+| SFDR | 82.6 dB | 81.3 dB | 80.3 dB | 83.6 dB |
+| SNR, THD (log) | 60.43 dB, -81.9 dBc | 61.20 dB, -82.0 dBc | 60.44 dB, -78.1 dBc | 59.56 dB, -80.2 dBc |
 | DAC-to-input gain (charge sharing, P side) | 0.9739 | 0.9779 | 0.9779 | 0.9688 |
 | codes against transistors, DC set | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
 | reversals on the eighth-LSB ramp | 0 | 0 | 0 | 0 |
 
-`model_mismatch` gave SNDR 60.4 to 60.6 dB and no reversal in any sample, and comparator offsets of
--12 to 14 mV between samples, which move the codes but not the linearity. The first model runs
+`model_mismatch` gave SNDR 60.43 to 60.60 dB, SFDR 78.7 to 85.1 dB and no reversal in any sample,
+with comparator offsets of -12.9 to 11.9 mV between samples, which move the codes but not the
+linearity. The first model runs
 found a code falling by one at mid-scale, because B9 came out 0.12 LSB over its correction weight;
 two B9 units are now drawn 1.9 um square (`doc/failures.rst`). `make linearity` (outside CI) runs
 the model's full-code DNL and INL on a 1/16-LSB ramp with the parameters of the last signoff run:
 
 | make linearity, model, noise off | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.15 LSB | -0.23 to 0.29 LSB |
-| INL (end points) | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.19 to 0.19 LSB | -0.26 to 0.28 LSB |
+| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.08 LSB | -0.23 to 0.29 LSB |
+| INL (end points) | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.20 to 0.20 LSB | -0.28 to 0.26 LSB |
 | missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 1 |
 
 At ff the 1/16-LSB ramp finds one code falling from 512 to 511, from the unsettled top plates that
@@ -164,7 +183,7 @@ short run.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (ORFS, `$FLOW_HOME`) on the netlist of
 `logic/synth.tcl` for sky130hd with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5%
-derate and a 60 by 60 um die; `make build` runs it once into `build/flow` (1.3 CPU minutes). The
+derate and a 60 by 60 um die; `make build` runs it once into `build/flow` (2.0 CPU minutes). The
 SDC (`flow/sar_logic.sdc`) is written from the conversion-timing table: STEP and VALID are clocks
 related by their least spacing at each corner, so the gating checks ask the pointer to settle
 before VALID rises and to move only after it falls; VALID to UP and DN has a `set_max_delay` equal
@@ -211,24 +230,24 @@ copy of the path from STEP by which the timed-out bit switches.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.95 | 1.08, 1.48 | 0.50, 0.69 |
+| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.96 | 1.08, 1.48 | 0.50, 0.69 |
 | comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
 | timeout, CLKC rise to fall (clock_timeout bench) | 1.40 | 2.33 | 2.20 | 1.06 |
-| VALID to switch | 0.80 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.54 to 0.56 |
-| settling window after comparison 3 (the 96C bit), least | 1.68 | 2.51 | 2.43 | 1.25 |
+| VALID to switch | 0.81 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.53 to 0.56 |
+| settling window after comparison 3 (the 96C bit), least | 1.69 | 2.49 | 2.43 | 1.24 |
 | settling window after a timeout (timeout_residue bench) | 1.57 to 1.63 | 2.07 to 2.14 | 2.00 to 2.07 | 1.11 to 1.14 |
-| conversion, CLKS falling to DONE, longest | 36.4 | 63.7 | 57.8 | 26.2 |
-| D settled before DONE rises, least | 0.28 | 0.62 | 0.54 | 0.18 |
+| conversion, CLKS falling to DONE, longest | 36.5 | 63.6 | 57.8 | 26.2 |
+| D settled before DONE rises, least | 0.27 | 0.62 | 0.54 | 0.18 |
 
 Worst residue at each comparison over the DC set, in LSB, from the same logs (comparisons 1 to 3
 have redundancy, the row judges 4 to 11):
 
 | Comparison | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.20 | 0.43 | 0.25 | 0.29 | 0.35 | 0.16 | 0.18 | 0.20 | 0.23 | 0.26 | 0.04 |
-| ss -40 C | 0.08 | 0.06 | 0.07 | 0.12 | 0.15 | 0.14 | 0.12 | 0.10 | 0.06 | 0.06 | 0.02 |
-| ss 85 C | 0.10 | 0.07 | 0.11 | 0.27 | 0.37 | 0.30 | 0.21 | 0.12 | 0.09 | 0.05 | 0.02 |
-| ff | 0.61 | 1.81 | 1.00 | 0.72 | 0.80 | 0.43 | 0.24 | 0.70 | 0.63 | 0.80 | 0.06 |
+| tt | 0.20 | 0.43 | 0.27 | 0.30 | 0.33 | 0.15 | 0.18 | 0.19 | 0.24 | 0.26 | 0.05 |
+| ss -40 C | 0.08 | 0.06 | 0.07 | 0.12 | 0.15 | 0.13 | 0.12 | 0.10 | 0.05 | 0.06 | 0.02 |
+| ss 85 C | 0.09 | 0.07 | 0.11 | 0.27 | 0.37 | 0.30 | 0.22 | 0.12 | 0.09 | 0.06 | 0.02 |
+| ff | 0.57 | 1.88 | 1.00 | 0.74 | 0.85 | 0.44 | 0.24 | 0.69 | 0.62 | 0.79 | 0.06 |
 
 DONE rises from a flop on the last step through kept buffers, after the code register, so D can be
 taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which rises
@@ -257,34 +276,36 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 59.8 minutes of wall time on 8 cores and 175.0 CPU
-minutes (user and system time of the whole run, from the shell's `time`), against the project's
-limit of 200; the run before it, of the same benches with other work on the machine, took 67.8
-minutes and 198.4 CPU minutes, so the total moves with the machine's load. `make check` runs three benches at once (`JOBS` in the Makefile): with four at once,
-and the sampler and settling decks at steps of 10 and 5 ps, an earlier clean-clone run of the same
-circuits took 211.2 CPU minutes. Per bench, from the
-times of the files in each run folder (wall minutes, each run on one thread):
+`.ci/run` on a clean clone of this tree, beside a copy of the project's shared folder (so the lock
+was compared), took 46.6 minutes of wall time on 8 cores and 349.5 CPU minutes (user and system
+time of the whole run, from the shell's `time`). Both are over the project's limits of 30 minutes
+and 200 CPU minutes (`signoff/pending`, converter-run-time). `make check` runs as many benches at
+once as the machine has cores (`JOBS` in the Makefile), and the array's configuration runs beside
+the converter's. Per bench, from the times of the files in each run folder (wall minutes, each run
+on one thread), against the architecture's CPU budget:
 
 | Bench | Runs | Minutes, all runs | Architecture's CPU budget |
 |---|---|---|---|
-| converter (4 corners, 8 mismatch samples) | 12 | 92.9 (7.3 to 8.7 each) | 60 |
-| model (4 corners: block decks, a whole-converter run and the model) | 4 | 34.9 (7.8 to 9.5 each) | 28 |
-| converter_20m (tt) | 1 | 7.1 | 4 |
-| power (4 corners) | 4 | 19.0 (3.6 to 6.0 each) | 16 |
-| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 14.3 | 20 |
-| model_mismatch (tt and eight samples) | 9 | 4.1 | 8 |
-| planted faults (model_mismatch at tt, sampler at ss -40 C, logic bench) | 3 | 0.7 wall, run side by side | 20 |
-| logic bench, flow bench (the flow itself runs in `make build`, 1.3 CPU minutes) | 2 | under 0.1 | 8 |
-| array: extraction, DRC, LVS, weight deck, layout fault | | under 1 | 20 |
+| converter with the model (4 corners, 8 mismatch samples) | 12 | 243.2 (19.2 to 22.0 each; the deck 17.9 to 20.8 CPU minutes, the model's block decks 0.8) | 70 |
+| converter_20m (tt) | 1 | 18.6 | 5 |
+| power (4 corners) | 4 | 38.2 (6.9 to 12.8 each) | 16 |
+| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 37.1 | 15 |
+| model_mismatch (tt and eight samples) | 9 | 9.3 | 5 |
+| planted faults (model_mismatch at tt, sampler at ss -40 C, logic bench) | 3 | 0.9 wall, run side by side | 8 |
+| logic bench, flow bench (the flow itself runs in `make build`, 2.0 CPU minutes) | 2 | under 0.1 | |
+| array: extraction, DRC, LVS, weight deck, layout fault (beside the converter runs) | | 0.3 wall | 3 |
 
 The run-folder minutes are wall time, so they add up to a little more than the CPU total. The
-converter and power decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to 0.5
-ns elsewhere, through a pacer of sources isolated from the circuit (`benches/gen_converter.py`).
-Against a run at a 10 ps largest step (`make compare`) its codes and fit error are the same at tt
-and ss -40 C, and its ends of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at
-ss -40 C, over the 0.2 ns bound. A whole-converter run stays at 7 to 9 CPU minutes against the
-architecture's 5, and a loaded machine can bring the CPU total within 2 minutes of the limit
-(`doc/failures.rst`, `signoff/pending`).
+first eight converter runs share the eight cores for about 21 minutes, and the last four run beside
+converter_20m and power for as long again. On this machine eight decks at once take 1.3 to 1.5
+times the CPU time of three (14.0 to 14.3 CPU minutes a converter run at tt with three at once),
+and a converter run takes about 1.6 times what the runs recorded before took (7.7 to 9.9 minutes), so
+the deck's own cost is what keeps CI over both limits (`doc/failures.rst`). The converter and power
+decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to 0.5 ns elsewhere,
+through a pacer of sources isolated from the circuit (`benches/gen_converter.py`). Against a run at
+a 10 ps largest step (`make compare`) its codes and fit error are the same at tt and ss -40 C, and
+its ends of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at ss -40 C, over the
+0.2 ns bound.
 
 ## Layout of the repository
 

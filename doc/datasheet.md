@@ -63,20 +63,21 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
 | Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
 | SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.5 | 60.4 | 61.2 | dB | model, converter |
-| SFDR | same | 80.3 | 82.7 | 83.9 | dB | model, converter |
-| SNR | same | 59.6 | 60.5 | 61.2 | dB | model, converter log |
-| THD | same | -82.1 | -81.7 | -78.1 | dBc | model, converter log |
+| SFDR | same | 80.3 | 82.6 | 83.6 | dB | model, converter |
+| SNR | same | 59.6 | 60.4 | 61.2 | dB | model, converter log |
+| THD | same | -82.0 | -81.9 | -78.1 | dBc | model, converter log |
 | DNL | 1/16-LSB ramp, noise off | -0.23 | -0.10 to 0.15 | 0.29 | LSB | model, make linearity |
-| INL, end points | same | -0.26 | -0.22 to 0.22 | 0.28 | LSB | model, make linearity |
+| INL, end points | same | -0.28 | -0.22 to 0.22 | 0.26 | LSB | model, make linearity |
 | DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.29 | 0.29 | 0.45 | LSB | schematic, converter |
-| same, eight mismatch samples at tt | | 0.46 | | 0.78 | LSB | schematic, converter |
+| same, eight mismatch samples at tt | | 0.29 | | 0.60 | LSB | schematic, converter |
 | Gain, code against input | DC set | | 1.025 | | | schematic, converter |
 | Model against transistor codes | DC set, model noise off | 0 | 0 | 1 | LSB | model and schematic, converter |
+| same, eight mismatch samples at tt | | 0 | | 1 | LSB | model and schematic, converter |
 | Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
 | Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.062 | LSB | schematic, sampler |
-| Conversion end before the next CLKS rise | DC set | 11.2 | 38.5 | 48.7 | ns | schematic, converter |
-| Conversion, CLKS falling to DONE | DC set, longest | 26.2 | 36.4 | 63.7 | ns | schematic, converter |
-| D settled before DONE rises | DC set, least | 0.18 | 0.28 | 0.62 | ns | schematic, converter |
+| Conversion end before the next CLKS rise | DC set | 11.3 | 38.5 | 48.7 | ns | schematic, converter |
+| Conversion, CLKS falling to DONE | DC set, longest | 26.2 | 36.5 | 63.6 | ns | schematic, converter |
+| D settled before DONE rises | DC set, least | 0.18 | 0.27 | 0.62 | ns | schematic, converter |
 | 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.29 LSB fit | | | schematic, converter_20m |
 | Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 325 | 391 | 491 | uW | schematic, power |
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
@@ -98,8 +99,8 @@ end-point INL. It is outside CI.
 
 | make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.15 LSB | -0.23 to 0.29 LSB |
-| INL, end points | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.19 to 0.19 LSB | -0.26 to 0.28 LSB |
+| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.08 LSB | -0.23 to 0.29 LSB |
+| INL, end points | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.20 to 0.20 LSB | -0.28 to 0.26 LSB |
 | missing codes | 0 | 0 | 0 | 0 |
 | code reversals | 0 | 0 | 0 | 1 |
 
@@ -140,12 +141,12 @@ Cycle timing from the converter bench over the DC set (schematic, ns):
 | Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
 | CLKS falling to the first CLKC rise (`benches/model_clock.sp`) | 0.74 | 1.29 | 1.11 | 0.55 |
-| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.95 | 1.08, 1.48 | 0.50, 0.69 |
+| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.96 | 1.08, 1.48 | 0.50, 0.69 |
 | timeout, CLKC rise to fall (clock_timeout) | 1.40 | 2.33 | 2.20 | 1.06 |
-| VALID to UP or DN at the logic's output | 0.80 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.54 to 0.56 |
-| settling window after the 96C bit, least | 1.68 | 2.51 | 2.43 | 1.25 |
-| conversion, CLKS falling to DONE, longest | 36.4 | 63.7 | 57.8 | 26.2 |
-| end of conversion before the next CLKS rise | 38.5 | 11.2 | 17.1 | 48.7 |
+| VALID to UP or DN at the logic's output | 0.81 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.53 to 0.56 |
+| settling window after the 96C bit, least | 1.69 | 2.49 | 2.43 | 1.24 |
+| conversion, CLKS falling to DONE, longest | 36.5 | 63.6 | 57.8 | 26.2 |
+| end of conversion before the next CLKS rise | 38.5 | 11.3 | 17.1 | 48.7 |
 
 ![Cycle timing per corner](cycle_timing.png)
 
