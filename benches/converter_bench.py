@@ -8,16 +8,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import converter_post  # noqa: E402
 from model import bench as model_bench  # noqa: E402
-from model.params import ParamsError, Runner  # noqa: E402
+from model.params import ParamsError, Runner, with_header  # noqa: E402
 from sar import measure  # noqa: E402
 
 DECK = ROOT / "benches" / "converter.sp"
 
 
 def converter_deck(header, netlist):
-    """The committed deck with the header and netlist after its title, as signoff runs a plain deck."""
-    title, body = DECK.read_text().split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
+    return with_header(DECK.read_text(), header, netlist)
 
 
 def main():

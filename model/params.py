@@ -231,11 +231,16 @@ def bench_text(name):
     return path.read_text()
 
 
+def with_header(text, header, netlist):
+    """A plain deck with the corner's header and netlist included after its title line, as signoff
+    runs one, and $ROOT substituted."""
+    first, _, body = text.partition("\n")
+    return f"{first}\n.include {header}\n.include {netlist}\n{body.replace('$ROOT', str(ROOT))}"
+
+
 def deck(name, env):
-    """benches/model_NAME.sp with the corner's header and netlist included after its title line."""
-    first, _, body = bench_text(name).partition("\n")
-    body = body.replace("$ROOT", str(ROOT))
-    return f"{first}\n.include {env['header']}\n.include {env['netlist']}\n{body}"
+    """benches/model_NAME.sp through the corner's header and netlist."""
+    return with_header(bench_text(name), env["header"], env["netlist"])
 
 
 def title(text):
