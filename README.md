@@ -278,9 +278,9 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 
 `.ci/run` on a clean clone of this tree, beside a copy of the project's shared folder (so the lock
 was compared), took 46.6 minutes of wall time on 8 cores and 349.5 CPU minutes (user and system
-time of the whole run, from the shell's `time`). A second clean-clone run, of the tree with these
-figures in its documents, gave every figure the same in 47.0 minutes and 350.3 CPU minutes. Both
-runs are over the project's limits of 30 minutes and 200 CPU minutes (`signoff/pending`,
+time of the whole run, from the shell's `time`). Two more clean-clone runs, of the tree with these
+figures in its documents and of the last code change, gave every figure the same in 47.0 and 47.2
+minutes and 350.3 and 351.3 CPU minutes. All three runs are over the project's limits of 30 minutes and 200 CPU minutes (`signoff/pending`,
 converter-run-time). `make check` runs as many benches at
 once as the machine has cores (`JOBS` in the Makefile), and the array's configuration runs beside
 the converter's. Per bench, from the times of the files in each run folder (wall minutes, each run
