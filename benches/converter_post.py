@@ -60,6 +60,15 @@ def report(time, waves):
         median = float(np.median([value for value, _ in column]))
         print(f"{index + 1:10d}  {median:18.3f}  {worst:17.3f}  {where:16d}")
 
+    # the warm-up conversion is a zero input, whose comparisons can time out where the residue returns to zero
+    warm_up = records[0]
+    try:
+        zero_timeouts = measure.timeouts(time, waves, warm_up)
+    except ValueError as error:
+        raise SystemExit(f"zero input: {error}")
+    print(f"zero_input_timeouts = {zero_timeouts}")
+    print(f"zero_input_margin_ns = {measure.end_margin([warm_up]) * 1e9:.3f}")
+
     codes = [record["code"] for record in dc_set]
     errors = measure.function_errors(dc_set)
     lags = [record["code_lag"] for record in dc_set if record["code_lag"] is not None]

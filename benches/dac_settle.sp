@@ -18,6 +18,31 @@ RINP in_source vinp 50
 RINN in_source vinn 50
 VCLKS clks_source 0 PWL(0 0 1n 0 1.2n {vdd} 20n {vdd} 20.2n 0)
 xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
+* the core's estimated wires between blocks not yet drawn (cells/sar_adc_core.spice): TOP to the
+* sampler and comparator, and each bit line from its switch to the array
+CWTOPP topp 0 20f
+CWTOPN topn 0 20f
+CWBP9 p_b9 0 4f
+CWBP8 p_b8 0 4f
+CWBP7 p_b7 0 4f
+CWBP6 p_b6 0 4f
+CWBP5 p_b5 0 4f
+CWBP4 p_b4 0 4f
+CWBP3 p_b3 0 4f
+CWBP2 p_b2 0 4f
+CWBP1 p_b1 0 4f
+CWBP0 p_b0 0 4f
+CWBN9 n_b9 0 4f
+CWBN8 n_b8 0 4f
+CWBN7 n_b7 0 4f
+CWBN6 n_b6 0 4f
+CWBN5 n_b5 0 4f
+CWBN4 n_b4 0 4f
+CWBN3 n_b3 0 4f
+CWBN2 n_b2 0 4f
+CWBN1 n_b1 0 4f
+CWBN0 n_b0 0 4f
+
 xsample_p vinp topp clks vdd 0 sar_bootstrap
 xsample_n vinn topn clks vdd 0 sar_bootstrap
 

@@ -11,6 +11,31 @@ Top-plate step over bottom-plate step of each side's array as built, for the rea
 xdac_p topp p_b9 p_b8 p_b7 p_b6 p_b5 p_b4 p_b3 p_b2 p_b1 p_b0 vcm 0 sar_cdac
 xdac_n topn n_b9 n_b8 n_b7 n_b6 n_b5 n_b4 n_b3 n_b2 n_b1 n_b0 vcm 0 sar_cdac
 
+* the core's estimated wires between blocks not yet drawn (cells/sar_adc_core.spice): TOP to the
+* sampler and comparator, and each bit line from its switch to the array
+CWTOPP topp 0 20f
+CWTOPN topn 0 20f
+CWBP9 p_b9 0 4f
+CWBP8 p_b8 0 4f
+CWBP7 p_b7 0 4f
+CWBP6 p_b6 0 4f
+CWBP5 p_b5 0 4f
+CWBP4 p_b4 0 4f
+CWBP3 p_b3 0 4f
+CWBP2 p_b2 0 4f
+CWBP1 p_b1 0 4f
+CWBP0 p_b0 0 4f
+CWBN9 n_b9 0 4f
+CWBN8 n_b8 0 4f
+CWBN7 n_b7 0 4f
+CWBN6 n_b6 0 4f
+CWBN5 n_b5 0 4f
+CWBN4 n_b4 0 4f
+CWBN3 n_b3 0 4f
+CWBN2 n_b2 0 4f
+CWBN1 n_b1 0 4f
+CWBN0 n_b0 0 4f
+
 VDD vdd 0 {vdd}
 VREF vref_source 0 {vref}
 RREF vref_source vref 20

@@ -24,6 +24,10 @@ ROP top source 1e8
 * hold at the operating point (bootstrap capacitor charged), tracking, then sampling
 VCLKS clks_source 0 PWL(0 0 0.2n 0 0.3n {vdd} {t_fall} {vdd} {t_fall+0.1n} 0)
 xclks clks_source 0 0 vdd vdd clks sky130_fd_sc_hd__buf_4
+* the core's estimated wires between blocks not yet drawn (cells/sar_adc_core.spice): TOP to the
+* sampler and comparator
+CWTOP top 0 20f
+
 xsample vin top clks vdd 0 sar_bootstrap
 
 * bottom plates held at VCM by the DAC switches, every UP and DN low

@@ -19,11 +19,36 @@ xsample_n vinn topn clks vdd 0 sar_bootstrap
 VLOW low 0 0
 xclkc low 0 0 vdd vdd clkc sky130_fd_sc_hd__buf_2
 xcompare topp topn clkc outp outn valid vdd 0 sar_comparator
+* the core's estimated wire of TOP to the sampler and comparator (cells/sar_adc_core.spice)
+CWTOPP topp 0 20f
+CWTOPN topn 0 20f
 .ends tracking_core
 
 * front end with its bottom plates held at vcm by the dac switches
 .subckt switched_front inp_source inn_source clks_source vdd
 xcore inp_source inn_source clks_source topp topn vref vcm vdd tracking_core
+
+* the core's estimated wire of each bit line from its switch to the array (cells/sar_adc_core.spice)
+CWBP9 bp9 0 4f
+CWBP8 bp8 0 4f
+CWBP7 bp7 0 4f
+CWBP6 bp6 0 4f
+CWBP5 bp5 0 4f
+CWBP4 bp4 0 4f
+CWBP3 bp3 0 4f
+CWBP2 bp2 0 4f
+CWBP1 bp1 0 4f
+CWBP0 bp0 0 4f
+CWBN9 bn9 0 4f
+CWBN8 bn8 0 4f
+CWBN7 bn7 0 4f
+CWBN6 bn6 0 4f
+CWBN5 bn5 0 4f
+CWBN4 bn4 0 4f
+CWBN3 bn3 0 4f
+CWBN2 bn2 0 4f
+CWBN1 bn1 0 4f
+CWBN0 bn0 0 4f
 
 xdac_p topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vcm 0 sar_cdac
 xdac_n topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 sar_cdac

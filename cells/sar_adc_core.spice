@@ -10,11 +10,12 @@
 xdac_p topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 VCM VSS sar_cdac
 xdac_n topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VCM VSS sar_cdac
 
-* comparator and its output buffers
+* comparator and its output stages, which drive the logic's set gates with no buffer between: VALID
+* fans out to 21 gates and the clock generator, OUTP and OUTN to 11 each
 xcompare topp topn clkc outp_raw outn_raw valid_raw VDD_COMPARE VSS sar_comparator
-xoutp outp_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTP sky130_fd_sc_hd__buf_2
-xoutn outn_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTN sky130_fd_sc_hd__buf_2
-xvalid valid_raw VSS VSS VDD_COMPARE VDD_COMPARE VALID sky130_fd_sc_hd__buf_2
+xoutp outp_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTP sky130_fd_sc_hd__buf_4
+xoutn outn_raw VSS VSS VDD_COMPARE VDD_COMPARE OUTN sky130_fd_sc_hd__buf_4
+xvalid valid_raw VSS VSS VDD_COMPARE VDD_COMPARE VALID sky130_fd_sc_hd__buf_8
 
 * self-timed loop, stopped by the logic's last step
 xclock CLKS VALID LAST RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
@@ -23,30 +24,59 @@ xclock CLKS VALID LAST RST_N VREF clkc STEP VDD_CLOCK VSS sar_clockgen
 xsample_p VINP topp CLKS VDD_SAMPLE VSS sar_bootstrap
 xsample_n VINN topn CLKS VDD_SAMPLE VSS sar_bootstrap
 
-* bit controls from the logic
-xup9 UP9 VSS VSS VDD_SWITCH VDD_SWITCH up_gate9 sky130_fd_sc_hd__buf_2
-xup8 UP8 VSS VSS VDD_SWITCH VDD_SWITCH up_gate8 sky130_fd_sc_hd__buf_2
-xup7 UP7 VSS VSS VDD_SWITCH VDD_SWITCH up_gate7 sky130_fd_sc_hd__buf_2
-xup6 UP6 VSS VSS VDD_SWITCH VDD_SWITCH up_gate6 sky130_fd_sc_hd__buf_2
-xup5 UP5 VSS VSS VDD_SWITCH VDD_SWITCH up_gate5 sky130_fd_sc_hd__buf_2
-xup4 UP4 VSS VSS VDD_SWITCH VDD_SWITCH up_gate4 sky130_fd_sc_hd__buf_2
-xup3 UP3 VSS VSS VDD_SWITCH VDD_SWITCH up_gate3 sky130_fd_sc_hd__buf_2
-xup2 UP2 VSS VSS VDD_SWITCH VDD_SWITCH up_gate2 sky130_fd_sc_hd__buf_2
-xup1 UP1 VSS VSS VDD_SWITCH VDD_SWITCH up_gate1 sky130_fd_sc_hd__buf_2
-xup0 UP0 VSS VSS VDD_SWITCH VDD_SWITCH up_gate0 sky130_fd_sc_hd__buf_2
-xdn9 DN9 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate9 sky130_fd_sc_hd__buf_2
-xdn8 DN8 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate8 sky130_fd_sc_hd__buf_2
-xdn7 DN7 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate7 sky130_fd_sc_hd__buf_2
-xdn6 DN6 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate6 sky130_fd_sc_hd__buf_2
-xdn5 DN5 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate5 sky130_fd_sc_hd__buf_2
-xdn4 DN4 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate4 sky130_fd_sc_hd__buf_2
-xdn3 DN3 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate3 sky130_fd_sc_hd__buf_2
-xdn2 DN2 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate2 sky130_fd_sc_hd__buf_2
-xdn1 DN1 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate1 sky130_fd_sc_hd__buf_2
-xdn0 DN0 VSS VSS VDD_SWITCH VDD_SWITCH dn_gate0 sky130_fd_sc_hd__buf_2
+* estimated wires between the blocks not yet drawn: TOP to the sampler and comparator, about 100 um
+* of shielded met4 a side; each bit line from its switch to the array's edge, about 40 um of met2;
+* the comparator's outputs and STEP across to the logic, about 50 um of met2 each; UP and DN from the
+* logic to both sides' switch drivers, about 30 um each. The array's own wiring comes with its extraction
+CWTOPP topp VSS 20f
+CWTOPN topn VSS 20f
+CWBP9 bp9 VSS 4f
+CWBP8 bp8 VSS 4f
+CWBP7 bp7 VSS 4f
+CWBP6 bp6 VSS 4f
+CWBP5 bp5 VSS 4f
+CWBP4 bp4 VSS 4f
+CWBP3 bp3 VSS 4f
+CWBP2 bp2 VSS 4f
+CWBP1 bp1 VSS 4f
+CWBP0 bp0 VSS 4f
+CWBN9 bn9 VSS 4f
+CWBN8 bn8 VSS 4f
+CWBN7 bn7 VSS 4f
+CWBN6 bn6 VSS 4f
+CWBN5 bn5 VSS 4f
+CWBN4 bn4 VSS 4f
+CWBN3 bn3 VSS 4f
+CWBN2 bn2 VSS 4f
+CWBN1 bn1 VSS 4f
+CWBN0 bn0 VSS 4f
+CWVALID VALID VSS 8f
+CWOUTP OUTP VSS 8f
+CWOUTN OUTN VSS 8f
+CWSTEP STEP VSS 8f
+CWUP9 UP9 VSS 6f
+CWUP8 UP8 VSS 6f
+CWUP7 UP7 VSS 6f
+CWUP6 UP6 VSS 6f
+CWUP5 UP5 VSS 6f
+CWUP4 UP4 VSS 6f
+CWUP3 UP3 VSS 6f
+CWUP2 UP2 VSS 6f
+CWUP1 UP1 VSS 6f
+CWUP0 UP0 VSS 6f
+CWDN9 DN9 VSS 6f
+CWDN8 DN8 VSS 6f
+CWDN7 DN7 VSS 6f
+CWDN6 DN6 VSS 6f
+CWDN5 DN5 VSS 6f
+CWDN4 DN4 VSS 6f
+CWDN3 DN3 VSS 6f
+CWDN2 DN2 VSS 6f
+CWDN1 DN1 VSS 6f
+CWDN0 DN0 VSS 6f
 
-* bottom-plate switches, up and down swapped on the n side
-xswitch_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 up_gate9 up_gate8 up_gate7 up_gate6 up_gate5 up_gate4 up_gate3 up_gate2 up_gate1 up_gate0 dn_gate9 dn_gate8 dn_gate7 dn_gate6 dn_gate5 dn_gate4 dn_gate3 dn_gate2 dn_gate1 dn_gate0 VREF VCM VDD_SWITCH VSS sar_dac_switches
-xswitch_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 dn_gate9 dn_gate8 dn_gate7 dn_gate6 dn_gate5 dn_gate4 dn_gate3 dn_gate2 dn_gate1 dn_gate0 up_gate9 up_gate8 up_gate7 up_gate6 up_gate5 up_gate4 up_gate3 up_gate2 up_gate1 up_gate0 VREF VCM VDD_SWITCH VSS sar_dac_switches
+* bottom-plate switches, driven by the logic's latches with no buffer between, up and down swapped on the n side
+xswitch_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VCM VDD_SWITCH VSS sar_dac_switches
+xswitch_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 VREF VCM VDD_SWITCH VSS sar_dac_switches
 
 .ends sar_adc_core

@@ -3,8 +3,7 @@
 * start delay, lets the bootstrap switch open before the first comparison
 xstart1 CLKS VSS VSS VDD VDD clks1 sky130_fd_sc_hd__buf_1
 xstart2 clks1 VSS VSS VDD VDD clks2 sky130_fd_sc_hd__buf_1
-xstart3 clks2 VSS VSS VDD VDD clks3 sky130_fd_sc_hd__buf_1
-xstart4 clks3 VSS VSS VDD VDD clks_late sky130_fd_sc_hd__buf_1
+xstart3 clks2 VSS VSS VDD VDD clks_late sky130_fd_sc_hd__buf_1
 
 * loop enable
 xreset RST_N VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_1
@@ -14,31 +13,43 @@ xenable_n enable VSS VSS VDD VDD enable_n sky130_fd_sc_hd__inv_1
 * request: a decision or the timeout
 xrequest VALID timeout VSS VSS VDD VDD request sky130_fd_sc_hd__or2_1
 
-* minimum VALID width, so the logic latches see a full pulse
-xhold1 request VSS VSS VDD VDD hold1 sky130_fd_sc_hd__buf_1
-xhold2 hold1 VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_1
+* holds CLKC high until the replica below has been precharged, so that busy passes from the request
+* to the replica without a gap
+xhold request VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_1
 
 * the copies of the logic path are held clear while a comparison waits for its request
 xrequest_n request VSS VSS VDD VDD request_n sky130_fd_sc_hd__inv_1
 xrestart CLKC request_n VSS VSS VDD VDD restart_n sky130_fd_sc_hd__nand2_1
 
-* copy of the logic's path to a bit buffer, from a decision or from the step after a timeout
+* copy of the logic's path to a bit's switch drivers, from a decision or from the step after a
+* timeout: the sequencer flop, the timeout gate, the set gate and the latch of sar_logic, the latch
+* loaded as the logic's is (flow/replica_copy.v holds the same cells for static timing)
 xtimed VDD timeout restart_n VSS VSS VDD VDD timed sky130_fd_sc_hd__dlrtp_1
-xstepped STEP VDD restart_n VSS VSS VDD VDD stepped sky130_fd_sc_hd__dfrtp_1
-xpointer1 stepped VSS VSS VDD VDD pointer1 sky130_fd_sc_hd__dlygate4sd3_1
-xpointer2 pointer1 VSS VSS VDD VDD pointer2 sky130_fd_sc_hd__buf_1
-xpointer3 pointer2 VSS VSS VDD VDD pointer sky130_fd_sc_hd__dlygate4sd1_1
-xtimed_step timed pointer VSS VSS VDD VDD timed_set sky130_fd_sc_hd__and2_1
-xset VALID enable timed_set VSS VSS VDD VDD set sky130_fd_sc_hd__a21o_1
-xlatch VDD set restart_n VSS VSS VDD VDD decided sky130_fd_sc_hd__dlrtp_1
-* the logic's latch drives its adder as well as the output, about 30 fF
+* the flop takes the latched timeout, so that it switches only in a comparison that timed out
+xstepped STEP timed restart_n VSS VSS VDD VDD stepped sky130_fd_sc_hd__dfrtp_1
+* the pointer flop drives the next flop and its bit's qualifier too; one loaded gate more than the
+* logic's path from STEP, as below for the path from VALID
+xpointer_load1 stepped VSS VSS VDD VDD pointer1 sky130_fd_sc_hd__inv_2
+xpointer_load2 stepped VSS VSS VDD VDD pointer2 sky130_fd_sc_hd__inv_2
+xstep_margin stepped VSS VSS VDD VDD step_margin sky130_fd_sc_hd__buf_1
+xstep_margin_load step_margin VSS VSS VDD VDD step_margin_loaded sky130_fd_sc_hd__inv_2
+xtimed_step VSS timed step_margin VSS VSS VDD VDD timed_set sky130_fd_sc_hd__and3b_1
+xset enable enable VALID timed_set VSS VSS VDD VDD set_n sky130_fd_sc_hd__a31oi_1
+xlatch_set set_n held VSS VSS VDD VDD decided sky130_fd_sc_hd__nand2_4
+xlatch_clear decided restart_n VSS VSS VDD VDD held sky130_fd_sc_hd__nand2_1
+* the logic's latch drives its adder and timeout gate, about 12 fF, and the largest bit's switch
+* drivers on both sides, about 30 fF
 xadder1 decided VSS VSS VDD VDD adder1 sky130_fd_sc_hd__inv_2
 xadder2 decided VSS VSS VDD VDD adder2 sky130_fd_sc_hd__inv_2
 xadder3 decided VSS VSS VDD VDD adder3 sky130_fd_sc_hd__inv_2
-xbit decided VSS VSS VDD VDD bit sky130_fd_sc_hd__buf_2
+xdriver1 decided VSS VSS VDD VDD driver1 sky130_fd_sc_hd__inv_8
+xdriver2 decided VSS VSS VDD VDD driver2 sky130_fd_sc_hd__inv_6
+* one loaded gate more than the logic's path, so that 0.95 of the copy covers 1.05 of that path
+xmargin decided VSS VSS VDD VDD margin sky130_fd_sc_hd__buf_1
+xmargin_load margin VSS VSS VDD VDD margin_out sky130_fd_sc_hd__inv_4
 
 * replica switch on once the request has fallen, and always while the loop is stopped
-xgo bit enable_n VSS VSS VDD VDD go_n sky130_fd_sc_hd__nor2_1
+xgo margin enable_n VSS VSS VDD VDD go_n sky130_fd_sc_hd__nor2_1
 xgate request VSS VSS VDD VDD gate_copy sky130_fd_sc_hd__buf_1
 xprecharge gate_copy VSS VSS VDD VDD precharge_n sky130_fd_sc_hd__inv_1
 xdrive1 go_n gate_copy VSS VSS VDD VDD drive1 sky130_fd_sc_hd__nor2_1
@@ -49,8 +60,6 @@ XNSW1 sink drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XCS1_0 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1_1 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1_2 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS1_3 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCS1_4 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsense1 sink VSS VSS VDD VDD sensed1 sky130_fd_sc_hd__inv_1
 xdrive2 sensed1 VSS VSS VDD VDD drive2 sky130_fd_sc_hd__inv_1
 XPSW2 source drive2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well at vref

@@ -18,7 +18,7 @@ First review
    * - settle-hot
      - The settling delay was budgeted at ss and -40 C only, while the NMOS switch to VSS is about 1.3 times slower at ss and 85 C, leaving about 2 LSB of the 96C step unsettled at comparison 4, where there is no redundancy.
      - serious
-     - The settling delay of ``sar_clockgen`` is a replica of the bit buffer, driver and both switch types into MIM units, so it slows down with the switches.
+     - The settling delay of ``sar_clockgen`` is a copy of the logic's path to the switch drivers, then scaled copies of the driver and both switch types into MIM units, so it slows down with the switches.
      - ``converter`` at every corner, whose log tabulates decision time, VALID to switch and settling window per conversion and the top plates' residue at each comparison (README, cycle timing); row ``settled_residue``, met at tt and both ss corners and open at ff (``signoff/pending``).
    * - vref-high-vdd
      - No corner combines slow devices with a high supply, where the logic and comparator are fast and the VREF switch is not, so the window can shrink to about 1.2 ns against 1.5 ns needed.
@@ -217,6 +217,83 @@ with the top plates written out.
      - serious
      - The SDC is written from the timing table: STEP and VALID related by their least spacing,
        a maximum delay from VALID to UP and DN, D against DONE, delay chains kept.
-     - Flow bench slacks at the slow and fast corners, each listed with the paths it times. Hold
-       is met and setup is missed on VALID to UP and DN against the clock generator's copy of the
-       path (``doc/failures.rst``, ``signoff/pending``).
+     - Flow bench slacks at the slow and fast corners, each listed with the paths it times; setup
+       and hold are met since the loop was re-timed (below). The set gates' qualifiers are not
+       timed against VALID, since the tool infers no gating check at an and-or-invert gate
+       (``signoff/pending``).
+
+Review of the re-timed loop
+---------------------------
+
+A fourth review read the plan for a short decision path, a copy that holds the routed path,
+windows sized for the array and a zero input with 10 ns to spare, against the converter's tt
+waveform, the kit's Liberty tables and the flow's reports. Its covering runs are those of the
+clean-clone CI run recorded in the README unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - zero-input-margin
+     - The warm-up conversion, a zero input, met two timeouts at ss -40 C and ended 9.88 ns before
+       CLKS rose.
+     - serious
+     - The converter bench prints the zero input's end margin and timeouts, and the project row
+       ``zero_input_margin`` holds it at 10 ns.
+     - ``converter`` at every corner, row ``zero_input_margin``: met at tt, ss 85 C and ff, missed
+       at ss -40 C (``signoff/pending``).
+   * - copy-short-of-route
+     - The routed VALID to DN took 2.03 ns at ss_n40C_1v60 through a buffer, the latch and an output
+       buffer, against a copy of 1.04 ns.
+     - serious
+     - VALID, STEP, LAST, UP and DN, the set gates' outputs and the clear net are kept from the
+       resizer; each decision latch is two ``nand2`` set through an ``a31oi_1``; the clock
+       generator's copy holds the same cells and loads and one loaded ``buf_1`` more, and
+       ``tests/test_replica.py`` holds the copy, its timing netlist and the RTL's cells equal.
+     - Flow bench: setup and hold slacks at the slow and fast corners (met), the routed cells
+       checked against the copy, the converter on the routed delays.
+   * - wires-left-out
+     - The estimated loads between the undrawn blocks were left out of the core.
+     - serious
+     - They are back in ``cells/sar_adc_core.spice`` (TOP, bit lines, the comparator's outputs and
+       STEP to the logic, UP and DN to the switch drivers), and the block decks that stand for part
+       of the core carry the same TOP and bit-line wires (``tests/test_wires.py``).
+     - ``converter`` and ``power`` at every corner on the core with the wires.
+   * - residue-read-in-comparator-reset
+     - The settled value was read just before the next switch change, inside the comparator's
+       reset kick at ff.
+     - serious
+     - The settled value is extrapolated from the last half of the window before each CLKC rise,
+       after the later of the switch change and the reset, with tests on known tails; the model
+       takes its residue fractions from it. The kick is not yet a term of the model.
+     - ``converter`` and ``timeout_residue`` at every corner, rows ``settled_residue`` and
+       ``timeout_settled_residue``: met at both ss corners, missed at tt and ff, where the top
+       plates still drift in the window's last part (``doc/failures.rst``, ``signoff/pending``).
+   * - timeout-path-unbounded
+     - A timed-out bit switched through a clock tree on STEP that the copy lacked, and no
+       constraint timed the path.
+     - serious
+     - STEP has no tree (its clock is created after the tree builder has run) and is kept; the
+       copy holds the sequencer flop, the timeout gate, the set gate and the latch with one loaded
+       ``buf_1`` more. The SDC's clocks cannot time a path that enters the latch at its set input
+       from a register, so the flow bench times it against 0.95 of the copy.
+     - Flow bench, rows ``timeout_copy_slow`` and ``timeout_copy_fast``; ``timeout_residue`` at ss
+       -40 C and ff.
+   * - decision-path-below-kit-latch
+     - Every kit latch takes at least 0.71 ns from GATE to Q at ss_n40C_1v60.
+     - serious
+     - The ``nand2`` set latch, its loop broken for static timing at the clear side, checked by the
+       logic bench; VALID to DN takes 0.84 ns at ss_n40C_1v60 routed.
+     - Flow bench setup slacks; ``logic`` bench on the RTL and the synthesised netlist.
+   * - power-budget-without-clock-tree
+     - With the wires and the routed logic the estimate came to about 402 uW.
+     - serious
+     - No tree on STEP; the copy's step flop takes the latched timeout so that it switches only
+       after one; three attempts are recorded.
+     - ``power`` at tt with the routed netlist and its routed capacitance: missed
+       (``doc/failures.rst``, ``signoff/pending``).

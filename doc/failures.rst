@@ -465,3 +465,115 @@ converter_20m and power for a second 22 minutes. At this deck's cost no choice o
 runs at once meets both limits: fewer at once lowers the CPU time and lengthens the wall time. The
 leaner loop, with a whole-converter run at 5 CPU minutes, is what brings CI within both
 (``signoff/pending``, converter-run-time).
+
+The decision path through a kit latch
+-------------------------------------
+
+The first re-timed logic set each decision into a ``dlrtp_4`` latch through one ``a31o_1`` gate
+that VALID, the comparator output and the pointer's qualifier meet, with no buffer on VALID, STEP,
+UP or DN (``set_dont_touch`` on those nets) and no tree on STEP (its clock is created only after
+the tree builder has run). The flow's setup slacks were met, 0.075 ns slow and 0.011 ns fast,
+against a copy of the path that carries the same gate and latch, the latch's loads and one loaded
+``buf_1`` more. Converter runs at the four corners (``signoff sim signoff/sar_adc.toml converter
+--corner CORNER --samples 0``) with the routed delays and the wire loads gave an end margin of 7.7
+ns at ss -40 C against the specification's 10 ns: the routed path took 1.51 ns at ss_n40C_1v60,
+so the copy, the window and the cycle grew together. Kept cells (``set_dont_touch`` on the gates
+and latches) stopped the flow in global placement, since the resizer cannot buffer a net with a
+kept load (the latches' clear net).
+
+Fix: each decision latch is two cross-coupled ``nand2`` (the set side a ``nand2_4`` that drives the
+switch drivers), set through an ``a31oi_1``; the arc from Q back into the clear side is disabled for
+static timing and the logic bench checks the latch. VALID to DN then takes 0.84 ns at
+ss_n40C_1v60 and 0.28 ns at ff_100C_1v95 (routed, no derate). Three more faults were met on the way
+and mended:
+
+- the placement's resizer put a ``buf_4`` between a set gate and its latch; the nets from the set
+  gates to the latches are now kept, and the flow bench checks that each set gate drives its latch
+  directly;
+- with the loop disabled, static timing saw a path from OUTP through the last decision's latch to
+  the code register (-0.28 ns) and paths through a latch's set input rising; both are false paths,
+  since the set gates only let VALID through and a set latch holds;
+- the repair after the tree tried to change a kept net and stopped the flow (ODB-0372) while the
+  decision paths stood at zero slack at the slow corner with both corners loaded, so the copy's
+  extra gate is loaded by an ``inv_4`` where an ``inv_2`` was.
+
+OpenSTA infers no clock-gating check at an and-or-invert gate, so the arrival of OUTP, OUTN and
+the pointer's qualifier ahead of VALID at the set gates is not timed by the flow bench. A
+``set_data_check`` pairs the wrong edges of the two related clocks (-3.3 ns), and was dropped; the
+logic bench and the converter runs cover the ordering (``signoff/pending``).
+
+The loop that did not stop at the last comparison
+-------------------------------------------------
+
+With the routed delays, a shorter settling replica (three MIM units in place of five) and one
+request-hold buffer in place of two, the converter at both ss corners gave twelve CLKC pulses in
+a conversion: LAST, taken from pointer[11], reached the clock generator 1.73 ns after the last
+STEP at ss_n40C_1v60 (that flop also clocks the code register and DONE and clears the latches, so
+the flow buffers it), after the window that follows. The bench failed the run, since every
+conversion must hold eleven comparisons. Fix: LAST comes from a kit flop of its own beside
+pointer[11] (``sar_stop_flop``), which also starts the clear, and the SDC bounds STEP to LAST by
+the 96C step's settling share of the timing table.
+
+The residue read inside the comparator's reset
+----------------------------------------------
+
+The residue rows read the settled value just before the next switch change, which at ff lies
+inside the comparator's reset kick. The converter bench now extrapolates the value that the top
+plates settle to from the window before each CLKC rise, after the later of the last switch change
+and 0.1 ns after VALID falls (``sar/measure.py``, ``settled_value``). Three forms were run on the
+same waveforms (timeout_residue at ss -40 C and ff, converter at the four corners):
+
+#. A single exponential through three points spread over the whole tail. At ss -40 C it read
+   1.65 LSB after a timeout where the old read gave 0.45: the tail starts at the logic's switch
+   change, and the bottom plates only move about 0.4 ns later, through the switch drivers, so the
+   first point stood before the step.
+#. The same through the last half of the tail: 0.27 LSB there, but up to 9 LSB where the tail
+   drifts slowly (a ratio of successive quarters near or above 1).
+#. The last half, with the ratio of the last quarter to the one before held to at most 0.6 (a
+   time constant of twice the quarter); a slower tail is counted as settling at that rate.
+
+The third stands, with tests on a known exponential, a turning and a drifting tail, a kick that has
+not died out at the next switch change and a reset that reaches the clock. On it the tt run shows
+what the old read hid: from comparison 5 to 11 the top plates still drift by 0.2 to 0.35 LSB in the
+last 0.4 ns before each CLKC rise, in the direction of the input's sign, with windows of 1.6 to
+2.0 ns, so the row reads 0.52 to 0.57 LSB at tt (0.33 with the old read) and does not fall with a
+longer window as a settling step would. Its source is not found yet (``signoff/pending``).
+
+The model's gain without the core's wires
+-----------------------------------------
+
+With the estimated wires between blocks back in the core (20 fF on each TOP), the model's DC codes
+were 2 to 3 LSB off the transistors' at the ends of the range at every corner: the charge-sharing
+deck that gives the model its DAC-to-input gain held the arrays, switches and comparator without
+those wires. The block decks that stand for part of the core (sampler, dac_settle, the charge-sharing
+and sampler decks of the model) now carry the core's wire capacitors, and ``tests/test_wires.py``
+holds them equal to the core's; agreement came back to 0 to 1 LSB.
+
+Power with the routed logic and the wires
+-----------------------------------------
+
+The power bench now runs the routed netlist as kit transistors with each net's routed capacitance
+(408 fF over 177 nets) and the core's estimated wires, and the logic drives the switch drivers with
+no bit buffer. Three attempts at tt (``signoff sim signoff/sar_adc.toml power --corner
+tt_1v80_25c``):
+
+==========================================================  =========  =======  ========  ======  ======  ==========
+Attempt                                                     total uW   compare  clock     logic   switch  references
+==========================================================  =========  =======  ========  ======  ======  ==========
+1: ``dlrtp_4`` latches, VALID on a ``buf_8``                463.3      84.5     153.1     75.9    49.1    98.6
+2: ``nand2`` latches, the copy's step flop takes the         464.7      84.1     156.2     74.3    49.1    98.9
+timeout so that it switches only after one
+3: as 2, a settling replica of three MIM units, one hold     456.5      84.1     147.5     74.8    49.1    99.0
+buffer
+==========================================================  =========  =======  ========  ======  ======  ==========
+
+Against the 391 uW of the last landing, VALID, OUTP and OUTN now carry their routed wires (23, 21
+and 20 fF) and the core's estimates, and VALID alone switches about 85 fF every comparison (about
+30 uW). The clock generator's copy of the path carries the latch's 45 fF of loads (about 15 uW), and
+a deck of the timeout line alone gave 18 uW for its fourteen ``and2_0`` and 10 uW for the CLKC
+buffer that drives them (``build/char``, not committed). A timeout from a long PMOS charging a MIM
+unit, a shorter chain with each stage loaded by MIM and a chain of delay cells were each run alone
+at the four corners: the first two slow down 2.2 to 2.3 times from tt to ss -40 C, against 1.7 for
+the chain and 1.8 for the comparator's decision, which would lengthen a timeout at ss -40 C by
+about 0.5 ns, and the delay cells came out faster at ss -40 C than at tt. The chain stays, and the
+power row is open (``signoff/pending``).

@@ -1,6 +1,7 @@
 # Times the routed sar_logic in OpenSTA at one Liberty corner, with the routed parasitics and the
 # flow's SDC (which holds the 5% derate), and lists every path end that the slacks come from.
-# Environment: SAR_CORNER (slow or fast), SAR_LIBERTY, SAR_NETLIST, SAR_SPEF, SAR_SDC, SAR_REPORT.
+# Environment: SAR_CORNER (slow or fast), SAR_LIBERTY, SAR_NETLIST, SAR_SPEF, SAR_SDC, SAR_REPORT,
+# SAR_TIMEOUT_REPORT.
 
 set ::clock_tree_built 1
 read_liberty $::env(SAR_LIBERTY)
@@ -40,3 +41,25 @@ close $report
 # the worst paths in full, for the log
 report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded -digits 3
+
+# STEP through a pointer flop, its timeout gate and the set gate to a timed-out bit's UP, with the
+# derate, against 0.95 of the clock generator's copy of that path: the pointer flops' outputs reach
+# the latch gates as clocks, as in the copy's own timing (flow/replica.tcl)
+foreach clock [all_clocks] { delete_clock $clock }
+set step_flops [get_cells -of_objects [get_pins -of_objects [get_nets STEP] -filter "direction == input"]]
+create_clock -name step_only -period 100 [get_ports STEP]
+create_generated_clock -name pointer -source [get_ports STEP] -divide_by 1 \
+  [get_pins -of_objects $step_flops -filter "direction == output"]
+set_propagated_clock [all_clocks]
+set_case_analysis 0 [get_ports VALID]
+set timeout_arrival 0.0
+foreach path_end [find_timing_paths -unconstrained -path_delay max -group_path_count 1000 -endpoint_path_count 1 \
+                    -rise_from [get_clocks pointer] -rise_to [get_ports {UP[*]}]] {
+  set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+  if {$arrival > $timeout_arrival} { set timeout_arrival $arrival }
+}
+if {$timeout_arrival <= 0.0} { error "no path from STEP to UP at $::env(SAR_CORNER)" }
+set timeout_report [open $::env(SAR_TIMEOUT_REPORT) w]
+puts $timeout_report [format "timeout %.4f %.4f" $timeout_arrival [expr {0.95 * $replica_timeout}]]
+close $timeout_report
+report_checks -unconstrained -path_delay max -from [get_clocks pointer] -rise_to [get_ports {UP[*]}] -format full_clock_expanded -digits 3

@@ -1,7 +1,8 @@
-# Delay of the clock generator's copy of the logic path, from VALID to its latch output, at the slow
-# and fast Liberty corners: the settling window starts when this copy switches, so it is what the
-# window allows the logic from VALID to UP and DN. REPLICA_CORNER is slow or fast; writes
-# build/logic/replica_CORNER.tcl.
+# Delays of the clock generator's copies of the logic's paths at the slow or fast Liberty corner:
+# VALID to the copy's latch output, and STEP to it through the sequencer flop and the timeout gate.
+# The settling window starts when a copy switches, so these are what the window allows the logic
+# from VALID to UP and DN and from STEP to a timed-out bit's UP. REPLICA_CORNER is slow or fast;
+# writes build/logic/replica_CORNER.tcl.
 
 set folder $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set corner $::env(REPLICA_CORNER)
@@ -12,19 +13,43 @@ read_liberty $folder/sky130_fd_sc_hd__$liberty.lib
 read_verilog flow/replica_copy.v
 link_design replica_copy
 
-# the comparison's own set path: the timeout input low, the enable high, the latch out of reset
+# VALID and STEP as the logic sees them: driven by the comparator's and the clock generator's stages,
+# VALID loaded by the logic's 21 set gates and its wire
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_8 -pin X [get_ports VALID]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports STEP]
+set_load 0.060 [get_ports VALID]
+set_load 0.030 [get_ports STEP]
+set_load 0 [get_ports MARGIN]
 set_case_analysis 1 [get_ports {ENABLE RESTART_N}]
-set_case_analysis 0 [get_ports TIMED]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports VALID]
-set_load 0 [get_ports DECIDED]
-create_clock -name valid -period 100 [get_ports VALID]
-set_propagated_clock [all_clocks]
+# the latch's loop is timed from its set side, as in the logic (flow/sar_logic.sdc)
+set_disable_timing -from A -to Y [get_cells clear_side]
 
-set arrival 0.0
-foreach path_end [find_timing_paths -unconstrained -path_delay max -to [get_ports DECIDED]] {
-  set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+# VALID reaches the latch as a clock through the set gate, STEP as data through the sequencer flop
+proc arrival {clock_port} {
+  create_clock -name start -period 100 [get_ports $clock_port]
+  set_propagated_clock [all_clocks]
+  set worst 0.0
+  foreach path_end [find_timing_paths -unconstrained -path_delay max -rise_from [get_clocks start] -rise_to [get_ports MARGIN]] {
+    set worst [get_property [lindex [get_property $path_end points] end] arrival]
+  }
+  foreach clock [all_clocks] { delete_clock $clock }
+  return $worst
 }
-if {$arrival <= 0.0} { error "no path from VALID to the replica's latch output at $liberty" }
-puts "replica copy, VALID to latch output at $liberty: [format %.4f $arrival] ns"
-puts $handle [format "set replica_updn %.4f" $arrival]
+
+# a decision: the timeout input low
+set_case_analysis 0 [get_ports TIMED]
+set updn [arrival VALID]
+unset_case_analysis [get_ports TIMED]
+
+# a timeout: VALID low, the timeout latched, the sequencer's step
+set_case_analysis 0 [get_ports VALID]
+set_case_analysis 1 [get_ports TIMED]
+set timeout [arrival STEP]
+
+foreach {name value} [list updn $updn timeout $timeout] {
+  if {$value <= 0.0} { error "no path to the replica's latch output for $name at $liberty" }
+}
+puts "replica copy at $liberty: VALID to latch output [format %.4f $updn] ns, STEP to latch output [format %.4f $timeout] ns"
+puts $handle [format "set replica_updn %.4f" $updn]
+puts $handle [format "set replica_timeout %.4f" $timeout]
 close $handle

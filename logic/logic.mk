@@ -34,8 +34,8 @@ $(LOGIC)/sar_logic.syn.v: rtl/sar_logic.sv logic/synth.tcl
 	mkdir -p $(LOGIC)
 	TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -c logic/synth.tcl
 
-$(LOGIC)/delays_%.txt: $(LOGIC)/sar_logic.syn.v logic/timing.tcl
-	LIBERTY_CORNER=$* sta -no_splash -exit logic/timing.tcl > $(LOGIC)/timing_$*.log
+$(LOGIC)/delays_%.txt: $(ROUTED)/6_final.spef logic/timing.tcl
+	LIBERTY_CORNER=$* ROUTED=$(ROUTED) sta -no_splash -exit logic/timing.tcl > $(LOGIC)/timing_$*.log
 	test -s $@
 
 $(LOGIC)/sar_logic_cosim.v $(LOGIC)/sar_logic_cosim.spice: logic/cosim.py $(DELAYS)
@@ -44,7 +44,7 @@ $(LOGIC)/sar_logic_cosim.v $(LOGIC)/sar_logic_cosim.spice: logic/cosim.py $(DELA
 $(LOGIC)/sar_logic_cosim.vvp: $(LOGIC)/sar_logic_cosim.v rtl/sar_logic.sv
 	iverilog -g2012 -o $@ $(LOGIC)/sar_logic_cosim.v rtl/sar_logic.sv
 
-$(LOGIC)/sar_logic_gates.spice: logic/cosim.py $(LOGIC)/sar_logic.syn.v
+$(LOGIC)/sar_logic_gates.spice: logic/cosim.py $(ROUTED)/6_final.spef
 	$(PYTHON) logic/cosim.py gates
 
 logic-test: logic

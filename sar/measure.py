@@ -12,8 +12,15 @@ CODE_READ = 2e-9
 COLUMNS = ("supply", "clks", "done", "step", "valid", "clkc", "code", "switches")
 # the converter deck adds the top plates' differential
 CONVERTER_COLUMNS = COLUMNS + ("top",)
-# a residue is read against the top plates this long before the next switch change
-SETTLED_BEFORE = 10e-12
+# the comparator's reset kicks the top plates as CLKC falls; its nodes have settled this long after
+# VALID falls, and the window's tail from there on is what a settled value is extrapolated from
+RESET_SETTLE = 0.1e-9
+# a tail shorter than this holds too little of the settling to extrapolate
+LEAST_TAIL = 0.1e-9
+# largest ratio of the tail's last quarter to the quarter before it that the extrapolation takes as
+# an exponential (a time constant of twice the quarter); a slower tail is drift more than settling,
+# and is counted as settling at that time constant
+SETTLING_RATIO = 0.6
 # largest time step that the comparator's decisions allow (doc/failures.rst)
 DECISION_STEP = 50e-12
 
@@ -184,6 +191,14 @@ def cycle_timing(time, waves, record):
     return cycles
 
 
+def timeouts(time, waves, record):
+    """Comparisons of one conversion that ended with no VALID; a conversion with no comparison is an error."""
+    cycles = cycle_timing(time, waves, record)
+    if not cycles:
+        raise ValueError("no comparison in the conversion")
+    return sum(1 for cycle in cycles if cycle["decision"] is None)
+
+
 def top_plates(time, waves, record):
     """Time, top plates' differential, CLKC rises and switch changes within one conversion."""
     half = float(np.median(waves["supply"])) / 2
@@ -193,20 +208,45 @@ def top_plates(time, waves, record):
         changes(t, waves["switches"][window])
 
 
-def residues(time, waves, record):
-    """Top plates' differential at each CLKC rise of one conversion against its settled value, read
-    just before the next change of the switch word, in LSB. The comparison that meets a residue is
-    the one that the rise starts; a rise with no later switch change in the conversion gets None."""
+def settled_value(t, top, start, end):
+    """Value that the top plates settle to, extrapolated from the last half of their tail between
+    start and end as a single exponential through three points a quarter tail apart; the first half
+    is left to the switch drivers' delay and the faster settling. A tail that does not move, or turns
+    back, gives its last point, and one slower than SETTLING_RATIO is taken at that ratio."""
+    if end - start < LEAST_TAIL:
+        raise ValueError(f"a settling tail of {(end - start) * 1e12:.0f} ps, under the {LEAST_TAIL * 1e12:.0f} ps that the "
+                         "extrapolation needs: the comparator's reset reaches into the window")
+    first, middle, last = np.interp([(start + end) / 2, (start + 3 * end) / 4, end], t, top)
+    early, late = middle - first, last - middle
+    if early == 0 or late / early <= 0:
+        return float(last)
+    ratio = min(late / early, SETTLING_RATIO)
+    return float(last + late * ratio / (1 - ratio))
+
+
+def settled_values(time, waves, record):
+    """For each CLKC rise of one conversion: the value that the top plates settle to in the window
+    before it, with the comparator in reset, from the window's tail after the later of the last
+    switch change and the comparator's reset (RESET_SETTLE after VALID falls), and the top plates'
+    value at the rise itself."""
+    half = float(np.median(waves["supply"])) / 2
     t, top, clkc_rises, moves = top_plates(time, waves, record)
+    window = (time >= record["start"]) & (time <= record["next_rise"])
+    valid_falls = crossings(t, waves["valid"][window], half, rising=False)
     values = []
     for clock in clkc_rises:
-        later = moves[moves > clock]
-        if not len(later):
-            values.append(None)
-            continue
-        settled = float(np.interp(later[0] - SETTLED_BEFORE, t, top))
-        values.append(abs(float(np.interp(clock, t, top)) - settled) / LSB)
+        before = [record["start"]]
+        before += list(moves[moves < clock][-1:])
+        before += [fall + RESET_SETTLE for fall in valid_falls[valid_falls < clock][-1:]]
+        values.append((settled_value(t, top, max(before), clock), float(np.interp(clock, t, top))))
     return values
+
+
+def residues(time, waves, record):
+    """Top plates' differential at each CLKC rise of one conversion against the value that they
+    settle to in the window before it (settled_values), in LSB; the comparison that meets a residue
+    is the one that the rise starts."""
+    return [abs(now - settled) / LSB for settled, now in settled_values(time, waves, record)]
 
 
 def worst_residue(residue_lists, first=4):
@@ -379,23 +419,16 @@ def agreement_failures(figures, bounds=AGREEMENT_BOUNDS):
 
 def residue_fractions(time, waves, record, least_step_lsb=1.0):
     """Part of the step into each comparison still unsettled at its CLKC rise: the top plates'
-    distance from their settled value (read as in residues) over the step from the previous
-    comparison's settled value, positive while the plates are still on their way. The first
-    comparison follows no step, and a step under least_step_lsb gives no fraction (None)."""
-    t, top, clkc_rises, moves = top_plates(time, waves, record)
+    distance from their settled value (as in residues) over the step from the previous window's
+    settled value, positive while the plates are still on their way. The first comparison follows
+    no step, and a step under least_step_lsb gives no fraction (None)."""
     fractions = []
     previous = None
-    for clock in clkc_rises:
-        later = moves[moves > clock]
-        if not len(later):
-            fractions.append(None)
-            previous = None
-            continue
-        settled = float(np.interp(later[0] - SETTLED_BEFORE, t, top))
+    for settled, now in settled_values(time, waves, record):
         if previous is None or abs(settled - previous) < least_step_lsb * LSB:
             fractions.append(None)
         else:
-            fractions.append((settled - float(np.interp(clock, t, top))) / (settled - previous))
+            fractions.append((settled - now) / (settled - previous))
         previous = settled
     return fractions
 

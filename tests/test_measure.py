@@ -309,6 +309,24 @@ def test_cycle_timing_known_answer():
     assert [cycle["settle_window"] for cycle in cycles] == pytest.approx([1.8e-9, 1.2e-9, None], abs=0.06e-9)
 
 
+def test_timeouts_count_comparisons_without_valid():
+    steps = [100.0, 60.0, 40.0, 20.0, 10.0, 5.0, 2.0, 1.0, 1.0, 1.0, 0.0]
+    time, waves, record = residue_train(steps)
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
+    waves["valid"] = sum(square(time, clocks[number] + 0.5e-9, clocks[number] + 0.7e-9) for number in range(11)
+                         if number not in (0, 4))
+    assert measure.timeouts(time, waves, record) == 2
+    waves["valid"] = sum(square(time, clock + 0.5e-9, clock + 0.7e-9) for clock in clocks)
+    assert measure.timeouts(time, waves, record) == 0
+
+
+def test_timeouts_need_a_comparison():
+    time, waves, record = residue_train([0.0] * 11)
+    waves["clkc"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        measure.timeouts(time, waves, record)
+
+
 def residue_train(steps_lsb, tau=0.3e-9, window=1.0e-9):
     """Eleven comparisons 3 ns apart in the first conversion: after comparison k the switch word
     changes a window before the next CLKC rise and the top plates move by steps_lsb[k] LSB with
@@ -393,14 +411,60 @@ def test_timeout_residues_read_the_comparison_after_each_timeout():
     assert measure.timeout_residues(time, waves, record) == []
 
 
-def test_timeout_residues_fail_without_a_switch_change_after_the_timeout():
+def test_settled_value_of_a_known_exponential_either_way():
+    t = np.linspace(0, 3e-9, 301)
+    for final, step in ((0.012, 0.004), (-0.012, -0.004)):
+        top = final - step * np.exp(-t / 0.3e-9)
+        assert measure.settled_value(t, top, 0.5e-9, 1.5e-9) == pytest.approx(final, abs=1e-7)
+        # read early, the tail is further from its end and the extrapolation still finds it
+        assert measure.settled_value(t, top, 0.1e-9, 1.0e-9) == pytest.approx(final, abs=1e-6)
+
+
+def test_settled_value_of_a_flat_a_turning_and_a_drifting_tail():
+    t = np.linspace(0, 3e-9, 301)
+    assert measure.settled_value(t, np.full_like(t, 0.3), 1e-9, 2e-9) == pytest.approx(0.3)
+    # a tail that turns back has no exponential to extrapolate
+    bump = np.exp(-((t - 1.75e-9) / 0.2e-9) ** 2)
+    assert measure.settled_value(t, bump, 1e-9, 2e-9) == pytest.approx(float(np.interp(2e-9, t, bump)))
+    # an even drift, 0.25 of its rise in the last quarter of the tail, is taken at the largest ratio
+    ratio = measure.SETTLING_RATIO
+    drift = 0.1 * t / 3e-9
+    late = 0.1 * 0.25e-9 / 3e-9
+    assert measure.settled_value(t, drift, 1e-9, 2e-9) == pytest.approx(0.1 * 2 / 3 + late * ratio / (1 - ratio))
+
+
+def test_settled_value_refuses_a_tail_inside_the_reset():
+    t = np.linspace(0, 3e-9, 301)
+    with pytest.raises(ValueError):
+        measure.settled_value(t, np.zeros_like(t), 1.0e-9, 1.05e-9)
+
+
+def test_residues_ignore_the_reset_kick_of_the_next_comparison():
+    """Each decision's reset kicks the top plates by 1 LSB (0.2 ns) as VALID falls, and the next
+    switch change comes inside that kick, where a settled value read just before it would be 0.4 LSB
+    off; the window's tail after the kick gives the residue that the step leaves."""
+    window = 2.1e-9
+    steps = [100.0, 60.0, 40.0, 20.0, 10.0, 5.0, 2.0, 1.0, 1.0, 1.0, 0.0]
+    time, waves, record = residue_train(steps, window=window)
+    clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
+    falls = [clock + 0.7e-9 for clock in clocks]
+    waves["valid"] = sum(square(time, clock + 0.5e-9, fall) for clock, fall in zip(clocks, falls))
+    kick = sum(np.where(time >= fall, measure.LSB * np.exp(-(time - fall) / 0.2e-9), 0.0) for fall in falls)
+    waves["top"] = waves["top"] + kick
+    values = measure.residues(time, waves, record)
+    expected = [size * np.exp(-window / 0.3e-9) for size in steps[:10]]
+    assert values[1:] == pytest.approx(expected, abs=0.05)
+    assert max(values[3:]) < 0.2
+
+
+def test_residues_fail_where_the_reset_reaches_the_clock():
     time, waves, record = residue_train([100.0] * 10 + [0.0])
     clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
-    waves["valid"] = sum(square(time, clock + 0.5e-9, clock + 0.7e-9) for clock in clocks[1:])
-    # the word stops moving after the first comparison, so the second has no settled value
-    waves["switches"] = np.where(time >= clocks[1] - 1e-9, 1.0, 0.0)
+    # VALID falls 50 ps before the next rise, so no tail is left after the reset
+    waves["valid"] = sum(square(time, clock + 0.5e-9, clock + 3e-9 - 0.05e-9 - measure.RESET_SETTLE)
+                         for clock in clocks)
     with pytest.raises(ValueError):
-        measure.timeout_residues(time, waves, record)
+        measure.residues(time, waves, record)
 
 
 def test_largest_decision_step_reads_only_conversions():
