@@ -502,6 +502,34 @@ the pointer's qualifier ahead of VALID at the set gates is not timed by the flow
 ``set_data_check`` pairs the wrong edges of the two related clocks (-3.3 ns), and was dropped; the
 logic bench and the converter runs cover the ordering (``signoff/pending``).
 
+The end margin at ss -40 C
+--------------------------
+
+With the wires back in the core, the routed delays and the ``dlrtp_4`` latches, the converter at ss
+-40 C ended its DC set 7.7 ns and its zero input (one timeout) 6.3 ns before CLKS rose, against the
+specification's 10 ns and the project row's 10 ns. The cycle there is the comparator's decision,
+the time VALID stays high, the settling replica and the gates that raise CLKC; the logic's path runs
+beside the copy and sets only where in the window the bit switches. Five runs of the converter at
+the four corners (``signoff sim signoff/sar_adc.toml converter --corner CORNER --samples 0``), end
+margin of the DC set and of the zero input at ss -40 C:
+
+#. ``dlrtp_4`` latches: 7.7 and 6.3 ns.
+#. ``nand2`` latches: 7.1 and 6.0 ns; the windows grew at every corner (2.4 to 3.0 ns at ss -40 C)
+   as the routed path shortened, and the cycle did not change.
+#. A settling replica of three MIM units in place of five, one request-hold buffer in place of two
+   and a start delay of three ``buf_1`` in place of four: 10.7 and 9.5 ns, and twelve CLKC pulses
+   at both ss corners (below).
+#. LAST from a flop of its own: 10.8 and 9.6 ns. The last latch clear, from pointer[11] through
+   a buffered net, came 0.6 ns after DONE and set the end.
+#. The clear from LAST's flop through one ``nor3b_4`` on a kept net: 11.6 and 10.4 ns, also in the
+   clean-clone CI run. The windows at tt and ff shrank with the replica (1.78 and 1.32 ns least),
+   where the residue rows are missed.
+
+OpenSTA breaks each ``nand2`` latch's loop at the set side's input from the clear side whatever
+arc the SDC disables, so the clear to UP and DN is timed only to the latch; the wrapper's delay
+for the clear adds the set side's arc from the decision path (``logic/timing.tcl``). Before that,
+the wrapper took a false path through a set and a timeout (3.99 ns at ss_n40C_1v60) for the clear.
+
 The loop that did not stop at the last comparison
 -------------------------------------------------
 
@@ -536,8 +564,9 @@ The third stands, with tests on a known exponential, a turning and a drifting ta
 not died out at the next switch change and a reset that reaches the clock. On it the tt run shows
 what the old read hid: from comparison 5 to 11 the top plates still drift by 0.2 to 0.35 LSB in the
 last 0.4 ns before each CLKC rise, in the direction of the input's sign, with windows of 1.6 to
-2.0 ns, so the row reads 0.52 to 0.57 LSB at tt (0.33 with the old read) and does not fall with a
-longer window as a settling step would. Its source is not found yet (``signoff/pending``).
+2.0 ns, so the row reads 0.52 to 0.61 LSB at tt over five converter runs (0.59 in the clean-clone
+CI run, 0.33 with the old read) and does not fall with a longer window as a settling step would.
+Its source is not found yet (``signoff/pending``).
 
 The model's gain without the core's wires
 -----------------------------------------
@@ -567,7 +596,8 @@ timeout so that it switches only after one
 buffer
 ==========================================================  =========  =======  ========  ======  ======  ==========
 
-Against the 391 uW of the last landing, VALID, OUTP and OUTN now carry their routed wires (23, 21
+The tree as it landed, with LAST on a flop of its own and the clear from one ``nor3b_4``, gave
+460.2 uW in the clean-clone CI run. Against the 391 uW of the last landing, VALID, OUTP and OUTN now carry their routed wires (23, 21
 and 20 fF) and the core's estimates, and VALID alone switches about 85 fF every comparison (about
 30 uW). The clock generator's copy of the path carries the latch's 45 fF of loads (about 15 uW), and
 a deck of the timeout line alone gave 18 uW for its fourteen ``and2_0`` and 10 uW for the CLKC

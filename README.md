@@ -7,7 +7,7 @@ on 1.8 V devices and `sky130_fd_sc_hd` logic. It converts a 2.4 Vpp differential
 eleven comparisons with digital correction give each 10-bit code. Bootstrapped switches sample
 the input, a StrongARM latch on a PMOS pair compares, and a self-timed clock generator paces the
 comparisons, so CLKS is the only clock that the macro needs. Every block is transistors or
-synthesised logic, the capacitor array is drawn and its extraction is what every bench simulates,
+routed logic, the capacitor array is drawn and its extraction is what every bench simulates,
 and the whole converter converts at every corner. A real-number SystemVerilog model around the same
 logic takes its parameters from block simulations at each corner and gives the dynamic figures, and
 the logic goes through the kit's OpenROAD flow. The blocks other than the array are not drawn (see
@@ -42,36 +42,37 @@ VINN -50 ohm-> [sar_bootstrap]--TOPN--+          v             |
 Every figure below comes from the `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean
 clone of this tree (the run of `make check`), unless a line names another run. The capacitor array
 is its extraction from `layout/sar_cdac.py` (capacitance only); every other block is its schematic,
-the wires between blocks not yet drawn carry no load (see `signoff/pending`), and no mismatch sample
+the wires between blocks not yet drawn carry their estimated loads (`cells/sar_adc_core.spice`), and no mismatch sample
 is drawn unless a row says so. The converter benches co-simulate the logic
-through `d_cosim` with path delays from static timing of the synthesised netlist; the power bench
-runs the synthesised netlist as kit transistors. The model's figures are the real-number model's,
+through `d_cosim` with path delays from static timing of the routed netlist with its parasitics;
+the power bench runs the routed netlist as kit transistors with each net's routed capacitance. The model's figures are the real-number model's,
 which the converter bench runs after its transistor run at the same corner and sample, with every
 parameter from block decks on the same views and the residues, loop timing and codes of that run.
 
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 38.5 ns | 11.3 ns | 17.1 ns | 48.7 ns | converter |
-| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.29 LSB | 0.44 LSB | 0.44 LSB | 0.45 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.60 LSB (samples 0.29 to 0.60) | | | | converter |
-| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.062 LSB | 0.016 LSB | sampler |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 37.9 ns | 11.6 ns | 17.0 ns | 47.9 ns | converter |
+| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.48 LSB | 0.43 LSB | 0.43 LSB | 0.51 LSB | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.69 LSB (samples 0.48 to 0.69) | | | | converter |
+| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.064 LSB | 0.017 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
-| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 391 uW | 325 uW | 341 uW | 491 uW | power |
-| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.29 LSB, end margin 1.01 ns | | | | converter_20m |
-| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.40 dB | 61.17 dB | 60.37 dB | 59.52 dB | converter |
-| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 0 LSB | 0 LSB | 0 LSB | 1 LSB | converter |
-| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 82.6 dB | 81.3 dB | 80.3 dB | 83.6 dB | converter |
+| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 460 uW, missed | 375 uW | 391 uW | 590 uW | power |
+| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.44 LSB, end margin 0.42 ns | | | | converter_20m |
+| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 59.83 dB | 61.07 dB | 60.38 dB | 59.20 dB | converter |
+| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 1 LSB | 0 LSB | 0 LSB | 1 LSB | converter |
+| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 80.3 dB | 82.8 dB | 82.1 dB | 82.0 dB | converter |
 | logic_route: violations after routing (0) | 0 | | | | flow |
-| logic setup slack with a 5% derate, slow and fast Liberty corners (at least 0) | -0.98 ns slow, -0.31 ns fast, missed | | | | flow |
-| logic hold slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.70 ns slow, 0.22 ns fast | | | | flow |
+| logic setup slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.12 ns slow, 0.05 ns fast | | | | flow |
+| logic hold slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.77 ns slow, 0.25 ns fast | | | | flow |
 
 The views are the extracted array with schematic blocks for the converter, converter_20m, power,
 sampler, dac_settle and timeout_residue benches, and schematics alone for comparator and
-clock_timeout. The codes of the DC set run from 13 to 1010 at tt (ideal 25 to 998): the gain is
-about 2.5% high, and the fit error is what the row judges. The power row holds at tt only; at ff the
-converter takes 491 uW. At ss -40 C a conversion that meets a timeout takes about 1.4 ns longer,
-which would leave about 9.9 ns of end margin; the DC set meets none (`signoff/pending`).
+clock_timeout. The codes of the DC set run from 11 to 1012 at tt (ideal 25 to 998): the gain is
+about 2.9% high, and the fit error is what the row judges. The power row holds at tt only, and is
+missed there (`signoff/pending`): with the routed wires, the core's estimated wires and the routed
+logic as transistors the converter takes 460 uW, where the last landing counted 391 uW without the
+wires.
 
 Under each of the eight mismatch samples at tt the converter bench runs the model on that sample's
 transistor run, with the array weights and the comparator offset from block decks that draw the
@@ -80,30 +81,32 @@ in both):
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| fit_error_lsb (dc_linearity_mismatch) | 0.29 | 0.56 | 0.50 | 0.49 | 0.57 | 0.60 | 0.50 | 0.57 |
+| fit_error_lsb (dc_linearity_mismatch) | 0.48 | 0.49 | 0.54 | 0.49 | 0.48 | 0.49 | 0.69 | 0.48 |
 | comparator offset, model's deck (mV) | -0.23 | -6.25 | 4.84 | -3.09 | -1.29 | 11.88 | -3.28 | -12.85 |
-| agreement_lsb, model against transistor codes | 1 | 0 | 1 | 1 | 1 | 1 | 0 | 1 |
-| sndr_db, model | 60.44 | 60.54 | 60.51 | 60.48 | 60.54 | 60.52 | 60.42 | 60.34 |
-| sfdr_db, model | 79.6 | 82.9 | 84.7 | 81.3 | 84.3 | 82.9 | 82.5 | 78.5 |
-| residue_lsb, from comparison 4 | 0.30 | 0.30 | 0.36 | 0.30 | 0.32 | 0.33 | 0.46 | 0.33 |
+| agreement_lsb, model against transistor codes | 0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sndr_db, model | 60.25 | 60.01 | 60.34 | 59.84 | 60.27 | 60.19 | 60.35 | 59.53 |
+| sfdr_db, model | 82.9 | 83.2 | 84.8 | 82.6 | 84.0 | 82.0 | 83.9 | 79.3 |
+| residue_lsb, from comparison 4 | 0.68 | 0.55 | 0.64 | 0.61 | 0.64 | 0.42 | 0.62 | 0.64 |
 
 model_agreement is the specification's row at the corners alone; under the samples it is printed,
 and no row judges it there. The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
-| settled_residue: top plates' residue at a CLKC rise from comparison 4 (at most 0.5 LSB) | 0.33 LSB | 0.15 LSB | 0.37 LSB | 0.85 LSB, missed | converter |
-| code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.27 ns | 0.62 ns | 0.54 ns | 0.18 ns | converter |
-| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.35 LSB | 0.29 LSB | 0.27 LSB | 1.11 LSB, missed | timeout_residue |
-| VCM switches' share of the tracking time constant (printed) | 5.7% | 9.4% | 8.3% | 0.9% | sampler |
+| settled_residue: top plates' residue at a CLKC rise from comparison 4, against the value extrapolated from the window's tail (at most 0.5 LSB) | 0.59 LSB, missed | 0.37 LSB | 0.34 LSB | 0.96 LSB, missed | converter |
+| zero_input_margin: end of the zero-input warm-up conversion before the next CLKS rise (at least 10 ns) | 38.2 ns, no timeout | 10.4 ns, one timeout | 17.7 ns, no timeout | 48.5 ns, no timeout | converter |
+| code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.29 ns | 0.63 ns | 0.55 ns | 0.20 ns | converter |
+| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.61 LSB, missed | 0.19 LSB | 0.37 LSB | 0.65 LSB, missed | timeout_residue |
+| VCM switches' share of the tracking time constant (printed) | 5.6% | 9.4% | 8.2% | 1.1% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
-| narrowest VALID pulse (printed) | 0.87 ns | 0.71 ns | 1.09 ns | 0.70 ns | power |
+| narrowest VALID pulse (printed) | 0.81 ns | 0.82 ns | 1.10 ns | 0.66 ns | power |
 | timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0, and 0 at 1.62 V | clock_timeout |
-| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 73 | clock_timeout |
-| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.504 ns at 1.62 V, 1.505 ns at 1.98 V, missed | | | dac_settle |
+| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 74 | clock_timeout |
+| timeout_copy_slow, timeout_copy_fast: 0.95 of the copy of STEP to a timed-out bit's UP, less that routed path with the derate (at least 0) | 0.47 ns slow, 0.11 ns fast | | | | flow |
+| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.503 ns at 1.62 V, 1.508 ns at 1.98 V, missed | | | dac_settle |
 | ramp_reversals: code reversals on the model's noiseless ramp in eighth-LSB steps (0) | 0 | 0 | 0 | 0 | converter |
 | ramp_reversals_mismatch: the same on each of eight mismatch samples at tt (0) | 0 in every sample | | | | model_mismatch |
-| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.6 dB | | | | model_mismatch |
+| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.5 dB | | | | model_mismatch |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
 
 The four planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
@@ -111,18 +114,24 @@ The four planted faults, each a patch that `signoff` applies to a copy, are caug
 sfdr_from_block_decks (the model from the block decks), `logic_weight_one_place_off` fails
 logic_bench, and `cdac_unit_on_wrong_bit` fails the array's weight row in `signoff/sar_cdac.toml`.
 
-The two residue rows miss at ff, where the comparator's reset kickback is still on the top plates
-when the next switch changes and the windows are short of what the array needs; three and more
-attempts are recorded in `doc/failures.rst`, and both rows stand in `signoff/pending`. The
-settling deck now switches both sides with the two largest bits decided, so its 96C step takes
-1.50 ns at ss -40 C at either supply, 4 to 5 ps over the budget of the stretch row. At 20 MS/s the
-DC set converts with 1.01 ns to spare at tt.
+The residue rows read each comparison's residue against the value that the top plates settle to,
+extrapolated from the last half of the window before its CLKC rise, after the comparator's reset
+(`sar/measure.py`). On that read they are met at both ss corners and missed at tt and ff: from
+comparison 5 on, the top plates at tt still drift by 0.2 to 0.35 LSB in the last 0.4 ns of each
+window, in the direction of the input's sign, which a longer window barely changes, and at ff the
+windows of about 1.4 ns leave part of the step itself. The earlier read, just before the next
+switch change, gave 0.33 LSB at tt on the last landing; the attempts are in `doc/failures.rst`, and
+both rows stand in `signoff/pending`. The settling deck's 96C step takes 1.50 ns at ss -40 C at
+either supply, 3 to 8 ps over the budget of the stretch row.
 
-Power at tt by block (power bench, tt): sampling switches 2.0 uW, DAC switches and drivers 55.9 uW,
-comparator 52.0 uW, clock generator with its replica 126.8 uW, logic 56.9 uW, and charge from VREF
-and VCM 97.3 uW, 390.9 uW in all. The replica's copies of the logic path take about 62 uW, and the
-drawn array's bottom-plate tracks and shields (356 fF on B9 to VSS, where 100 fF was estimated)
-add 28 uW of reference charge.
+Power at tt by block (power bench, tt), against the architecture's budget: sampling switches 2.0
+uW (5), DAC switches and drivers 49.1 uW (55), comparator with its output stages 84.3 uW (60),
+clock generator with its copies 148.4 uW (90), logic 77.8 uW (65), and charge from VREF and VCM
+98.7 uW (100), 460.2 uW in all (375). The comparator's stages now drive the routed VALID, OUTP and
+OUTN nets and their estimated wires (VALID alone switches about 85 fF a comparison), the clock
+generator's copy carries the latch's loads, and a deck of the timeout line alone gave 18 uW for
+its fourteen `and2_0` and 10 uW for the CLKC buffer that drives them. Three attempts are recorded
+in `doc/failures.rst`.
 
 ## Real-number model
 
@@ -141,8 +150,10 @@ DAC-to-input gain and top-plate load (`benches/model_charge_sharing.sp`), the sa
 over the input range (`benches/model_sampler.sp`), the comparator's offset, decision time and
 `.noise` estimate (`benches/model_comparator.sp`) and the clock generator's start and timeout
 (`benches/model_clock.sp`). Each is a plain deck that runs on its own through a corner's header.
-The residue fractions, loop timing and DC codes come from the transistor run just made, and the
-log lists every parameter with the deck that gave it. The model then converts a coherent sine near
+The residue fractions (from the same extrapolated settled values as the residue rows), loop timing
+and DC codes come from the transistor run just made, and the log lists every parameter with the
+deck that gave it. The comparator's reset kick is not a term of its own in the model: it stays
+inside the residue fractions (`signoff/pending`). The model then converts a coherent sine near
 Nyquist (4096 points, bin 2037, 4.97 MHz, -0.5 dBFS, noise on, fixed seed), a noiseless ramp in
 eighth-LSB steps and the DC set. `model_mismatch` does the same at tt for each of the eight
 mismatch samples from the block decks alone, with a settled DAC. `model/spectrum.py` gives SNDR,
@@ -151,29 +162,29 @@ signals of known answer.
 
 | Model in the converter bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| SNDR near Nyquist | 60.40 dB | 61.17 dB | 60.37 dB | 59.52 dB |
-| SFDR | 82.6 dB | 81.3 dB | 80.3 dB | 83.6 dB |
-| SNR, THD (log) | 60.43 dB, -81.9 dBc | 61.20 dB, -82.0 dBc | 60.44 dB, -78.1 dBc | 59.56 dB, -80.2 dBc |
-| DAC-to-input gain (charge sharing, P side) | 0.9739 | 0.9779 | 0.9779 | 0.9688 |
-| codes against transistors, DC set | 0 LSB | 0 LSB | 0 LSB | 1 LSB |
+| SNDR near Nyquist | 59.83 dB | 61.07 dB | 60.38 dB | 59.20 dB |
+| SFDR | 80.3 dB | 82.8 dB | 82.1 dB | 82.0 dB |
+| SNR, THD (log) | 59.87 dB, -80.0 dBc | 61.10 dB, -81.6 dBc | 60.46 dB, -78.0 dBc | 59.23 dB, -81.7 dBc |
+| DAC-to-input gain (charge sharing, P side) | 0.9701 | 0.9747 | 0.9747 | 0.9642 |
+| codes against transistors, DC set | 1 LSB | 0 LSB | 0 LSB | 1 LSB |
 | reversals on the eighth-LSB ramp | 0 | 0 | 0 | 0 |
 
-`model_mismatch` gave SNDR 60.43 to 60.60 dB, SFDR 78.7 to 85.1 dB and no reversal in any sample,
+`model_mismatch` gave SNDR 60.47 to 60.62 dB, SFDR 80.9 to 84.8 dB and no reversal in any sample,
 with comparator offsets of -12.9 to 11.9 mV between samples, which move the codes but not the
-linearity. The first model runs
-found a code falling by one at mid-scale, because B9 came out 0.12 LSB over its correction weight;
-two B9 units are now drawn 1.9 um square (`doc/failures.rst`). `make linearity` (outside CI) runs
-the model's full-code DNL and INL on a 1/16-LSB ramp with the parameters of the last signoff run:
+linearity. The first model runs found a code falling by one at mid-scale, because B9 came out 0.12
+LSB over its correction weight; two B9 units are now drawn 1.9 um square (`doc/failures.rst`).
+`make linearity` (outside CI) runs the model's full-code DNL and INL on a 1/16-LSB ramp with the
+parameters of a signoff run; run on the clean-clone CI run's folder it gave:
 
 | make linearity, model, noise off | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.08 LSB | -0.23 to 0.29 LSB |
-| INL (end points) | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.20 to 0.20 LSB | -0.28 to 0.26 LSB |
-| missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 1 |
+| DNL | -0.49 to 0.29 LSB | -0.10 to 0.22 LSB | -0.10 to 0.22 LSB | -0.61 to 0.62 LSB |
+| INL (end points) | -0.56 to 0.56 LSB | -0.23 to 0.23 LSB | -0.18 to 0.18 LSB | -0.68 to 0.68 LSB |
+| missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-At ff the 1/16-LSB ramp finds one code falling from 512 to 511, from the unsettled top plates that
-also miss settled_residue there; the row's eighth-LSB ramp passes between the two points
-(`signoff/pending`).
+The DNL and INL at tt and ff are larger than on the last landing (-0.23 to 0.29 LSB at ff), because
+the model now takes its residue fractions from the extrapolated settled values, which carry the top
+plates' drift at tt and the unsettled steps at ff; no code falls at any corner.
 
 The planted circuit fault `bootstrap_cap_undersized` (a 5 um bootstrap capacitor in place of 9 um)
 takes the SFDR of `model_mismatch` at tt to 65.7 dB and fails the row sfdr_from_block_decks, in one
@@ -183,21 +194,39 @@ short run.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (ORFS, `$FLOW_HOME`) on the netlist of
 `logic/synth.tcl` for sky130hd with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95), a 5%
-derate and a 60 by 60 um die; `make build` runs it once into `build/flow` (2.0 CPU minutes). The
-SDC (`flow/sar_logic.sdc`) is written from the conversion-timing table: STEP and VALID are clocks
-related by their least spacing at each corner, so the gating checks ask the pointer to settle
-before VALID rises and to move only after it falls; VALID to UP and DN has a `set_max_delay` equal
-to the delay of the clock generator's copy of that path (`flow/replica_copy.v`, timed by
-`flow/replica.tcl`, less 5%); D is checked 0.1 ns ahead of DONE; and DONE's delay chain is
-`dont_touch`. The `flow` bench times the routed netlist with its parasitics in OpenSTA, one corner
-loaded at a time, and lists every path end behind each slack.
+derate and a 60 by 60 um die; `make build` runs it once into `build/flow`. The path from a decision
+to the switch drivers holds as few cells as the function allows: VALID, the comparator output and
+the pointer's qualifier meet in one `a31oi_1`, which sets a latch of two cross-coupled `nand2` (the
+set side a `nand2_4` that drives both sides' switch drivers), and no buffer goes on VALID, STEP,
+LAST, UP, DN, the set gates' outputs or the clear net (`set_dont_touch`). STEP gets no clock tree:
+its clock is created only after the tree builder has run. LAST comes from a flop of its own beside
+pointer[11], which also starts the clear, so that the clock generator stops before the window after
+the last comparison ends.
 
-Routing is clean and hold is met (0.70 ns slow, 0.22 ns fast). Setup misses by 0.98 ns slow and
-0.31 ns fast, on VALID to the DN outputs: the flow buffers VALID for its fan-out of 21 gates and
-buffers the outputs, which the clock generator's copy of the path does not hold. Three attempts are
-recorded in `doc/failures.rst`. The logic bench also runs on the routed netlist in `make
-logic-test`. The converter's `d_cosim` wrapper still takes its delays from the synthesised netlist
-(`signoff/pending`).
+The SDC (`flow/sar_logic.sdc`) is written from the conversion-timing table: STEP and VALID are
+clocks related by their least spacing at each corner, VALID to UP and DN has a `set_max_delay` of
+0.95 of the clock generator's copy of that path (`flow/replica_copy.v`, timed by
+`flow/replica.tcl`), STEP to LAST is bounded by the window, D is checked 0.1 ns ahead of DONE, and
+DONE's delay chain is kept. The latch's loop is timed from its set side. The copy holds the same
+set gate, latch and loads as the logic, and one loaded `buf_1` more, so that 0.95 of the copy covers
+1.05 of the path; `tests/test_replica.py` holds the copy in `cells/sar_clockgen.spice`, the copy in
+`flow/replica_copy.v` and the RTL's kit cells equal, and the flow bench checks that the routed
+netlist keeps them, each set gate driving its latch directly. The path from STEP through a pointer
+flop and a timeout gate to a timed-out bit's UP enters its latch at the set input from a register,
+which the SDC's clocks do not time, so the flow bench times it against 0.95 of the copy of that path
+(rows `timeout_copy_slow` and `timeout_copy_fast`). The `flow` bench times the routed netlist with
+its parasitics in OpenSTA, one corner loaded at a time, and lists every path end behind each slack.
+
+Routing is clean, setup is met (0.12 ns slow, 0.05 ns fast) and so is hold (0.77 ns slow, 0.25 ns
+fast). Routed, VALID to DN takes 0.84 ns at ss_n40C_1v60 and 0.28 ns at ff_100C_1v95 (static
+timing without the derate, `logic/timing.tcl`), against 2.03 ns and 0.64 ns through the first
+flow's buffers and kit latch, and STEP to a timed-out bit's UP leaves 0.47 ns slow and 0.11 ns fast
+under its copy. The converter's `d_cosim` wrapper takes every path delay from the routed netlist
+with its parasitics at the nearest Liberty corner, and the power bench runs the routed netlist as
+kit transistors with each net's routed capacitance. The tool infers no gating check at the set
+gates, so the comparator outputs' and the pointer's arrival ahead of VALID there is covered by the
+logic bench and the converter runs, not by the flow bench (`signoff/pending`). The logic bench also
+runs on the routed netlist in `make logic-test`.
 
 ## Capacitor array layout
 
@@ -221,41 +250,56 @@ row at 1.9 LSB. The run ended in SIGNOFF PASS.
 
 ## Conversion timing
 
-From the converter's log at each corner, over the sixteen conversions of the DC set. Decision is
-CLKC rising to VALID rising; VALID to switch is VALID rising to the UP or DN that the decision sets,
-at the logic's output; the window is the time from that switch change to the next CLKC rise, in
-which the DAC settles. The clock generator times it through copies of the logic's latch and bit
-buffer and scaled copies of the VSS and VREF switches into MIM units, and after a timeout through a
-copy of the path from STEP by which the timed-out bit switches.
+From the waveforms of the clean-clone CI run's converter bench at each corner, over the sixteen
+conversions of the DC set, against the architecture's budget in parentheses. Decision is CLKC
+rising to VALID rising; VALID to switch is VALID rising to the UP or DN that the decision sets, at
+the logic's output (the routed path's static-timing delay in `d_cosim`); VALID high covers CLKC
+falling, the comparator's reset and the handover to the settling replica; the window is the time
+from the switch change to the next CLKC rise, in which the DAC settles. The clock generator starts
+the window's replica when VALID has fallen and its copy of the logic path has switched, and after a
+timeout through its copy of the path from STEP.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.96 | 1.08, 1.48 | 0.50, 0.69 |
+| CLKS falling to the first CLKC rise | 0.74 (0.7) | 1.32 (1.0) | 1.13 (1.0) | 0.54 (0.5) |
+| comparator decision, median (worst) | 0.84 (1.10), budget 0.7 | 1.51 (2.30), budget 1.3 | 1.27 (1.73), budget 1.1 | 0.61 (0.81), budget 0.5 |
 | comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
-| timeout, CLKC rise to fall (clock_timeout bench) | 1.40 | 2.33 | 2.20 | 1.06 |
-| VALID to switch | 0.81 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.53 to 0.56 |
-| settling window after comparison 3 (the 96C bit), least | 1.69 | 2.49 | 2.43 | 1.24 |
-| settling window after a timeout (timeout_residue bench) | 1.57 to 1.63 | 2.07 to 2.14 | 2.00 to 2.07 | 1.11 to 1.14 |
-| conversion, CLKS falling to DONE, longest | 36.5 | 63.6 | 57.8 | 26.2 |
-| D settled before DONE rises, least | 0.27 | 0.62 | 0.54 | 0.18 |
+| timeout, CLKC high with no decision (clock_timeout bench) | 1.34 | 2.24 | 2.12 | 1.01 |
+| VALID to switch | 0.44 to 0.47 (0.65) | 0.87 to 0.92 (1.35) | 0.84 to 0.89 (1.2) | 0.31 to 0.34 (0.45) |
+| VALID high, median | 0.79 (0.2) | 1.24 (0.3) | 1.18 (0.3) | 0.64 (0.15) |
+| window, least (after comparison 3) | 1.78 (1.90), budget 1.4 | 2.66 (2.91), budget 2.0 | 2.76 (2.88), budget 2.0 | 1.32 (1.40) |
+| window after a timeout, least (timeout_residue bench) | 1.33 | 2.04 | 1.81 | 0.95 |
+| one cycle, CLKC rise to CLKC rise, median | 3.24 (2.95) | 5.53 (4.95) | 5.02 (4.6) | 2.35 (2.6) |
+| conversion, CLKS falling to DONE, longest | 37.0 (35) | 63.3 (59) | 57.9 (55) | 27.1 (31) |
+| end of conversion before the next CLKS rise, DC set | 37.9 (40) | 11.6 (16) | 17.0 (20) | 47.9 (44) |
+| zero input: timeouts, end margin | 0, 38.2 | 1, 10.4 | 0, 17.7 | 0, 48.5 |
+| D settled before DONE rises, least | 0.29 | 0.63 | 0.55 | 0.20 |
 
-Worst residue at each comparison over the DC set, in LSB, from the same logs (comparisons 1 to 3
-have redundancy, the row judges 4 to 11):
+The routed decision path is shorter than its budget at every corner, and the comparator and the
+time VALID stays high are longer: VALID falls only after CLKC has fallen through the request, hold,
+busy and clock gates and the comparator has reset, about 1.2 ns at ss -40 C where the budget gives
+0.3, so the cycle there is 0.6 ns over its budget and the end margin 4.4 ns under it. The windows are
+longer than budgeted at both ss corners and shorter at ff, where the residue is missed.
+
+Worst residue at each comparison over the DC set, in LSB, against the value extrapolated from the
+window's tail (comparisons 1 to 3 have redundancy, the row judges 4 to 11):
 
 | Comparison | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.20 | 0.43 | 0.27 | 0.30 | 0.33 | 0.15 | 0.18 | 0.19 | 0.24 | 0.26 | 0.05 |
-| ss -40 C | 0.08 | 0.06 | 0.07 | 0.12 | 0.15 | 0.13 | 0.12 | 0.10 | 0.05 | 0.06 | 0.02 |
-| ss 85 C | 0.09 | 0.07 | 0.11 | 0.27 | 0.37 | 0.30 | 0.22 | 0.12 | 0.09 | 0.06 | 0.02 |
-| ff | 0.57 | 1.88 | 1.00 | 0.74 | 0.85 | 0.44 | 0.24 | 0.69 | 0.62 | 0.79 | 0.06 |
+| tt | 0.00 | 0.09 | 0.11 | 0.17 | 0.28 | 0.40 | 0.59 | 0.41 | 0.38 | 0.36 | 0.30 |
+| ss -40 C | 0.00 | 0.04 | 0.13 | 0.19 | 0.23 | 0.25 | 0.25 | 0.37 | 0.27 | 0.24 | 0.29 |
+| ss 85 C | 0.00 | 0.03 | 0.09 | 0.23 | 0.18 | 0.29 | 0.31 | 0.34 | 0.33 | 0.28 | 0.30 |
+| ff | 0.01 | 0.29 | 0.26 | 0.47 | 0.81 | 0.96 | 0.86 | 0.52 | 0.45 | 0.38 | 0.34 |
 
 DONE rises from a flop on the last step through kept buffers, after the code register, so D can be
-taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which rises
-with the last step.
+taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which comes
+from a flop of its own on the last step.
 
 ## Crossings
 
-`make crossings` (outside CI) runs each block's shortest bench once at the architecture's crossings:
+`make crossings` (outside CI) was not run on the re-timed loop; the table below is from the last
+landing's circuits, with the residue read before the next switch change (`signoff/pending`). It runs
+each block's shortest bench once at the architecture's crossings:
 ss -40 C at 1.98 V with high rc and ff 85 C at 1.62 V, as the configuration's corners with `--at
 vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its last run
 on this tree's circuits gave (schematic blocks, extracted array where the bench holds it):
@@ -277,37 +321,29 @@ residue after a timeout misses at three crossings and stands in `signoff/pending
 ## Run time
 
 `.ci/run` on a clean clone of this tree, beside a copy of the project's shared folder (so the lock
-was compared), took 46.6 minutes of wall time on 8 cores and 349.5 CPU minutes (user and system
-time of the whole run, from the shell's `time`). Two more clean-clone runs, of the tree with these
-figures in its documents and of the last code change, gave every figure the same in 47.0 and 47.2
-minutes and 350.3 and 351.3 CPU minutes. All three runs are over the project's limits of 30 minutes and 200 CPU minutes (`signoff/pending`,
-converter-run-time). `make check` runs as many benches at
-once as the machine has cores (`JOBS` in the Makefile), and the array's configuration runs beside
-the converter's. Per bench, from the times of the files in each run folder (wall minutes, each run
-on one thread), against the architecture's CPU budget:
+was compared), took 22.5 minutes of wall time on 8 cores and 164.1 CPU minutes (user and system
+time of the whole run, from the shell's `time`), on a machine whose reference deck
+(`host-speed`, run alone just before) took 12.4 s. Scaled to the 17 s machine that the project's
+limits are set for, that is about 31 minutes and 225 CPU minutes, over both limits of 30 minutes and
+200 CPU minutes (`signoff/pending`, converter-run-time). The last landing's runs took 46.6 to 47.2
+minutes and 349.5 to 351.3 CPU minutes on a slower machine whose speed was not recorded.
 
-| Bench | Runs | Minutes, all runs | Architecture's CPU budget |
-|---|---|---|---|
-| converter with the model (4 corners, 8 mismatch samples) | 12 | 243.2 (19.2 to 22.0 each; the deck 17.9 to 20.8 CPU minutes, the model's block decks 0.8) | 70 |
-| converter_20m (tt) | 1 | 18.6 | 5 |
-| power (4 corners) | 4 | 38.2 (6.9 to 12.8 each) | 16 |
-| sampler, comparator, dac_settle, clock_timeout, timeout_residue | 19 | 37.1 | 15 |
-| model_mismatch (tt and eight samples) | 9 | 9.3 | 5 |
-| planted faults (model_mismatch at tt, sampler at ss -40 C, logic bench) | 3 | 0.9 wall, run side by side | 8 |
-| logic bench, flow bench (the flow itself runs in `make build`, 2.0 CPU minutes) | 2 | under 0.1 | |
-| array: extraction, DRC, LVS, weight deck, layout fault (beside the converter runs) | | 0.3 wall | 3 |
+`make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
+the array's configuration runs beside the converter's. The twelve converter runs (four corners and
+eight mismatch samples) each took 478 to 546 CPU seconds of ngspice (`converter_cpu_s`, with eight
+runs at once), about 103 CPU minutes in all, and the model's block decks about 0.8 CPU minutes a
+run beside them; converter_20m, the power bench at four corners, the short benches, model_mismatch,
+the planted faults, the flow, synthesis and pytest take the rest. The converter deck, at about 11 to
+12.5 CPU minutes a run on the 17 s machine against the architecture's 5, is what keeps CI over its
+limits: its devices are mostly the switch drivers, the clock generator and the kit cells' internal
+nodes, and the time points follow the conversion at a 40 ps step.
 
-The run-folder minutes are wall time, so they add up to a little more than the CPU total. The
-first eight converter runs share the eight cores for about 21 minutes, and the last four run beside
-converter_20m and power for as long again. On this machine eight decks at once take 1.3 to 1.5
-times the CPU time of three (14.0 to 14.3 CPU minutes a converter run at tt with three at once),
-and a converter run takes about 1.6 times what the runs recorded before took (7.7 to 9.9 minutes), so
-the deck's own cost is what keeps CI over both limits (`doc/failures.rst`). The converter and power
-decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to 0.5 ns elsewhere,
-through a pacer of sources isolated from the circuit (`benches/gen_converter.py`). Against a run at
-a 10 ps largest step (`make compare`) its codes and fit error are the same at tt and ss -40 C, and
-its ends of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at ss -40 C, over the
-0.2 ns bound.
+The converter and power decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to
+0.2 ns elsewhere (0.5 ns in the power deck, which has no `d_cosim`), through a pacer of sources
+isolated from the circuit (`benches/gen_converter.py`); the idle step stays under the 0.22 ns that
+`d_cosim` adds to each logic output. The comparison with a run at a 10 ps largest step (`make
+compare`) was not run on the re-timed loop; on the last landing its codes and fit error were the
+same at tt and ss -40 C and its ends of conversion came up to 0.30 ns late at ss -40 C.
 
 ## Layout of the repository
 
@@ -315,7 +351,7 @@ its ends of conversion agree within 0.14 ns at tt and come up to 0.30 ns late at
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, each size's reason beside the device; `sar_cdac.spice` is generated by `cells/gen_cdac.py`; `sar_adc_core.spice` connects the blocks |
 | `rtl/` | `sar_logic.sv`: one-hot sequencer, set-only UP and DN latches, correction and output register |
-| `logic/` | synthesis (Yosys), static timing of the path delays (OpenSTA) and the two views of the logic that the benches use, a timed `d_cosim` wrapper and the synthesised netlist as kit cells |
+| `logic/` | synthesis (Yosys), static timing of the routed path delays (OpenSTA) and the two views of the logic that the benches use, a timed `d_cosim` wrapper and the routed netlist as kit cells with its routed capacitance |
 | `flow/` | the OpenROAD flow of the logic (`run.sh`, `config.mk` and hooks), its SDC, the clock generator's copy of the logic path with its timing script, and the flow bench |
 | `model/` | the real-number model (`sar_adc_model.sv`) with its testbench and Icarus runner, the reading of its block decks (`params.py`), the model's part of the converter bench and `model_mismatch` (`bench.py`), the spectrum and linearity measures and `make linearity` |
 | `sizing/` | Python that sizes the comparator and switches from gm/ID and delay tables made in ngspice on the kit |

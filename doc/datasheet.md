@@ -20,8 +20,8 @@ layout of the whole macro.
 - 2.4 Vpp differential input range at a 0.6 V common mode, 1 LSB = 2.34 mV
 - VREF = 1.2 V and VCM = 0.6 V from outside buffers
 - one supply of 1.62 to 1.98 V, -40 to 85 C
-- SNDR near Nyquist 59.5 dB at the worst corner (model)
-- 391 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic)
+- SNDR near Nyquist 59.2 dB at the worst corner (model)
+- 460 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic), over the specification's 400 uW (open)
 - D[9:0] settled ahead of DONE's rising edge; asynchronous reset RST_N
 
 ## Block diagram
@@ -62,24 +62,25 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Resolution | | | 10 | | bits | |
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
 | Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
-| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.5 | 60.4 | 61.2 | dB | model, converter |
-| SFDR | same | 80.3 | 82.6 | 83.6 | dB | model, converter |
-| SNR | same | 59.6 | 60.4 | 61.2 | dB | model, converter log |
-| THD | same | -82.0 | -81.9 | -78.1 | dBc | model, converter log |
-| DNL | 1/16-LSB ramp, noise off | -0.23 | -0.10 to 0.15 | 0.29 | LSB | model, make linearity |
-| INL, end points | same | -0.28 | -0.22 to 0.22 | 0.26 | LSB | model, make linearity |
-| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.29 | 0.29 | 0.45 | LSB | schematic, converter |
-| same, eight mismatch samples at tt | | 0.29 | | 0.60 | LSB | schematic, converter |
-| Gain, code against input | DC set | | 1.025 | | | schematic, converter |
-| Model against transistor codes | DC set, model noise off | 0 | 0 | 1 | LSB | model and schematic, converter |
+| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.2 | 59.8 | 61.1 | dB | model, converter |
+| SFDR | same | 80.3 | 80.3 | 82.8 | dB | model, converter |
+| SNR | same | 59.2 | 59.9 | 61.1 | dB | model, converter log |
+| THD | same | -81.7 | -80.0 | -78.0 | dBc | model, converter log |
+| DNL | 1/16-LSB ramp, noise off | -0.61 | -0.49 to 0.29 | 0.62 | LSB | model, make linearity |
+| INL, end points | same | -0.68 | -0.56 to 0.56 | 0.68 | LSB | model, make linearity |
+| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.43 | 0.48 | 0.51 | LSB | schematic, converter |
+| same, eight mismatch samples at tt | | 0.48 | | 0.69 | LSB | schematic, converter |
+| Gain, code against input | DC set | | 1.029 | | | schematic, converter |
+| Model against transistor codes | DC set, model noise off | 0 | 1 | 1 | LSB | model and schematic, converter |
 | same, eight mismatch samples at tt | | 0 | | 1 | LSB | model and schematic, converter |
 | Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
-| Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.062 | LSB | schematic, sampler |
-| Conversion end before the next CLKS rise | DC set | 11.3 | 38.5 | 48.7 | ns | schematic, converter |
-| Conversion, CLKS falling to DONE | DC set, longest | 26.2 | 36.5 | 63.6 | ns | schematic, converter |
-| D settled before DONE rises | DC set, least | 0.18 | 0.27 | 0.62 | ns | schematic, converter |
-| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.29 LSB fit | | | schematic, converter_20m |
-| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 325 | 391 | 491 | uW | schematic, power |
+| Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.064 | LSB | schematic, sampler |
+| Conversion end before the next CLKS rise | DC set | 11.6 | 37.9 | 47.9 | ns | schematic, converter |
+| same, zero input | warm-up conversion, one timeout at ss -40 C | 10.4 | 38.2 | 48.5 | ns | schematic, converter |
+| Conversion, CLKS falling to DONE | DC set, longest | 27.1 | 37.0 | 63.3 | ns | schematic, converter |
+| D settled before DONE rises | DC set, least | 0.20 | 0.29 | 0.63 | ns | schematic, converter |
+| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.44 LSB fit, 0.42 ns to spare | | | schematic, converter_20m |
+| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 375 | 460 | 590 | uW | schematic, power |
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
 | Temperature | | -40 | 25 | 85 | C | |
 
@@ -99,16 +100,15 @@ end-point INL. It is outside CI.
 
 | make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.10 to 0.15 LSB | -0.11 to 0.08 LSB | -0.17 to 0.08 LSB | -0.23 to 0.29 LSB |
-| INL, end points | -0.22 to 0.22 LSB | -0.17 to 0.17 LSB | -0.20 to 0.20 LSB | -0.28 to 0.26 LSB |
+| DNL | -0.49 to 0.29 LSB | -0.10 to 0.22 LSB | -0.10 to 0.22 LSB | -0.61 to 0.62 LSB |
+| INL, end points | -0.56 to 0.56 LSB | -0.23 to 0.23 LSB | -0.18 to 0.18 LSB | -0.68 to 0.68 LSB |
 | missing codes | 0 | 0 | 0 | 0 |
-| code reversals | 0 | 0 | 0 | 1 |
+| code reversals | 0 | 0 | 0 | 0 |
 
-At ff one code falls from 512 to 511 at mid-scale in the 1/16-LSB ramp. The model takes the
-top plates' unsettled part at each comparison from its whole-converter run, and at ff the last
-comparisons still carry 2 to 5% of their steps, which moves them by up to 0.2 LSB with the
-direction of the step before them. The eighth-LSB ramp of the row `ramp_reversals` passes between
-the two points, so this case is listed in `signoff/pending` with the settling at ff.
+The model takes the top plates' unsettled part at each comparison from its whole-converter run,
+read against the value that the plates settle to in the window. At tt the plates still drift in the
+window's last part, and at ff the last comparisons' steps are not settled, so the DNL and INL there
+are larger than at the ss corners; no code falls at any corner.
 
 ![DNL and INL of the model](linearity.png)
 
@@ -130,9 +130,10 @@ DONE   ___________________________________________________________/‾‾‾‾�
 ```
 
 CLKC rises a start delay after CLKS falls, falls when VALID rises, and rises again a settling
-window after the decision's bit has switched. The window is timed through a replica of the
-logic's latch and bit buffer and scaled copies of the VSS and VREF switches into MIM units, so it
-follows the corner. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
+window after the decision's bit has switched. The window is timed through a copy of the logic's
+path to the switch drivers (its set gate and set latch with their loads, and one loaded gate more)
+and scaled copies of the bit driver and the VSS and VREF switches into MIM units, so it follows
+the corner. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
 r = 0 position when STEP moves on. D is loaded after the eleventh comparison and DONE rises after
 it, so D can be taken on DONE's rising edge.
 
@@ -140,30 +141,35 @@ Cycle timing from the converter bench over the DC set (schematic, ns):
 
 | Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise (`benches/model_clock.sp`) | 0.74 | 1.29 | 1.11 | 0.55 |
-| comparator decision, median and worst | 0.70, 0.92 | 1.27, 1.96 | 1.08, 1.48 | 0.50, 0.69 |
-| timeout, CLKC rise to fall (clock_timeout) | 1.40 | 2.33 | 2.20 | 1.06 |
-| VALID to UP or DN at the logic's output | 0.81 to 0.84 | 1.75 to 1.81 | 1.53 to 1.58 | 0.53 to 0.56 |
-| settling window after the 96C bit, least | 1.69 | 2.49 | 2.43 | 1.24 |
-| conversion, CLKS falling to DONE, longest | 36.5 | 63.6 | 57.8 | 26.2 |
-| end of conversion before the next CLKS rise | 38.5 | 11.3 | 17.1 | 48.7 |
+| CLKS falling to the first CLKC rise | 0.74 | 1.32 | 1.13 | 0.54 |
+| comparator decision, median and worst | 0.84, 1.10 | 1.51, 2.30 | 1.27, 1.73 | 0.61, 0.81 |
+| timeout, CLKC high with no decision (clock_timeout) | 1.34 | 2.24 | 2.12 | 1.01 |
+| VALID to UP or DN at the logic's output | 0.44 to 0.47 | 0.87 to 0.92 | 0.84 to 0.89 | 0.31 to 0.34 |
+| settling window after the 96C bit, least | 1.90 | 2.91 | 2.88 | 1.40 |
+| one cycle, median | 3.24 | 5.53 | 5.02 | 2.35 |
+| conversion, CLKS falling to DONE, longest | 37.0 | 63.3 | 57.9 | 27.1 |
+| end of conversion before the next CLKS rise | 37.9 | 11.6 | 17.0 | 47.9 |
 
 ![Cycle timing per corner](cycle_timing.png)
 
 ## Power by block
 
-From the power bench, with the logic's synthesised netlist as kit transistors, four conversions at
+From the power bench, with the logic's routed netlist as kit transistors and each net's routed capacitance, four conversions at
 -75, -25, 25 and 75% of full scale at 10 MS/s (schematic, uW):
 
 | Block | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
 | sampling switches | 2.0 | 1.6 | 1.7 | 2.9 |
-| DAC switches and drivers | 55.9 | 41.7 | 45.7 | 75.1 |
-| comparator | 52.0 | 39.9 | 43.3 | 66.7 |
-| clock generator with its replica | 126.8 | 99.2 | 104.0 | 169.8 |
-| logic | 56.9 | 43.3 | 45.1 | 78.1 |
-| charge from VREF and VCM | 97.3 | 99.7 | 101.6 | 97.8 |
-| total (the specification's limit is 400 uW at tt) | 390.9 | 325.2 | 341.5 | 490.5 |
+| DAC switches and drivers | 49.1 | 36.6 | 40.2 | 66.1 |
+| comparator with its output stages | 84.3 | 64.7 | 68.7 | 109.8 |
+| clock generator with its copies | 148.4 | 113.8 | 117.1 | 207.4 |
+| logic, routed | 77.8 | 58.6 | 61.3 | 106.2 |
+| charge from VREF and VCM | 98.7 | 100.2 | 102.2 | 97.8 |
+| total (the specification's limit is 400 uW at tt) | 460.2 | 375.4 | 391.2 | 590.2 |
+
+The logic drives the switch drivers directly, and the routed wires of VALID, OUTP and OUTN and the
+estimated wires between the blocks are counted, so the total at tt is over the specification's
+limit; it stands open in `signoff/pending`.
 
 ## What changed from the reference design, and why
 
@@ -175,10 +181,10 @@ things differ.
 
 **Sample rate.** The reference converts at 100 MS/s from a 1 V supply in a 40 nm process. Here
 the devices are SKY130's 1.8 V transistors and `sky130_fd_sc_hd` cells, and the converter must
-work from 1.62 V at ss and -40 C. One comparison there takes about 5.5 ns (a decision of 1.3 ns,
-1.8 ns from VALID through the latch to the switch and a settling window of 2.5 ns), so eleven
-comparisons and the return to VCM take about 64 ns. At 10 MS/s with 25 ns of tracking the
-conversion has 75 ns, which leaves the specification's 10 ns of margin at that corner. The clock generator is self-timed, where the reference's is
+work from 1.62 V at ss and -40 C. One comparison there takes about 5.5 ns (a decision of 1.5 ns,
+0.9 ns from VALID through the set gate and latch to the switch, and a settling window of 2.7 to
+3.2 ns), so eleven comparisons and the return to VCM take about 63 ns. At 10 MS/s with 25 ns of
+tracking the conversion has 75 ns, which leaves the specification's 10 ns of margin at that corner. The clock generator is self-timed, where the reference's is
 synchronous, so each comparison takes only as long as its corner needs and CLKS is the only clock.
 
 **Unit capacitor.** The reference draws a custom metal capacitor of about 0.4 fF (section II-A-2),
@@ -189,9 +195,9 @@ The MIM's density (2 fF/um2) gives a compact array with a published matching fig
 square root of area, about 0.24% a unit), which the kit's models carry into every mismatch sample.
 Its 2kT/C noise is negligible (0.03 mV rms a side), and the top plate's other load, mostly the
 array's own wiring with the comparator pair and the switch junctions, stays near 2.4% of the side
-(123 fF at tt from `benches/model_charge_sharing.sp`). The larger units cost input
+(143 fF at tt from `benches/model_charge_sharing.sp`, with the estimated wire to the sampler and comparator). The larger units cost input
 bandwidth and reference charge: the bootstrapped switch is sized for a 1.5 ns tracking time
-constant, and the reference charge is about 97 uW at tt. The drawn array's B9 carries two units
+constant, and the reference charge is about 99 uW at tt. The drawn array's B9 carries two units
 drawn 1.9 um square, so its weight stays just under its correction weight (see Linearity).
 
 **Supply and corner range.** The reference was simulated at 0.9 to 1.1 V and -40 to 85 C. This
@@ -213,9 +219,9 @@ pass in `signoff run signoff/sar_cdac.toml`.
 ## Open items
 
 The items not yet met are listed in `signoff/pending` with their best figures:
-- the residue at each comparison from the fourth on at ff, 0.80 LSB against 0.5 (row `settled_residue`), and after a timeout at ff, 1.11 LSB (row `timeout_settled_residue`)
-- the one falling code at mid-scale at ff in `make linearity`
-- the logic's setup slack, -0.98 ns slow and -0.31 ns fast, on VALID to UP and DN against the clock generator's copy of that path
-- the converter's co-simulation still uses the synthesised netlist's path delays, not the routed ones
-- a whole-converter run takes about 9 CPU minutes against its aim of 5
-- the wires between blocks that are not yet drawn carry no estimated load
+- power at tt, 460 uW against 400 (row `power`), with the routed logic and every wire counted
+- the residue at each comparison from the fourth on, 0.59 LSB at tt and 0.96 LSB at ff against 0.5 (row `settled_residue`), and after a timeout, 0.61 LSB at tt and 0.65 LSB at ff (row `timeout_settled_residue`)
+- the comparator's reset kick as a term of the model, and the flow's timing of the set gates' qualifiers against VALID
+- a whole-converter run takes about 11 to 12.5 CPU minutes on the reference machine against its aim of 5, and CI about 225 CPU minutes against 200
+- the crossing runs (`make crossings`) on the re-timed loop
+- the 96C step settles in 1.503 to 1.508 ns at ss -40 C against the stretch row's 1.5 ns
