@@ -566,7 +566,18 @@ what the old read hid: from comparison 5 to 11 the top plates still drift by 0.2
 last 0.4 ns before each CLKC rise, in the direction of the input's sign, with windows of 1.6 to
 2.0 ns, so the row reads 0.52 to 0.61 LSB at tt over five converter runs (0.59 in the clean-clone
 CI run, 0.33 with the old read) and does not fall with a longer window as a settling step would.
-Its source is not found yet (``signoff/pending``).
+A deck of two conversions at tt (input -988 mV, not committed) with the bottom plates, VREF and
+VCM written out shows the source. In the window before comparison 7 the 16-unit bit B4 moves to
+VREF and VSS with a time constant of about 0.37 and 0.30 ns, where its switches were sized for
+0.57 um and 0.075 um a unit into the unit's 9.2 fF: 0.4 ns after the window's 1.94 ns it is still
+13 mV short of VREF on the P side, and VREF after its 20 ohm is 0.7 mV low. The extracted array
+gives B4's bottom plate 81 fF to VSS and 71, 37 and 16 fF to the bottom plates of B5, B3 and B2,
+against 147 fF of its own units, and B5 109 fF to VSS and 71 and 89 fF to B4 and B6 against 294 fF;
+the switch sizing allowed 4 fF and 0.6 fF a unit of wire. So the middle bits settle two to three
+times slower than the 96C bit that the replica and the settling deck stand for, and each step also
+kicks the neighbouring bits held at VCM (27 mV on B3), which relax through their VCM switches. Sizing
+each bit's switches for its extracted bottom-plate load, or drawing the array so that the middle
+bits' plates do not neighbour each other, is the mend to make (``signoff/pending``).
 
 The model's gain without the core's wires
 -----------------------------------------
@@ -607,3 +618,14 @@ at the four corners: the first two slow down 2.2 to 2.3 times from tt to ss -40 
 the chain and 1.8 for the comparator's decision, which would lengthen a timeout at ss -40 C by
 about 0.5 ns, and the delay cells came out faster at ss -40 C than at tt. The chain stays, and the
 power row is open (``signoff/pending``).
+
+The 10 ps reference on the re-timed loop
+----------------------------------------
+
+``make compare`` on the tree of the clean-clone CI run, at tt and ss -40 C: every code and the fit
+error agree with the 10 ps reference, and DONE rises up to 0.32 ns later than in the reference at
+tt and up to 0.38 ns later at ss -40 C, against the bound of 0.2 ns (0.14 and 0.30 ns on the last
+landing). The deck's idle step is now 0.2 ns, under the 0.22 ns that ``d_cosim`` adds to each logic
+output, and its paced step is unchanged at 40 ps; the conversion's end comes later with the step,
+as before, and the deck stays as it is until a leaner loop leaves CPU time for a finer step
+(``signoff/pending``, converter-run-time).

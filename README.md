@@ -118,8 +118,11 @@ The residue rows read each comparison's residue against the value that the top p
 extrapolated from the last half of the window before its CLKC rise, after the comparator's reset
 (`sar/measure.py`). On that read they are met at both ss corners and missed at tt and ff: from
 comparison 5 on, the top plates at tt still drift by 0.2 to 0.35 LSB in the last 0.4 ns of each
-window, in the direction of the input's sign, which a longer window barely changes, and at ff the
-windows of about 1.4 ns leave part of the step itself. The earlier read, just before the next
+window, in the direction of the input's sign, and at ff the windows of about 1.4 ns leave part of
+the step itself. A deck with the bottom plates written out traces the drift to the middle bits (B5
+to B2), whose extracted bottom plates carry two to three times the load their switches were sized
+for, mostly to VSS and to the neighbouring bits' plates, so they settle two to three times slower
+than the 96C bit that the replica stands for. The earlier read, just before the next
 switch change, gave 0.33 LSB at tt on the last landing; the attempts are in `doc/failures.rst`, and
 both rows stand in `signoff/pending`. The settling deck's 96C step takes 1.50 ns at ss -40 C at
 either supply, 3 to 8 ps over the budget of the stretch row.
@@ -297,26 +300,26 @@ from a flop of its own on the last step.
 
 ## Crossings
 
-`make crossings` (outside CI) was not run on the re-timed loop; the table below is from the last
-landing's circuits, with the residue read before the next switch change (`signoff/pending`). It runs
-each block's shortest bench once at the architecture's crossings:
+`make crossings` (outside CI) runs each block's shortest bench once at the architecture's crossings:
 ss -40 C at 1.98 V with high rc and ff 85 C at 1.62 V, as the configuration's corners with `--at
-vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its last run
-on this tree's circuits gave (schematic blocks, extracted array where the bench holds it):
+vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its run on
+the tree of the clean-clone CI run gave (schematic blocks, extracted array where the bench holds
+it):
 
 | Bench: figure (bound) | ss -40 C 1.98 V high rc | ff 85 C 1.62 V | ss -40 C low rc | ff 85 C high rc |
 |---|---|---|---|---|
-| sampler: error_lsb (at most 0.5) | 0.007 | 0.015 | 0.011 | 0.010 |
+| sampler: error_lsb (at most 0.5) | 0.007 | 0.014 | 0.011 | 0.009 |
 | comparator: noise_mv (at most 0.7) | 0.25 | 0.46 | 0.23 | 0.44 |
 | comparator: decision_ns at 1 LSB (printed) | 0.78 | 0.77 | 1.31 | 0.57 |
-| dac_settle: settle_ns (stretch, at most 1.5) | 1.505, missed | 1.22 | 1.34 | 1.35 |
+| dac_settle: settle_ns (stretch, at most 1.5) | 1.508, missed | 1.22 | 1.34 | 1.35 |
 | clock_timeout: step_faults (0) | 0 | 0 | 0 | 0 |
-| clock_timeout: decisions_near_timeout (at least 1) | 9 | 63 | 13 | 59 |
-| timeout_residue: residue_lsb (at most 0.5) | 0.15 | 1.57, missed | 0.67, missed | 0.90, missed |
+| clock_timeout: decisions_near_timeout (at least 1) | 9 | 65 | 13 | 60 |
+| timeout_residue: residue_lsb, extrapolated read (at most 0.5) | 0.31 | 0.11 | 0.29 | 0.62, missed |
 
 At ff 85 C and 1.62 V the first sweep of clock_timeout never reached the timeout, so the sweep now
 ends 0.3 V below the supply and the case is kept as the row timeout_single_step_fast_low_supply. The
-residue after a timeout misses at three crossings and stands in `signoff/pending`.
+residue after a timeout misses at ff with high rc, as at the ff corner itself, and stands in
+`signoff/pending`.
 
 ## Run time
 
@@ -341,9 +344,10 @@ nodes, and the time points follow the conversion at a 40 ps step.
 The converter and power decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to
 0.2 ns elsewhere (0.5 ns in the power deck, which has no `d_cosim`), through a pacer of sources
 isolated from the circuit (`benches/gen_converter.py`); the idle step stays under the 0.22 ns that
-`d_cosim` adds to each logic output. The comparison with a run at a 10 ps largest step (`make
-compare`) was not run on the re-timed loop; on the last landing its codes and fit error were the
-same at tt and ss -40 C and its ends of conversion came up to 0.30 ns late at ss -40 C.
+`d_cosim` adds to each logic output. Against a run at a 10 ps largest step (`make compare`, run on
+this tree outside CI) its codes and fit error are the same at tt and ss -40 C, and its ends of
+conversion come up to 0.32 ns late at tt and 0.38 ns late at ss -40 C, over the 0.2 ns bound (0.14
+and 0.30 ns on the last landing).
 
 ## Layout of the repository
 

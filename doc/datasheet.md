@@ -220,8 +220,8 @@ pass in `signoff run signoff/sar_cdac.toml`.
 
 The items not yet met are listed in `signoff/pending` with their best figures:
 - power at tt, 460 uW against 400 (row `power`), with the routed logic and every wire counted
-- the residue at each comparison from the fourth on, 0.59 LSB at tt and 0.96 LSB at ff against 0.5 (row `settled_residue`), and after a timeout, 0.61 LSB at tt and 0.65 LSB at ff (row `timeout_settled_residue`)
+- the residue at each comparison from the fourth on, 0.59 LSB at tt and 0.96 LSB at ff against 0.5 (row `settled_residue`), and after a timeout, 0.61 LSB at tt and 0.65 LSB at ff (row `timeout_settled_residue`); the middle bits' switches were sized without the bottom-plate load that the extracted array gives them
 - the comparator's reset kick as a term of the model, and the flow's timing of the set gates' qualifiers against VALID
 - a whole-converter run takes about 11 to 12.5 CPU minutes on the reference machine against its aim of 5, and CI about 225 CPU minutes against 200
-- the crossing runs (`make crossings`) on the re-timed loop
+- the residue after a timeout at the crossing of ff with high rc, 0.62 LSB (`make crossings`)
 - the 96C step settles in 1.503 to 1.508 ns at ss -40 C against the stretch row's 1.5 ns
