@@ -575,9 +575,21 @@ gives B4's bottom plate 81 fF to VSS and 71, 37 and 16 fF to the bottom plates o
 against 147 fF of its own units, and B5 109 fF to VSS and 71 and 89 fF to B4 and B6 against 294 fF;
 the switch sizing allowed 4 fF and 0.6 fF a unit of wire. So the middle bits settle two to three
 times slower than the 96C bit that the replica and the settling deck stand for, and each step also
-kicks the neighbouring bits held at VCM (27 mV on B3), which relax through their VCM switches. Sizing
-each bit's switches for its extracted bottom-plate load, or drawing the array so that the middle
-bits' plates do not neighbour each other, is the mend to make (``signoff/pending``).
+kicks the neighbouring bits held at VCM (27 mV on B3), which relax through their VCM switches.
+
+One attempt was run and taken back. ``sizing/size_switches.py`` was given each bit's extracted
+bottom-plate load and widened the VREF and VSS switches of every bit below the 96C bit by its load
+over its units, against the 96C bit's (B6 1.10, B5 1.32, B4 1.65, B3 and B2 1.73, B1 2.36 and B0
+2.47 times, the VCM switches kept for the 3% track bound, B4's track then at 2.78%). In its
+clean-clone CI run (20.9 minutes, 150.9 CPU minutes, reference deck 14.5 s) the residue from
+comparison 4 fell from 0.59 to 0.38 LSB at tt, to 0.24 and 0.27 LSB at the ss corners and from 0.96
+to 0.71 LSB at ff, and after a timeout from 0.61 to 0.43 LSB at tt and to 0.04 at ss 85 C; power at
+tt rose to 463.5 uW. But the model's noiseless ramp at ff then held one code reversal, 1 LSB wide,
+and failed the row ``ramp_reversals``: the fraction of the last comparison's step still unsettled,
+read from steps of 1 to 2 LSB, came out at -0.21, where a tenth of an LSB of error in the settled
+value is a tenth of the step, and the model applies that fraction to every last comparison. The
+widths went back. Sizing the middle bits for their load stands as the mend, together with a model
+that takes no residue fraction from steps too small to read one (``signoff/pending``).
 
 The model's gain without the core's wires
 -----------------------------------------

@@ -122,7 +122,9 @@ window, in the direction of the input's sign, and at ff the windows of about 1.4
 the step itself. A deck with the bottom plates written out traces the drift to the middle bits (B5
 to B2), whose extracted bottom plates carry two to three times the load their switches were sized
 for, mostly to VSS and to the neighbouring bits' plates, so they settle two to three times slower
-than the 96C bit that the replica stands for. The earlier read, just before the next
+than the 96C bit that the replica stands for. Widening their VREF and VSS switches for that load met
+the row at tt (0.38 LSB) in a clean-clone run, but the model's ramp at ff then held one code
+reversal from a residue fraction read off a 1 LSB step, so the widths went back. The earlier read, just before the next
 switch change, gave 0.33 LSB at tt on the last landing; the attempts are in `doc/failures.rst`, and
 both rows stand in `signoff/pending`. The settling deck's 96C step takes 1.50 ns at ss -40 C at
 either supply, 3 to 8 ps over the budget of the stretch row.
