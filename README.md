@@ -330,8 +330,10 @@ was compared), took 22.5 minutes of wall time on 8 cores and 164.1 CPU minutes (
 time of the whole run, from the shell's `time`), on a machine whose reference deck
 (`host-speed`, run alone just before) took 12.4 s. Scaled to the 17 s machine that the project's
 limits are set for, that is about 31 minutes and 225 CPU minutes, over both limits of 30 minutes and
-200 CPU minutes (`signoff/pending`, converter-run-time). The last landing's runs took 46.6 to 47.2
-minutes and 349.5 to 351.3 CPU minutes on a slower machine whose speed was not recorded.
+200 CPU minutes (`signoff/pending`, converter-run-time). A second clean-clone run, of the last
+code change with these figures in its documents, gave every figure the same in 21.5 minutes and
+154.7 CPU minutes, with the reference deck at 12.9 s just before. The last landing's runs took 46.6
+to 47.2 minutes and 349.5 to 351.3 CPU minutes on a slower machine whose speed was not recorded.
 
 `make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
 the array's configuration runs beside the converter's. The twelve converter runs (four corners and
