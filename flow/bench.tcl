@@ -43,8 +43,8 @@ report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded -digits 3
 
 # STEP through a pointer flop, its timeout gate and the set gate to a timed-out bit's UP, with the
-# derate, against 0.95 of the clock generator's copy of that path: the pointer flops' outputs reach
-# the latch gates as clocks, as in the copy's own timing (flow/replica.tcl)
+# derate, against 0.95 of the clock generator's copy of that path (flow/replica.tcl); the pointer
+# flops' outputs are taken as a clock, since pointer[11] clocks the code register and DONE
 foreach clock [all_clocks] { delete_clock $clock }
 set step_flops [get_cells -of_objects [get_pins -of_objects [get_nets STEP] -filter "direction == input"]]
 create_clock -name step_only -period 100 [get_ports STEP]

@@ -29,8 +29,9 @@ proc arrival {clock_port} {
   create_clock -name start -period 100 [get_ports $clock_port]
   set_propagated_clock [all_clocks]
   set worst 0.0
-  foreach path_end [find_timing_paths -unconstrained -path_delay max -rise_from [get_clocks start] -rise_to [get_ports MARGIN]] {
-    set worst [get_property [lindex [get_property $path_end points] end] arrival]
+  foreach path_end [find_timing_paths -unconstrained -path_delay max -group_path_count 100 \
+                      -rise_from [get_clocks start] -rise_to [get_ports MARGIN]] {
+    set worst [expr {max($worst, [get_property [lindex [get_property $path_end points] end] arrival])}]
   }
   foreach clock [all_clocks] { delete_clock $clock }
   return $worst
