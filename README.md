@@ -332,7 +332,10 @@ time of the whole run, from the shell's `time`), on a machine whose reference de
 limits are set for, that is about 31 minutes and 225 CPU minutes, over both limits of 30 minutes and
 200 CPU minutes (`signoff/pending`, converter-run-time). A second clean-clone run, of the last
 code change with these figures in its documents, gave every figure the same in 21.5 minutes and
-154.7 CPU minutes, with the reference deck at 12.9 s just before. The last landing's runs took 46.6
+154.7 CPU minutes, with the reference deck at 12.9 s just before. The last run, of the final tree
+in a clone beside the project (every core in use), gave every figure the same again in 22.3 minutes
+and 162.9 CPU minutes with the reference deck at 11.7 s, about 32 minutes and 236 CPU minutes at
+17 s, over both limits. The last landing's runs took 46.6
 to 47.2 minutes and 349.5 to 351.3 CPU minutes on a slower machine whose speed was not recorded.
 
 `make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
