@@ -44,19 +44,10 @@ def block_parameters(folder):
     return json.loads(out.read_text())
 
 
-def median_or_none(values):
-    values = [value for value in values if value is not None]
-    return float(np.median(values)) if values else None
-
-
 def transistor_parameters(time, waves, records):
     """Residue fractions per comparison, the residue after a timeout and the loop timing, from the
     DC set on transistors."""
-    fractions = [measure.residue_fractions(time, waves, record) for record in records]
-    residue = []
-    for index in range(len(measure.WEIGHTS)):
-        value = median_or_none([values[index] for values in fractions if index < len(values)])
-        residue.append(0.0 if value is None else value)
+    residue = measure.comparison_fractions([measure.residue_fractions(time, waves, record) for record in records])
     cycles = [cycle for record in records for cycle in measure.loop_timing(time, waves, record)]
     if not cycles:
         raise SystemExit("no comparison with VALID and STEP in the transistor run")

@@ -21,6 +21,12 @@ LEAST_TAIL = 0.1e-9
 # an exponential (a time constant of twice the quarter); a slower tail is drift more than settling,
 # and is counted as settling at that time constant
 SETTLING_RATIO = 0.6
+# a window's settled value further than this from where the plates stand once the comparator has
+# reset after its rise means that the window's step had not arrived at the rise
+STEP_ARRIVED = 1.0 * LSB
+# the extrapolated settled value is good to about 0.1 LSB, so a fraction of a smaller step than this
+# is mostly that error
+READABLE_STEP_LSB = 4.0
 # largest time step that the comparator's decisions allow (doc/failures.rst)
 DECISION_STEP = 50e-12
 
@@ -228,17 +234,30 @@ def settled_values(time, waves, record):
     """For each CLKC rise of one conversion: the value that the top plates settle to in the window
     before it, with the comparator in reset, from the window's tail after the later of the last
     switch change and the comparator's reset (RESET_SETTLE after VALID falls), and the top plates'
-    value at the rise itself."""
+    value at the rise itself. Where the plates, once the comparator has reset after the rise and
+    before the next switch change, stand more than STEP_ARRIVED from that value, the window's step
+    had not yet arrived at the rise, and the value that they reached there is taken."""
     half = float(np.median(waves["supply"])) / 2
     t, top, clkc_rises, moves = top_plates(time, waves, record)
     window = (time >= record["start"]) & (time <= record["next_rise"])
     valid_falls = crossings(t, waves["valid"][window], half, rising=False)
+    clkc_falls = crossings(t, waves["clkc"][window], half, rising=False)
     values = []
-    for clock in clkc_rises:
+    for index, clock in enumerate(clkc_rises):
         before = [record["start"]]
         before += list(moves[moves < clock][-1:])
         before += [fall + RESET_SETTLE for fall in valid_falls[valid_falls < clock][-1:]]
-        values.append((settled_value(t, top, max(before), clock), float(np.interp(clock, t, top))))
+        settled = settled_value(t, top, max(before), clock)
+        following = clkc_rises[index + 1] if index + 1 < len(clkc_rises) else t[-1]
+        resets = list(clkc_falls[(clkc_falls > clock) & (clkc_falls < following)][:1])
+        resets += list(valid_falls[(valid_falls > clock) & (valid_falls < following)][:1])
+        later_moves = moves[moves > clock]
+        until = (min(later_moves[0], following) if len(later_moves) else following) - 20e-12
+        if resets and max(resets) + RESET_SETTLE < until:
+            late = float(np.interp(until, t, top))
+            if abs(late - settled) > STEP_ARRIVED:
+                settled = late
+        values.append((settled, float(np.interp(clock, t, top))))
     return values
 
 
@@ -417,7 +436,7 @@ def agreement_failures(figures, bounds=AGREEMENT_BOUNDS):
     return failures
 
 
-def residue_fractions(time, waves, record, least_step_lsb=1.0):
+def residue_fractions(time, waves, record, least_step_lsb=READABLE_STEP_LSB):
     """Part of the step into each comparison still unsettled at its CLKC rise: the top plates'
     distance from their settled value (as in residues) over the step from the previous window's
     settled value, positive while the plates are still on their way. The first comparison follows
@@ -431,6 +450,21 @@ def residue_fractions(time, waves, record, least_step_lsb=1.0):
             fractions.append((settled - now) / (settled - previous))
         previous = settled
     return fractions
+
+
+def comparison_fractions(fraction_lists, count=len(WEIGHTS)):
+    """One residue fraction a comparison from the residue_fractions of several conversions: the
+    median of those that were read. A comparison with none (the first, and the last ones, whose steps
+    are all under READABLE_STEP_LSB) takes the one before it, since the bits' switches scale with
+    their capacitors; the first takes zero."""
+    result = []
+    for index in range(count):
+        values = [values[index] for values in fraction_lists if index < len(values) and values[index] is not None]
+        if values:
+            result.append(float(np.median(values)))
+        else:
+            result.append(result[-1] if result else 0.0)
+    return result
 
 
 def loop_timing(time, waves, record):

@@ -327,10 +327,11 @@ def test_timeouts_need_a_comparison():
         measure.timeouts(time, waves, record)
 
 
-def residue_train(steps_lsb, tau=0.3e-9, window=1.0e-9):
+def residue_train(steps_lsb, tau=0.3e-9, window=1.0e-9, delay=0.0):
     """Eleven comparisons 3 ns apart in the first conversion: after comparison k the switch word
-    changes a window before the next CLKC rise and the top plates move by steps_lsb[k] LSB with
-    time constant tau, so that rise finds exp(-window / tau) of the step left."""
+    changes a window before the next CLKC rise and, delay later, the top plates move by
+    steps_lsb[k] LSB with time constant tau, so that rise finds exp(-(window - delay) / tau) of the
+    step left."""
     time, waves = waveforms([100, 200], step=0.01e-9)
     record = measure.conversions(time, waves)[0]
     clocks = [record["start"] + 1e-9 + 3e-9 * number for number in range(11)]
@@ -339,7 +340,7 @@ def residue_train(steps_lsb, tau=0.3e-9, window=1.0e-9):
     waves["switches"] = sum(np.where(time >= move, 1.0, 0.0) for move in moves)
     top = np.zeros_like(time)
     for move, size in zip(moves, steps_lsb):
-        top += np.where(time >= move, size * measure.LSB * (1 - np.exp(-(time - move) / tau)), 0.0)
+        top += np.where(time >= move + delay, size * measure.LSB * (1 - np.exp(-(time - move - delay) / tau)), 0.0)
     waves["top"] = top
     return time, waves, record
 
@@ -497,7 +498,7 @@ def test_check_decision_step(step, passes):
 def test_residue_fractions_known_answer_for_either_sign():
     steps = [100.0, -60.0, 40.0, -20.0, 10.0, 5.0, -2.0, 2.0, 1.5, 1.5, 0.0]
     time, waves, record = residue_train(steps)
-    fractions = measure.residue_fractions(time, waves, record)
+    fractions = measure.residue_fractions(time, waves, record, least_step_lsb=1.0)
     assert len(fractions) == 11
     assert fractions[0] is None
     # each rise leaves exp(-1 / 0.3) of its step, whatever the step's sign
@@ -509,10 +510,20 @@ def test_residue_fractions_known_answer_for_either_sign():
 
 
 def test_residue_fractions_skip_steps_under_the_least():
-    steps = [100.0, 0.5, 40.0] + [10.0] * 7 + [0.0]
+    steps = [100.0, 0.5, 40.0, 3.0, 5.0] + [10.0] * 5 + [0.0]
     fractions = measure.residue_fractions(*residue_train(steps))
-    assert fractions[2] is None
-    assert fractions[3] is not None
+    assert fractions[2] is None and fractions[4] is None
+    assert fractions[3] is not None and fractions[5] is not None
+    assert measure.residue_fractions(*residue_train(steps), least_step_lsb=1.0)[4] is not None
+
+
+def test_comparison_fractions_median_and_carry():
+    lists = [[None, 0.02, 0.10, None], [None, 0.04, None, None], [None, 0.03, 0.30, None]]
+    assert measure.comparison_fractions(lists, count=5) == pytest.approx([0.0, 0.03, 0.20, 0.20, 0.20])
+    # the carry takes the comparison before, not the largest or the first
+    lists = [[None, 0.30, 0.01, None], [None, 0.30, 0.03, None]]
+    assert measure.comparison_fractions(lists, count=4) == pytest.approx([0.0, 0.30, 0.02, 0.02])
+    assert measure.comparison_fractions([], count=3) == [0.0, 0.0, 0.0]
 
 
 def test_loop_timing_known_answer():
@@ -531,3 +542,16 @@ def test_loop_timing_known_answer():
         assert cycle["valid_width"] == pytest.approx(0.6e-9, abs=0.02e-9)
         assert cycle["valid_to_step"] == pytest.approx(0.8e-9, abs=0.02e-9)
         assert cycle["step_to_clock"] == pytest.approx(1.4e-9, abs=0.02e-9)
+
+
+def test_residues_of_a_step_that_arrives_after_the_rise():
+    # the switch word changes 0.2 ns before each rise, but the plates only start to move 0.3 ns
+    # after it: the window's tail is flat, and the whole step is still to come at the rise
+    steps = [100.0, -60.0, 40.0, -20.0, 10.0, 5.0, -2.0, 2.0, 1.5, 1.5, 0.0]
+    found = measure.residues(*residue_train(steps, tau=0.1e-9, window=0.2e-9, delay=0.3e-9))
+    assert found[1:] == pytest.approx([abs(step) for step in steps[:10]], rel=0.02)
+    # a step that has arrived and settled is read as before, and a step that has arrived in part
+    # keeps the part that is left
+    assert max(measure.residues(*residue_train(steps, tau=0.1e-9, window=1.5e-9, delay=0.3e-9))) < 0.01
+    part = measure.residues(*residue_train(steps, tau=0.1e-9, window=0.5e-9, delay=0.3e-9))
+    assert part[1] == pytest.approx(100.0 * np.exp(-2.0), rel=0.05)
