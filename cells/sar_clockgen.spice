@@ -54,6 +54,12 @@ xgate request VSS VSS VDD VDD gate_copy sky130_fd_sc_hd__buf_1
 xprecharge gate_copy VSS VSS VDD VDD precharge_n sky130_fd_sc_hd__inv_1
 xdrive1 go_n gate_copy VSS VSS VDD VDD drive1 sky130_fd_sc_hd__nor2_1
 
+* the copy's own reference, filtered from VREF: drawn straight from VREF, its 30 fC a comparison
+* dipped the array's reference by about 1 mV through the source's 20 ohm just as the comparison
+* started. 2.5 ns, 6 mV of ripple, 2 mV below VREF on average
+XRCOPY VREF vref_copy VSS sky130_fd_pr__res_high_po w=1.41 l=1 $ about 500 ohm
+XCCOPY VSS vref_copy VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=22 $ gate as decoupling, about 5 pF
+
 * settling replica, precharged by the request and released by the copy of the bit
 XPPRE1 sink precharge_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge, well ahead of the replica
 XNSW1 sink drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vss switch copy
@@ -62,12 +68,12 @@ XCS1_1 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS1_2 sink VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsense1 sink VSS VSS VDD VDD sensed1 sky130_fd_sc_hd__inv_1
 xdrive2 sensed1 VSS VSS VDD VDD drive2 sky130_fd_sc_hd__inv_1
-XPSW2 source drive2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well at vref
+XPSW2 source drive2 vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ vref switch copy, well on its source
 XNPRE2 source drive2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharge, well ahead of the replica
 XCS2_0 source VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCS2_1 source VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* sensed on the vref supply, so it trips at half of vref and draws nothing while source rests at vref
-XPSENSE2 settled source VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* sensed on the copy's supply, so it trips at half of it and draws nothing while source rests there
+XPSENSE2 settled source vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNSENSE2 settled source VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbusy hold settled VSS VSS VDD VDD busy sky130_fd_sc_hd__or2_1
 
