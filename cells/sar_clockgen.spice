@@ -27,13 +27,16 @@ xrestart CLKC request_n VSS VSS VDD VDD restart_n sky130_fd_sc_hd__nand2_1
 xtimed VDD timeout restart_n VSS VSS VDD VDD timed sky130_fd_sc_hd__dlrtp_1
 * the flop takes the latched timeout, so that it switches only in a comparison that timed out
 xstepped STEP timed restart_n VSS VSS VDD VDD stepped sky130_fd_sc_hd__dfrtp_1
-* the pointer flop drives the next flop and its bit's qualifier too; one loaded gate more than the
-* logic's path from STEP, as below for the path from VALID
+* the pointer flop drives the next flop and its bit's qualifier too; two loaded gates more than the
+* logic's path from STEP: a timed-out bit starts to switch later than a decided one, and one gate
+* left it 0.96 ns at ff against the 1.2 ns that its step needs with 20% over
 xpointer_load1 stepped VSS VSS VDD VDD pointer1 sky130_fd_sc_hd__inv_2
 xpointer_load2 stepped VSS VSS VDD VDD pointer2 sky130_fd_sc_hd__inv_2
 xstep_margin stepped VSS VSS VDD VDD step_margin sky130_fd_sc_hd__buf_1
 xstep_margin_load step_margin VSS VSS VDD VDD step_margin_loaded sky130_fd_sc_hd__inv_2
-xtimed_step VSS timed step_margin VSS VSS VDD VDD timed_set sky130_fd_sc_hd__and3b_1
+xstep_margin2 step_margin VSS VSS VDD VDD step_margin2 sky130_fd_sc_hd__buf_1
+xstep_margin2_load step_margin2 VSS VSS VDD VDD step_margin2_loaded sky130_fd_sc_hd__inv_2
+xtimed_step VSS timed step_margin2 VSS VSS VDD VDD timed_set sky130_fd_sc_hd__and3b_1
 xset enable enable VALID timed_set VSS VSS VDD VDD set_n sky130_fd_sc_hd__a31oi_1
 xlatch_set set_n held VSS VSS VDD VDD decided sky130_fd_sc_hd__nand2_4
 xlatch_clear decided restart_n VSS VSS VDD VDD held sky130_fd_sc_hd__nand2_1

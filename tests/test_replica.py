@@ -18,7 +18,7 @@ def spice_copy():
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and fields[-1].startswith(KIT):
             cells[fields[0]] = (fields[-1][len(KIT):], fields[1:-1])
-    names = ("xstepped", "xstep_margin", "xtimed_step", "xset", "xlatch_set", "xlatch_clear", "xmargin")
+    names = ("xstepped", "xstep_margin", "xstep_margin2", "xtimed_step", "xset", "xlatch_set", "xlatch_clear", "xmargin")
     path = [cells[name][0] for name in names]
     output = cells["xlatch_set"][1][-1]
     loads = collections.Counter(cell for name, (cell, nets) in cells.items() if output in nets[:-5])
@@ -32,7 +32,7 @@ def verilog_copy():
     text = (ROOT / "flow/replica_copy.v").read_text()
     cells = {name: (cell, connections) for cell, name, connections in
              re.findall(KIT + r"(\w+)\s+(\w+)\s*\((.*?)\);", text, re.S)}
-    path = [cells[name][0] for name in ("stepped_flop", "step_margin", "timeout_gate", "set_gate", "set_side", "clear_side", "margin")]
+    path = [cells[name][0] for name in ("stepped_flop", "step_margin", "step_margin2", "timeout_gate", "set_gate", "set_side", "clear_side", "margin")]
     loads = collections.Counter(cell for cell, connections in cells.values()
                                 if re.search(r"\.(A|B|A_N|B1|A1|A2|A3|C|D)\(decided\)", connections))
     every = collections.Counter(cell for cell, connections in cells.values())
@@ -62,7 +62,7 @@ def test_both_copies_load_the_latch_alike():
 def test_the_copies_hold_the_logic_cells():
     path = verilog_copy()[0]
     rtl = rtl_cells()
-    assert path[2:6] == rtl["sar_timeout_gate"] + rtl["sar_set_gate"] + rtl["sar_set_latch"]
+    assert path[3:7] == rtl["sar_timeout_gate"] + rtl["sar_set_gate"] + rtl["sar_set_latch"]
 
 
 def test_both_copies_hold_the_same_cells():
