@@ -28,8 +28,8 @@ xtimed VDD timeout restart_n VSS VSS VDD VDD timed sky130_fd_sc_hd__dlrtp_1
 * the flop takes the latched timeout, so that it switches only in a comparison that timed out
 xstepped STEP timed restart_n VSS VSS VDD VDD stepped sky130_fd_sc_hd__dfrtp_1
 * the pointer flop drives the next flop and its bit's qualifier too; two loaded gates more than the
-* logic's path from STEP: a timed-out bit starts to switch later than a decided one, and one gate
-* left it 0.96 ns at ff against the 1.2 ns that its step needs with 20% over
+* logic's path from STEP: a timed-out bit starts to switch later than a decided one, and with one
+* gate its window at ff was 0.96 ns, which left 0.64 LSB of the 96C step
 xpointer_load1 stepped VSS VSS VDD VDD pointer1 sky130_fd_sc_hd__inv_2
 xpointer_load2 stepped VSS VSS VDD VDD pointer2 sky130_fd_sc_hd__inv_2
 xstep_margin stepped VSS VSS VDD VDD step_margin sky130_fd_sc_hd__buf_1

@@ -1,5 +1,7 @@
 .subckt sar_dac_switches B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 UP9 UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VCM VDD VSS
-* switch widths follow the capacitor weight with a 0.42 um floor, from sizing/size_switches.py.
+* switch widths follow the capacitor weight with a 0.42 um floor, from sizing/size_switches.py; below
+* the 96C bit the VREF and VSS switches are widened by the bit's extracted bottom-plate load (to VSS
+* and to the other bits' plates) over its units, against the 96C bit's, so every bit settles as fast.
 * vref (pfet_01v8_lvt) 0.57 um and vss (nfet_01v8) 0.075 um a unit settle the 96C step in 0.7 ns at ff 85 c,
 * which binds over the 1.5 ns at ss. vcm (nfet_01v8_lvt) 0.167 um a unit trades against the vref width.
 * the vref switch well sits at VREF, and its gate swings to VDD, which holds it off with margin.
@@ -53,8 +55,8 @@ CWGN7 GN7 VSS 3.9f
 CWGM7 GM7 VSS 3.9f
 
 * B6, 64 units
-XP6 B6 GP6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=36.5 l=0.35 nf=8 ad=10.585 as=10.585 pd=77.64 ps=77.64
-XN6 B6 GN6 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=1.392 as=1.392 pd=10.76 ps=10.76
+XP6 B6 GP6 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=40.2 l=0.35 nf=9 ad=11.658 as=11.658 pd=85.62 ps=85.62
+XN6 B6 GN6 VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=2 ad=1.537 as=1.537 pd=11.76 ps=11.76
 XM6 B6 GM6 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=10.7 l=0.15 nf=4 ad=3.103 as=3.103 pd=23.72 ps=23.72
 XGM6 UP6 DN6 PON6 GN6 GM6 VDD VSS sar_dac_switches_nor4 n=1
 XMOFF6 GM6 MOFF6 VDD VSS sar_dac_switches_inv n=2
@@ -67,8 +69,8 @@ CWGN6 GN6 VSS 3.3f
 CWGM6 GM6 VSS 3.3f
 
 * B5, 32 units
-XP5 B5 GP5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=18.25 l=0.35 nf=4 ad=5.2925 as=5.2925 pd=38.82 ps=38.82
-XN5 B5 GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XP5 B5 GP5 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=5 ad=6.96 as=6.96 pd=50.9 ps=50.9
+XN5 B5 GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56
 XM5 B5 GM5 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=5.35 l=0.15 nf=2 ad=1.5515 as=1.5515 pd=11.86 ps=11.86
 XGM5 UP5 DN5 PON5 GN5 GM5 VDD VSS sar_dac_switches_nor4 n=1
 XMOFF5 GM5 MOFF5 VDD VSS sar_dac_switches_inv n=1
@@ -81,12 +83,12 @@ CWGN5 GN5 VSS 2.6f
 CWGM5 GM5 VSS 2.6f
 
 * B4, 16 units
-XP4 B4 GP4 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=9.15 l=0.35 nf=2 ad=2.6535 as=2.6535 pd=19.46 ps=19.46
-XN4 B4 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XP4 B4 GP4 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=15.05 l=0.35 nf=4 ad=4.3645 as=4.3645 pd=32.42 ps=32.42
+XN4 B4 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 B4 GM4 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=0.15 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XGM4 UP4 DN4 PON4 GN4 GM4 VDD VSS sar_dac_switches_nor4 n=1
 XMOFF4 GM4 MOFF4 VDD VSS sar_dac_switches_inv n=1
-XGP4 MOFF4 UP4 GP4 VDD VSS sar_dac_switches_nand2 n=1
+XGP4 MOFF4 UP4 GP4 VDD VSS sar_dac_switches_nand2 n=2
 XPON4 GP4 PON4 VDD VSS sar_dac_switches_inv n=1
 XGNB4 MOFF4 DN4 GNB4 VDD VSS sar_dac_switches_nand2 n=1
 XGN4 GNB4 GN4 VDD VSS sar_dac_switches_inv n=1
@@ -95,8 +97,8 @@ CWGN4 GN4 VSS 2.3f
 CWGM4 GM4 VSS 2.3f
 
 * B3, 8 units
-XP3 B3 GP3 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.35 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-XN3 B3 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XP3 B3 GP3 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=7.9 l=0.35 nf=2 ad=2.291 as=2.291 pd=16.96 ps=16.96
+XN3 B3 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 XM3 B3 GM3 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 XGM3 UP3 DN3 PON3 GN3 GM3 VDD VSS sar_dac_switches_nor4 n=1
 XMOFF3 GM3 MOFF3 VDD VSS sar_dac_switches_inv n=1
@@ -109,8 +111,8 @@ CWGN3 GN3 VSS 2.2f
 CWGM3 GM3 VSS 2.2f
 
 * B2, 4 units
-XP2 B2 GP2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XN2 B2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 B2 GP2 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=3.95 l=0.35 nf=1 ad=1.1455 as=1.1455 pd=8.48 ps=8.48
+XN2 B2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XM2 B2 GM2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.67 l=0.15 nf=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
 XGM2 UP2 DN2 PON2 GN2 GM2 VDD VSS sar_dac_switches_nor4 n=1
 XMOFF2 GM2 MOFF2 VDD VSS sar_dac_switches_inv n=1
@@ -123,7 +125,7 @@ CWGN2 GN2 VSS 2.1f
 CWGM2 GM2 VSS 2.1f
 
 * B1, 2 units
-XP1 B1 GP1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XP1 B1 GP1 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2.7 l=0.35 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 XN1 B1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1 B1 GM1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGM1 UP1 DN1 PON1 GN1 GM1 VDD VSS sar_dac_switches_nor4 n=1
@@ -137,7 +139,7 @@ CWGN1 GN1 VSS 2.0f
 CWGM1 GM1 VSS 2.0f
 
 * B0, 1 units
-XP0 B0 GP0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 nf=1 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+XP0 B0 GP0 VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.35 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XN0 B0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM0 B0 GM0 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGM0 UP0 DN0 PON0 GN0 GM0 VDD VSS sar_dac_switches_nor4 n=1

@@ -21,6 +21,12 @@ WEIGHTS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 UNITS = sum(WEIGHTS) + 1
 STEP_UNITS = 96
 BOTTOM_WIRE_FF = (4.0, 0.6)
+# each bit's bottom plate in the extracted array at tt beside its own units (fF): to VSS, and to the
+# other bits' plates, which a switching bit drives while they are held; B9 first. The 96C bit was
+# sized with its real load (the settling deck runs the extracted array), so each other bit's VREF and
+# VSS switches are widened by its load over its units, against the 96C bit's, where that is larger
+EXTRACTED_BOTTOM_FF = [(355.8, 295.0), (266.2, 351.7), (210.2, 312.5), (167.4, 276.4), (108.5, 213.9),
+                       (80.8, 158.9), (51.7, 77.9), (24.9, 39.7), (11.9, 39.0), (7.6, 19.4)]
 TOP_LOAD_FF = 80.0 + 30.0
 
 # tracking: plan budget and the sampled_error row
@@ -184,10 +190,19 @@ def fingers(width, finger_max):
     return count
 
 
-def bit_widths(per_unit, kind):
+def load_factors(unit_c):
+    """Each bit's extracted bottom-plate load over its units, against the 96C bit's, at least 1."""
+    ratios = [(weight * unit_c + (to_vss + to_bits) * 1e-15) / (weight * unit_c)
+              for weight, (to_vss, to_bits) in zip(WEIGHTS, EXTRACTED_BOTTOM_FF)]
+    step = ratios[WEIGHTS.index(STEP_UNITS)]
+    return [max(1.0, ratio / step) for ratio in ratios]
+
+
+def bit_widths(per_unit, kind, factors):
     rows = []
-    for weight in WEIGHTS:
-        width = max(MIN_W[kind], per_unit * weight)
+    for weight, factor in zip(WEIGHTS, factors):
+        # the VCM switches keep their widths: each bit's track is held under 3% of its VCM switch
+        width = max(MIN_W[kind], per_unit * weight * (factor if kind != "vcm" else 1.0))
         width = round_up(width, 0.01 if width < 1 else 0.05)
         count = fingers(width, FINGER_MAX[kind])
         rows.append((round(width, 2), count))
@@ -254,7 +269,9 @@ def main():
     # bit table
     print("\nper bit: width um (fingers)")
     print(f"{'bit':4} {'units':>5} {'vref':>12} {'vss':>11} {'vcm':>11}")
-    rows = {kind: bit_widths(per, kind) for kind, per in
+    factors = load_factors(unit["tt_1v80_25c"])
+    print("load factors, B9 to B0: " + " ".join(f"{factor:.2f}" for factor in factors))
+    rows = {kind: bit_widths(per, kind, factors) for kind, per in
             (("vref", vref_unit), ("vss", vss_unit), ("vcm", vcm_unit))}
     for index, weight in enumerate(WEIGHTS):
         cells = [f"{rows[k][index][0]:7.2f} ({rows[k][index][1]:2d})" for k in ("vref", "vss", "vcm")]
