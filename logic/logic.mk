@@ -1,4 +1,4 @@
-LIBERTY_CORNERS := tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ff_100C_1v95
+LIBERTY_CORNERS := tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60 ss_n40C_1v76 ff_100C_1v65 ff_100C_1v95
 LOGIC := build/logic
 DELAYS := $(foreach corner,$(LIBERTY_CORNERS),$(LOGIC)/delays_$(corner).txt)
 FLOW := build/flow
