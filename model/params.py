@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["weights", "charge_sharing", "sampler", "comparator", "clock"]
+DECKS = ["weights", "charge_sharing", "sampler", "comparator", "kick", "clock"]
 UNITS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 BITS = [f"b{bit}" for bit in range(9, -1, -1)]
 SIDES = ["p", "n"]
@@ -29,6 +29,11 @@ RESOLUTION = 0.05e-3
 
 # largest top-plate or held-value movement still counted as settled
 SETTLED_V = 20e-6
+
+# the reset kick is read this long after CLKC falls, under the least time that the loop leaves
+# between a CLKC fall and the next rise (about 1.5 ns at ff)
+KICK_READ = 1e-9
+LSB = 2.4 / 1024
 
 
 class ParamsError(Exception):
@@ -507,6 +512,42 @@ def measure_comparator(runner, env):
     }
 
 
+def reset_kick(tables, vdd, input_v):
+    """Differential and common-mode shift of the top plates from just before CLKC rises to
+    KICK_READ after it falls, from one comparison of each sign (tables "p" and "n", each with time,
+    v(topp), v(topn), v(clkc), v(outp), v(outn)). The differential is in LSB, positive toward the
+    decision just made, and the common mode in mV."""
+    half = vdd / 2
+    shifts = {}
+    for sign, name in ((1, "p"), (-1, "n")):
+        table = tables[name]
+        t = table["time"]
+        rise = crossing(t, table["v(clkc)"], half, rising=True)
+        fall = crossing(t, table["v(clkc)"], half, rising=False, after=rise)
+        if fall + KICK_READ > t[-1]:
+            raise ParamsError(f"kick: the {name} run ends before {KICK_READ * 1e9:g} ns after CLKC falls")
+        if (table["v(outp)"][-1] > table["v(outn)"][-1]) != (sign > 0):
+            raise ParamsError(f"kick: the {name} comparison decided the wrong way")
+        before, after = np.interp([rise - 50e-12, fall + KICK_READ], t, table["v(topp)"] - table["v(topn)"])
+        if abs(before - sign * input_v) > 0.05 * input_v:
+            raise ParamsError(f"kick: the {name} run held {before * 1e3:.3f} mV, not {sign * input_v * 1e3:.3f} mV")
+        common = np.interp([rise - 50e-12, fall + KICK_READ], t, (table["v(topp)"] + table["v(topn)"]) / 2)
+        shifts[name] = (after - before, common[1] - common[0])
+    return {"kick_lsb": (shifts["p"][0] - shifts["n"][0]) / 2 / LSB,
+            "kick_cm_mv": (shifts["p"][1] + shifts["n"][1]) / 2 * 1e3}
+
+
+def measure_kick(runner, env):
+    text = deck("kick", env)
+    input_v = deck_parameter(text, "input") * deck_parameter(text, "lsb")
+    runner.run("kick", text, ["kick_p.txt", "kick_n.txt"])
+    names = ["v(topp)", "v(topn)", "v(clkc)", "v(outp)", "v(outn)"]
+    tables = {name: read_table(runner.folder / f"kick_{name}.txt", names) for name in ("p", "n")}
+    kick = reset_kick(tables, env["vdd"], input_v)
+    return {"kick_lsb": check_range("comparator.kick_lsb", kick["kick_lsb"], -2.0, 2.0),
+            "kick_cm_mv": check_range("comparator.kick_cm_mv", kick["kick_cm_mv"], -50.0, 50.0)}
+
+
 def measure_clock(runner, env):
     runner.run("clock", deck("clock", env), ["clock.txt"])
     table = read_table(runner.folder / "clock.txt", ["v(clks)", "v(clkc)", "v(step)"])
@@ -585,6 +626,7 @@ def main(argv=None):
         weights = measure_weights(runner, env)
         sharing = measure_charge_sharing(runner, env, weights)
         comparator = measure_comparator(runner, env)
+        comparator.update(measure_kick(runner, env))
         sampler = measure_sampler(runner, env)
         clock = measure_clock(runner, env)
     except ParamsError as error:
@@ -603,6 +645,8 @@ def main(argv=None):
         sources[f"sides.{side}.gain"] = "benches/model_charge_sharing.sp"
     for key in ("offset_mv", "noise_mv", "decision_1lsb_ns", "regeneration_tau_ns"):
         sources[f"comparator.{key}"] = "benches/model_comparator.sp"
+    for key in ("kick_lsb", "kick_cm_mv"):
+        sources[f"comparator.{key}"] = "benches/model_kick.sp"
     for key in ("tau_ns", "pedestal_mv"):
         sources[f"sampler.{key}"] = "benches/model_sampler.sp"
     for key in ("start_ns", "timeout_ns"):
@@ -612,7 +656,8 @@ def main(argv=None):
         "seed": env["seed"],
         "sides": sides,
         "comparator": {key: comparator[key] for key in
-                       ("offset_mv", "noise_mv", "decision_1lsb_ns", "regeneration_tau_ns")},
+                       ("offset_mv", "noise_mv", "decision_1lsb_ns", "regeneration_tau_ns", "kick_lsb",
+                        "kick_cm_mv")},
         "sampler": {"tau_ns": sampler["tau_ns"], "pedestal_mv": sampler["pedestal_mv"]},
         "clock": clock,
         "sources": sources,
@@ -636,6 +681,8 @@ def main(argv=None):
                  f"{comparator['decision_1lsb_ns']:.4f} ns, tau {comparator['regeneration_tau_ns']:.4f} ns, "
                  f"tint {comparator['tint_ns']:.4f} ns, decisions "
                  + " ".join(f"{k} {v:.4f}" for k, v in comparator["times_ns"].items()) + " ns (comparator)")
+    lines.append(f"params: reset kick {comparator['kick_lsb']:.4f} LSB toward the decision and "
+                 f"{comparator['kick_cm_mv']:.3f} mV of common mode, {KICK_READ * 1e9:g} ns after CLKC falls (kick)")
     for level, tau, pedestal in sampler["points"]:
         lines.append(f"params: sampler at {level:.3f} V: tau {tau:.4f} ns, pedestal {pedestal:.4f} mV (sampler)")
     lines.append(f"params: clock start {clock['start_ns']:.4f} ns, timeout {clock['timeout_ns']:.4f} ns (clock)")

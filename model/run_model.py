@@ -34,7 +34,8 @@ def parameter_lines(params):
         lines += [(f"termination_{side}", sides[side]["termination_ff"]), (f"load_{side}", sides[side]["top_load_ff"])]
     lines += [("offset", comparator["offset_mv"]), ("noise_rms", comparator["noise_mv"]),
               ("decision_1lsb", comparator["decision_1lsb_ns"]),
-              ("regeneration_tau", comparator["regeneration_tau_ns"]), ("timeout", params["clock"]["timeout_ns"])]
+              ("regeneration_tau", comparator["regeneration_tau_ns"]), ("kick", comparator["kick_lsb"]),
+              ("timeout", params["clock"]["timeout_ns"])]
     lines += [(f"tau{index}", value) for index, value in enumerate(sampler["tau_ns"])]
     lines += [(f"pedestal{index}", value) for index, value in enumerate(sampler["pedestal_mv"])]
     lines += [("start_delay", params["clock"]["start_ns"]), ("valid_width", timing["valid_width_ns"]),

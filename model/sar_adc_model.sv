@@ -37,6 +37,7 @@ module sar_analog_model (input CLKS, RST_N,
   real cap_n [0:9];
   real termination_p, termination_n, load_p, load_n;
   real offset, noise_rms, decision_1lsb, regeneration_tau, timeout;
+  real kick;
   real tau [0:2];
   real pedestal [0:2];
   real start_delay, valid_width, valid_to_step, step_to_clock;
@@ -78,6 +79,7 @@ module sar_analog_model (input CLKS, RST_N,
     read_value(file, "noise_rms", noise_rms);
     read_value(file, "decision_1lsb", decision_1lsb);
     read_value(file, "regeneration_tau", regeneration_tau);
+    read_value(file, "kick", kick);
     read_value(file, "timeout", timeout);
     for (int k = 0; k < 3; k++) read_value(file, $sformatf("tau%0d", k), tau[k]);
     for (int k = 0; k < 3; k++) read_value(file, $sformatf("pedestal%0d", k), pedestal[k]);
@@ -149,10 +151,11 @@ module sar_analog_model (input CLKS, RST_N,
 
   // clock generator
   task automatic run_loop();
-    real settled, previous, compared, delay;
+    real settled, previous, compared, delay, kicked;
     bit after_timeout;
     comparison = 0;
     after_timeout = 0;
+    kicked = 0.0;
     previous = held_p - held_n;
     RAW = '0;
     TIMED_OUT = '0;
@@ -166,6 +169,8 @@ module sar_analog_model (input CLKS, RST_N,
       compared = settled - (after_timeout ? residue_after_timeout : residue_fraction[comparison])
                            * (settled - previous);
       previous = settled;
+      // what the comparator's reset left on the top plates, toward its last decision
+      compared += kicked;
       // the offset is the input at which the comparator turns, so it is taken off the input
       compared += -offset * 1.0e-3 + (noise_on ? normal() * noise_rms * 1.0e-3 : 0.0);
       delay = decision_time(compared);
@@ -174,6 +179,7 @@ module sar_analog_model (input CLKS, RST_N,
         #(timeout) CLKC = 1'b0;
         TIMED_OUT[11 - comparison] = 1'b1;
         after_timeout = 1;
+        kicked = 0.0;
         if (!loop_enabled()) break;
         STEP = 1'b1;
         #(STEP_WIDTH) STEP = 1'b0;
@@ -186,6 +192,7 @@ module sar_analog_model (input CLKS, RST_N,
         OUTN = !(compared > 0.0);
         RAW[11 - comparison] = compared > 0.0;
         after_timeout = 0;
+        kicked = (compared > 0.0 ? kick : -kick) * LSB;
         #(OUTPUT_AHEAD) VALID = 1'b1;
         CLKC = 1'b0;
         #(valid_width) VALID = 1'b0;

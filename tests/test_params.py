@@ -356,6 +356,9 @@ def test_the_decks_hold_what_the_measures_read():
     assert bisections == int(bisections)
     assert 2 * bracket / 2 ** bisections <= params.RESOLUTION
     assert params.deck_parameter(comparator, "trial_end") > 0
+    kick = params.bench_text("kick")
+    times = [params.deck_parameter(kick, name) for name in ("t_fall", "t_clock", "t_high", "t_end")]
+    assert times[0] < times[1] and times[1] + times[2] + params.KICK_READ < times[3]
     assert params.references()[1] == vcm
 
 
@@ -386,3 +389,55 @@ def test_main_refuses_to_run_outside_a_bench(monkeypatch, tmp_path, capsys):
     assert params.main(["--out", str(tmp_path / "params.json")]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
     assert not (tmp_path / "params.json").exists()
+
+
+# ---------------------------------------------------------------------------- reset kick
+
+def kick_table(sign, kick_lsb, cm_mv, rise=1.0e-9, fall=4.0e-9, end=6.0e-9, input_v=16 * params.LSB, vdd=1.8):
+    """One comparison of the kick deck: the held input, a decision toward its sign and, once CLKC
+    has fallen, kick_lsb toward that decision and cm_mv of common mode that decay for 0.2 ns to what
+    stays."""
+    t = np.linspace(0, end, 1201)
+    clkc = np.where((t > rise) & (t < fall), vdd, 0.0)
+    left = np.where(t > fall, 1 - 0.5 * np.exp(-(t - fall) / 0.2e-9), 0.0)
+    diff = sign * input_v + sign * kick_lsb * params.LSB * left
+    common = 0.6 + cm_mv * 1e-3 * left
+    decided = np.where(t > rise + 0.5e-9, vdd, 0.0)
+    return {"time": t, "v(topp)": common + diff / 2, "v(topn)": common - diff / 2, "v(clkc)": clkc,
+            "v(outp)": decided if sign > 0 else 0 * t, "v(outn)": 0 * t if sign > 0 else decided}
+
+
+def test_reset_kick_known_answer():
+    # read KICK_READ after CLKC falls, where the test's decay has not quite ended
+    left = 1 - 0.5 * np.exp(-params.KICK_READ / 0.2e-9)
+    tables = {"p": kick_table(1, 0.3, 2.0), "n": kick_table(-1, 0.3, 2.0)}
+    kick = params.reset_kick(tables, 1.8, 16 * params.LSB)
+    assert kick["kick_lsb"] == pytest.approx(0.3 * left, abs=1e-4)
+    assert kick["kick_cm_mv"] == pytest.approx(2.0 * left, abs=1e-4)
+    # a kick away from the decision keeps its sign
+    tables = {"p": kick_table(1, -0.2, -1.0), "n": kick_table(-1, -0.2, -1.0)}
+    kick = params.reset_kick(tables, 1.8, 16 * params.LSB)
+    assert kick["kick_lsb"] == pytest.approx(-0.2 * left, abs=1e-4)
+    assert kick["kick_cm_mv"] == pytest.approx(-1.0 * left, abs=1e-4)
+
+
+def test_reset_kick_takes_the_mean_of_unequal_sides():
+    # an asymmetry that is the same for both signs is no kick toward the decision
+    p, n = kick_table(1, 0.5, 0.0), kick_table(-1, 0.1, 0.0)
+    assert params.reset_kick({"p": p, "n": n}, 1.8, 16 * params.LSB)["kick_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert params.reset_kick({"p": kick_table(1, 0.1, 0.0), "n": kick_table(-1, 0.5, 0.0)}, 1.8,
+                             16 * params.LSB)["kick_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_reset_kick_refuses_swapped_runs_and_short_or_missing_data():
+    with pytest.raises(ParamsError):
+        params.reset_kick({"p": kick_table(-1, 0.3, 0.0), "n": kick_table(1, 0.3, 0.0)}, 1.8, 16 * params.LSB)
+    with pytest.raises(ParamsError):
+        params.reset_kick({"p": kick_table(1, 0.3, 0.0, end=4.5e-9), "n": kick_table(-1, 0.3, 0.0)}, 1.8,
+                          16 * params.LSB)
+    with pytest.raises(ParamsError):
+        params.reset_kick({"p": kick_table(1, 0.3, 0.0), "n": kick_table(-1, 0.3, 0.0)}, 1.8, 8 * params.LSB)
+    flat = kick_table(1, 0.3, 0.0)
+    flat["v(clkc)"] = 0 * flat["time"]
+    with pytest.raises(ParamsError):
+        params.reset_kick({"p": flat, "n": kick_table(-1, 0.3, 0.0)}, 1.8, 16 * params.LSB)
