@@ -269,19 +269,21 @@ clean-clone CI run recorded in the README unless a row names another.
        reset kick at ff.
      - serious
      - The settled value is extrapolated from the last half of the window before each CLKC rise,
-       after the later of the switch change and the reset, with tests on known tails; the model
-       takes its residue fractions from it. The kick is not yet a term of the model.
+       after the later of the switch change and the reset, or taken after the reset where the step
+       arrived after the rise, with tests on known tails; the model takes its residue fractions
+       from it, from steps of 4 LSB or more. The kick is measured on the arrays' load by its own
+       block deck and is a term of the model. The drift that remained at tt came from the clock
+       generator's draw on VREF and the middle bits' switches, both mended (``doc/failures.rst``).
      - ``converter`` and ``timeout_residue`` at every corner, rows ``settled_residue`` and
-       ``timeout_settled_residue``: met at both ss corners, missed at tt and ff, where the top
-       plates still drift in the window's last part (``doc/failures.rst``, ``signoff/pending``).
+       ``timeout_settled_residue``; the kick in each converter run's model log.
    * - timeout-path-unbounded
      - A timed-out bit switched through a clock tree on STEP that the copy lacked, and no
        constraint timed the path.
      - serious
      - STEP has no tree (its clock is created after the tree builder has run) and is kept; the
-       copy holds the sequencer flop, the timeout gate, the set gate and the latch with one loaded
-       ``buf_1`` more. The SDC's clocks cannot time a path that enters the latch at its set input
-       from a register, so the flow bench times it against 0.95 of the copy.
+       copy holds the sequencer flop, the timeout gate, the set gate and the latch with two loaded
+       ``buf_1`` more, which a timed-out bit's window at ff needs. The SDC's clocks cannot time a path that enters the latch at its set input from a
+       register, so the flow bench times it against 0.95 of the copy.
      - Flow bench, rows ``timeout_copy_slow`` and ``timeout_copy_fast``; ``timeout_residue`` at ss
        -40 C and ff.
    * - decision-path-below-kit-latch

@@ -589,7 +589,67 @@ and failed the row ``ramp_reversals``: the fraction of the last comparison's ste
 read from steps of 1 to 2 LSB, came out at -0.21, where a tenth of an LSB of error in the settled
 value is a tenth of the step, and the model applies that fraction to every last comparison. The
 widths went back. Sizing the middle bits for their load stands as the mend, together with a model
-that takes no residue fraction from steps too small to read one (``signoff/pending``).
+that takes no residue fraction from steps too small to read one.
+
+The clock generator's draw on VREF
+----------------------------------
+
+The drift at tt had a second source, which the widening alone left. A deck of two conversions at tt
+(input -1140 mV, not committed) with VREF written out showed VREF after its 20 ohm 1.3 mV low 0.6 ns
+before each CLKC rise and 0.25 mV low at the rise, in every window, whatever the step. The clock
+generator's settling replica charged its VREF copy's MIM units (about 30 fC a comparison) straight
+from VREF in the last half nanosecond of each window, and the array's bits held at VREF on one side
+and at VSS on the other turned that common dip into a differential of about 0.3 LSB near full
+scale. That is the drift in the direction of the input's sign, and also the -0.15 to -0.21 fractions
+that the model had read off the last comparisons' 1 LSB steps. Fix: the replica's VREF switch and
+its sense inverter now run from their own node, fed from VREF through a ``res_high_po`` of about
+500 ohm and held by about 5 pF of gate (``cells/sar_clockgen.spice``). On the same deck VREF then
+sits 0.3 to 0.6 mV low through the conversion and moves by under 0.1 mV in a window's last 0.6 ns,
+and the top plates' last 0.6 ns before comparison 11 moved by 0.01 LSB where they had moved by
+0.26. With the filter alone, ``signoff sim signoff/sar_adc.toml converter`` gave a residue from
+comparison 4 of 0.17 LSB at tt and 0.48 at ff (0.59 and 0.96 before), and ``timeout_residue`` 0.54
+at tt and 0.64 at ff. An earlier trial had filtered the copy through 2 kohm and 2 pF at ff without
+effect, but it was read with the old residue, inside the comparator's reset.
+
+With the filter and the widening together, and the model taking residue fractions only from steps of
+4 LSB or more (a comparison with none takes the fraction before it), the converter runs at the four
+corners (``--samples 0``) gave residues of 0.12 LSB at tt, 0.03 at ss -40 C, 0.06 at ss 85 C and
+0.45 at ff, with no reversal on any model ramp, and ``timeout_residue`` gave 0.29, 0.07, 0.01 and
+0.48 LSB. The last was reached only with the next change.
+
+The window after a timeout at ff
+--------------------------------
+
+A timed-out bit starts to switch from STEP, later than a decided one, and at ff its window was
+0.96 ns from the logic's switch change to the next CLKC rise, against 1.43 ns after a decision. The
+96C bit then moves about 0.2 ns after the switch change with a time constant of about 0.11 ns, and
+0.64 LSB of its step was left after a timeout at comparison 3. The clock generator's copy of the path
+from STEP now carries a second loaded ``buf_1`` (and ``flow/replica_copy.v`` with it), which gives
+1.03 ns and 0.48 LSB at ff; at ss -40 C it costs the zero input's one timeout about 0.35 ns, and the
+zero input's end margin there fell from 10.4 to 10.05 ns. The window at ff is what the step needs,
+with no 20% over it (``signoff/pending``), since the digital copy slows twice as much as the array
+from ff to ss -40 C.
+
+A step read before it arrived
+-----------------------------
+
+``make crossings`` at ff 85 C 1.62 V gave a residue after a timeout of 9.1 LSB on this tree and
+0.13 LSB with the copy of the timeout path one gate shorter. In both the timed-out bit switched
+1.83 ns after STEP and only 0.24 to 0.34 ns before the next CLKC rise, so its step had not begun at
+the rise. The window's tail was flat, the extrapolated settled value was the value before the step,
+and the shorter copy's run read almost nothing. Two faults lay behind it:
+
+* The residue read took the tail before the rise as the settled value even when the step came
+  after the rise. ``sar/measure.py`` now compares that value with where the plates stand once the
+  comparator has reset after the rise and before the next switch change; more than 1 LSB apart,
+  the step had not arrived, and the later value is taken. On the CI corners' runs no figure moved,
+  and both variants of the crossing read 9 to 16 LSB.
+* The co-simulated logic chose its Liberty corner from supply and temperature alone, so ff devices
+  at 1.62 V ran the ss 1.60 V delays, 1.83 ns from STEP to UP against 0.8 ns in the transistor copy
+  that times it. ``logic/cosim.py`` now also reads the process from the thin-oxide thickness that
+  the kit's header sets, and takes ``ff_100C_1v65`` for ff below 1.9 V and ``ss_n40C_1v76`` for ss
+  above 1.7 V. The crossing then gave 0.20 LSB at ff 1.62 V, and 0.36 LSB at ss -40 C 1.98 V, where
+  the logic had run the ff delays.
 
 The model's gain without the core's wires
 -----------------------------------------
@@ -641,3 +701,15 @@ landing). The deck's idle step is now 0.2 ns, under the 0.22 ns that ``d_cosim``
 output, and its paced step is unchanged at 40 ps; the conversion's end comes later with the step,
 as before, and the deck stays as it is until a leaner loop leaves CPU time for a finer step
 (``signoff/pending``, converter-run-time).
+
+The comparator's reset kick in the model
+----------------------------------------
+
+The model took the comparator's reset kick inside its residue fractions. A block deck now measures
+it on its own (``benches/model_kick.sp``): the arrays sampled through the bootstrap switches with
+every bit held at VCM by its switch bank, one comparison of 16 LSB each way, and the top plates'
+shift from just before CLKC rises to 1 ns after it falls. At tt the differential kick is 0.05 LSB
+against the decision while the latch holds, a 0.05 LSB spike 0.2 ns after CLKC falls, and 0.003
+LSB toward the decision 1 ns after it; the common mode moves by 4 mV during the evaluation and 0.6
+mV stays. ``model/params.py`` reads it and the model adds the differential, toward the last
+decision, to the next comparison.
