@@ -429,6 +429,12 @@ end 0.2 LSB further apart than B9's trim allows for. The row's ramp in eighth-LS
 between the two points. It stays listed in ``signoff/pending`` with the ff settling; a third
 smaller B9 unit would widen the margin at the cost of a wider mid-scale code.
 
+With the residue mended (fractions of -0.002 of the step at comparisons 8 to 11 at ff) the same
+fall came back once at ff on the parameters of the clean-clone CI run after those mends, at the
+same place and 1/16 LSB wide, while the DNL and INL fell to a third. The two paths at mid-scale
+now end within 1/16 LSB of each other, so it is B9's margin and not the settling; it stays in
+``signoff/pending``.
+
 The model's comparator offset had its sign swapped
 --------------------------------------------------
 
@@ -615,7 +621,10 @@ With the filter and the widening together, and the model taking residue fraction
 4 LSB or more (a comparison with none takes the fraction before it), the converter runs at the four
 corners (``--samples 0``) gave residues of 0.12 LSB at tt, 0.03 at ss -40 C, 0.06 at ss 85 C and
 0.45 at ff, with no reversal on any model ramp, and ``timeout_residue`` gave 0.29, 0.07, 0.01 and
-0.48 LSB. The last was reached only with the next change.
+0.48 LSB. The last was reached only with the next change. The clean-clone CI run gave the same
+figures. Both mends cost simulation time: the tt converter deck alone took 610 CPU s, against 570 s
+with the switches before their widening and 559 s with the clock generator before its filter, and
+power at tt rose from 460 to 465 uW.
 
 The window after a timeout at ff
 --------------------------------

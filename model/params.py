@@ -31,7 +31,7 @@ RESOLUTION = 0.05e-3
 SETTLED_V = 20e-6
 
 # the reset kick is read this long after CLKC falls, under the least time that the loop leaves
-# between a CLKC fall and the next rise (about 1.5 ns at ff)
+# between a CLKC fall and the next rise (about 1.7 ns at ff)
 KICK_READ = 1e-9
 LSB = 2.4 / 1024
 

@@ -52,16 +52,16 @@ parameter from block decks on the same views and the residues, loop timing and c
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 37.9 ns | 11.6 ns | 17.0 ns | 47.9 ns | converter |
-| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.48 LSB | 0.43 LSB | 0.43 LSB | 0.51 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.69 LSB (samples 0.48 to 0.69) | | | | converter |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 37.8 ns | 11.3 ns | 16.9 ns | 47.9 ns | converter |
+| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.42 LSB | 0.43 LSB | 0.43 LSB | 0.51 LSB | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.57 LSB (samples 0.39 to 0.57) | | | | converter |
 | sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.064 LSB | 0.017 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
-| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 460 uW, missed | 375 uW | 391 uW | 590 uW | power |
-| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.44 LSB, end margin 0.42 ns | | | | converter_20m |
-| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 59.83 dB | 61.07 dB | 60.38 dB | 59.20 dB | converter |
+| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 465 uW, missed | 380 uW | 397 uW | 598 uW | power |
+| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.48 LSB, end margin 0.34 ns | | | | converter_20m |
+| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.55 dB | 61.30 dB | 60.50 dB | 59.72 dB | converter |
 | model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 1 LSB | 0 LSB | 0 LSB | 1 LSB | converter |
-| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 80.3 dB | 82.8 dB | 82.1 dB | 82.0 dB | converter |
+| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 82.1 dB | 81.4 dB | 81.5 dB | 83.4 dB | converter |
 | logic_route: violations after routing (0) | 0 | | | | flow |
 | logic setup slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.12 ns slow, 0.05 ns fast | | | | flow |
 | logic hold slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.77 ns slow, 0.25 ns fast | | | | flow |
@@ -71,8 +71,8 @@ sampler, dac_settle and timeout_residue benches, and schematics alone for compar
 clock_timeout. The codes of the DC set run from 11 to 1012 at tt (ideal 25 to 998): the gain is
 about 2.9% high, and the fit error is what the row judges. The power row holds at tt only, and is
 missed there (`signoff/pending`): with the routed wires, the core's estimated wires and the routed
-logic as transistors the converter takes 460 uW, where the last landing counted 391 uW without the
-wires.
+logic as transistors the converter takes 465 uW, where the landing before the re-timed loop counted
+391 uW without the wires.
 
 Under each of the eight mismatch samples at tt the converter bench runs the model on that sample's
 transistor run, with the array weights and the comparator offset from block decks that draw the
@@ -81,32 +81,32 @@ in both):
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| fit_error_lsb (dc_linearity_mismatch) | 0.48 | 0.49 | 0.54 | 0.49 | 0.48 | 0.49 | 0.69 | 0.48 |
+| fit_error_lsb (dc_linearity_mismatch) | 0.42 | 0.39 | 0.50 | 0.49 | 0.44 | 0.57 | 0.51 | 0.51 |
 | comparator offset, model's deck (mV) | -0.23 | -6.25 | 4.84 | -3.09 | -1.29 | 11.88 | -3.28 | -12.85 |
-| agreement_lsb, model against transistor codes | 0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| sndr_db, model | 60.25 | 60.01 | 60.34 | 59.84 | 60.27 | 60.19 | 60.35 | 59.53 |
-| sfdr_db, model | 82.9 | 83.2 | 84.8 | 82.6 | 84.0 | 82.0 | 83.9 | 79.3 |
-| residue_lsb, from comparison 4 | 0.68 | 0.55 | 0.64 | 0.61 | 0.64 | 0.42 | 0.62 | 0.64 |
+| agreement_lsb, model against transistor codes | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| sndr_db, model | 60.56 | 60.58 | 60.62 | 60.47 | 60.47 | 60.46 | 60.52 | 60.48 |
+| sfdr_db, model | 81.5 | 84.4 | 84.9 | 82.7 | 82.9 | 80.7 | 82.7 | 81.5 |
+| residue_lsb, from comparison 4 | 0.12 | 0.12 | 0.11 | 0.12 | 0.13 | 0.11 | 0.16 | 0.14 |
 
 model_agreement is the specification's row at the corners alone; under the samples it is printed,
 and no row judges it there. The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
-| settled_residue: top plates' residue at a CLKC rise from comparison 4, against the value extrapolated from the window's tail (at most 0.5 LSB) | 0.59 LSB, missed | 0.37 LSB | 0.34 LSB | 0.96 LSB, missed | converter |
-| zero_input_margin: end of the zero-input warm-up conversion before the next CLKS rise (at least 10 ns) | 38.2 ns, no timeout | 10.4 ns, one timeout | 17.7 ns, no timeout | 48.5 ns, no timeout | converter |
+| settled_residue: top plates' residue at a CLKC rise from comparison 4, against the value extrapolated from the window's tail (at most 0.5 LSB) | 0.12 LSB | 0.03 LSB | 0.06 LSB | 0.45 LSB | converter |
+| zero_input_margin: end of the zero-input warm-up conversion before the next CLKS rise (at least 10 ns) | 38.4 ns, no timeout | 10.05 ns, one timeout | 17.6 ns, no timeout | 48.2 ns, no timeout | converter |
 | code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.29 ns | 0.63 ns | 0.55 ns | 0.20 ns | converter |
-| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.61 LSB, missed | 0.19 LSB | 0.37 LSB | 0.65 LSB, missed | timeout_residue |
+| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.29 LSB | 0.07 LSB | 0.01 LSB | 0.48 LSB | timeout_residue |
 | VCM switches' share of the tracking time constant (printed) | 5.6% | 9.4% | 8.2% | 1.1% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
-| narrowest VALID pulse (printed) | 0.81 ns | 0.82 ns | 1.10 ns | 0.66 ns | power |
+| narrowest VALID pulse (printed) | 0.81 ns | 0.88 ns | 1.11 ns | 0.66 ns | power |
 | timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0, and 0 at 1.62 V | clock_timeout |
 | timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 74 | clock_timeout |
-| timeout_copy_slow, timeout_copy_fast: 0.95 of the copy of STEP to a timed-out bit's UP, less that routed path with the derate (at least 0) | 0.47 ns slow, 0.11 ns fast | | | | flow |
-| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.503 ns at 1.62 V, 1.508 ns at 1.98 V, missed | | | dac_settle |
+| timeout_copy_slow, timeout_copy_fast: 0.95 of the copy of STEP to a timed-out bit's UP, less that routed path with the derate (at least 0) | 0.75 ns slow, 0.19 ns fast | | | | flow |
+| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.501 ns at 1.62 V, 1.510 ns at 1.98 V, missed | | | dac_settle |
 | ramp_reversals: code reversals on the model's noiseless ramp in eighth-LSB steps (0) | 0 | 0 | 0 | 0 | converter |
 | ramp_reversals_mismatch: the same on each of eight mismatch samples at tt (0) | 0 in every sample | | | | model_mismatch |
-| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.5 dB | | | | model_mismatch |
+| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.2 dB | | | | model_mismatch |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
 
 The four planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
@@ -116,27 +116,25 @@ logic_bench, and `cdac_unit_on_wrong_bit` fails the array's weight row in `signo
 
 The residue rows read each comparison's residue against the value that the top plates settle to,
 extrapolated from the last half of the window before its CLKC rise, after the comparator's reset
-(`sar/measure.py`). On that read they are met at both ss corners and missed at tt and ff: from
-comparison 5 on, the top plates at tt still drift by 0.2 to 0.35 LSB in the last 0.4 ns of each
-window, in the direction of the input's sign, and at ff the windows of about 1.4 ns leave part of
-the step itself. A deck with the bottom plates written out traces the drift to the middle bits (B5
-to B2), whose extracted bottom plates carry two to three times the load their switches were sized
-for, mostly to VSS and to the neighbouring bits' plates, so they settle two to three times slower
-than the 96C bit that the replica stands for. Widening their VREF and VSS switches for that load met
-the row at tt (0.38 LSB) in a clean-clone run, but the model's ramp at ff then held one code
-reversal from a residue fraction read off a 1 LSB step, so the widths went back. The earlier read, just before the next
-switch change, gave 0.33 LSB at tt on the last landing; the attempts are in `doc/failures.rst`, and
-both rows stand in `signoff/pending`. The settling deck's 96C step takes 1.50 ns at ss -40 C at
-either supply, 3 to 8 ps over the budget of the stretch row.
+(`sar/measure.py`), or, where a bit's step arrives after the rise, against where the plates stand
+once the comparator has reset. On that read both rows are met at every corner. Two mends brought
+them there from 0.59 and 0.96 LSB at tt and ff: the clock generator's settling replica now draws its
+VREF copy's charge through its own 500 ohm and 5 pF filter, where it had dipped the array's
+reference by about 1 mV as each comparison started, and the VREF and VSS switches of the bits below
+the 96C bit are widened for the bottom-plate load that the extracted array gives them (B6 1.10 to
+B0 2.47 times). A timed-out bit's window at ff is what its step needs and no more (0.48 LSB,
+`signoff/pending`). The settling deck's 96C step takes 1.50 and 1.51 ns at ss -40 C at 1.62 and
+1.98 V, 1 to 10 ps over the budget of the stretch row. The attempts are in `doc/failures.rst`.
 
 Power at tt by block (power bench, tt), against the architecture's budget: sampling switches 2.0
-uW (5), DAC switches and drivers 49.1 uW (55), comparator with its output stages 84.3 uW (60),
-clock generator with its copies 148.4 uW (90), logic 77.8 uW (65), and charge from VREF and VCM
-98.7 uW (100), 460.2 uW in all (375). The comparator's stages now drive the routed VALID, OUTP and
+uW (5), DAC switches and drivers 50.6 uW (55), comparator with its output stages 84.3 uW (60),
+clock generator with its copies 151.9 uW (90), logic 78.0 uW (65), and charge from VREF and VCM
+98.3 uW (100), 465.2 uW in all (375). The comparator's stages now drive the routed VALID, OUTP and
 OUTN nets and their estimated wires (VALID alone switches about 85 fF a comparison), the clock
 generator's copy carries the latch's loads, and a deck of the timeout line alone gave 18 uW for
-its fourteen `and2_0` and 10 uW for the CLKC buffer that drives them. Three attempts are recorded
-in `doc/failures.rst`.
+its fourteen `and2_0` and 10 uW for the CLKC buffer that drives them. The widened switches and the
+longer copy of the timeout path added 5 uW to the 460 uW of the run before them. Three attempts are
+recorded in `doc/failures.rst`.
 
 ## Real-number model
 
@@ -153,12 +151,14 @@ model's block decks through the same header (`model/params.py` reads them): the 
 extracted array (`benches/model_weights.sp`), charge sharing of one whole side for the
 DAC-to-input gain and top-plate load (`benches/model_charge_sharing.sp`), the sampler's tracking
 over the input range (`benches/model_sampler.sp`), the comparator's offset, decision time and
-`.noise` estimate (`benches/model_comparator.sp`) and the clock generator's start and timeout
+`.noise` estimate (`benches/model_comparator.sp`), the comparator's reset kick on the arrays'
+top plates (`benches/model_kick.sp`) and the clock generator's start and timeout
 (`benches/model_clock.sp`). Each is a plain deck that runs on its own through a corner's header.
-The residue fractions (from the same extrapolated settled values as the residue rows), loop timing
-and DC codes come from the transistor run just made, and the log lists every parameter with the
-deck that gave it. The comparator's reset kick is not a term of its own in the model: it stays
-inside the residue fractions (`signoff/pending`). The model then converts a coherent sine near
+The residue fractions (from the same extrapolated settled values as the residue rows, read from
+steps of 4 LSB or more, and carried to the smaller steps of the last comparisons), loop timing and
+DC codes come from the transistor run just made, and the log lists every parameter with the deck
+that gave it. The reset kick is a term of its own: what the reset leaves on the top plates 1 ns
+after CLKC falls, toward the last decision, is added to the next comparison. The model then converts a coherent sine near
 Nyquist (4096 points, bin 2037, 4.97 MHz, -0.5 dBFS, noise on, fixed seed), a noiseless ramp in
 eighth-LSB steps and the DC set. `model_mismatch` does the same at tt for each of the eight
 mismatch samples from the block decks alone, with a settled DAC. `model/spectrum.py` gives SNDR,
@@ -167,14 +167,15 @@ signals of known answer.
 
 | Model in the converter bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| SNDR near Nyquist | 59.83 dB | 61.07 dB | 60.38 dB | 59.20 dB |
-| SFDR | 80.3 dB | 82.8 dB | 82.1 dB | 82.0 dB |
-| SNR, THD (log) | 59.87 dB, -80.0 dBc | 61.10 dB, -81.6 dBc | 60.46 dB, -78.0 dBc | 59.23 dB, -81.7 dBc |
+| SNDR near Nyquist | 60.55 dB | 61.30 dB | 60.50 dB | 59.72 dB |
+| SFDR | 82.1 dB | 81.4 dB | 81.5 dB | 83.4 dB |
+| SNR, THD (log) | 60.60 dB, -79.7 dBc | 61.35 dB, -80.4 dBc | 60.56 dB, -79.2 dBc | 59.75 dB, -81.1 dBc |
+| reset kick left 1 ns after CLKC falls, toward the decision (kick deck) | 0.001 LSB | 0.003 LSB | 0.001 LSB | -0.002 LSB |
 | DAC-to-input gain (charge sharing, P side) | 0.9701 | 0.9747 | 0.9747 | 0.9642 |
 | codes against transistors, DC set | 1 LSB | 0 LSB | 0 LSB | 1 LSB |
 | reversals on the eighth-LSB ramp | 0 | 0 | 0 | 0 |
 
-`model_mismatch` gave SNDR 60.47 to 60.62 dB, SFDR 80.9 to 84.8 dB and no reversal in any sample,
+`model_mismatch` gave SNDR 60.46 to 60.62 dB, SFDR 80.7 to 85.0 dB and no reversal in any sample,
 with comparator offsets of -12.9 to 11.9 mV between samples, which move the codes but not the
 linearity. The first model runs found a code falling by one at mid-scale, because B9 came out 0.12
 LSB over its correction weight; two B9 units are now drawn 1.9 um square (`doc/failures.rst`).
@@ -183,13 +184,15 @@ parameters of a signoff run; run on the clean-clone CI run's folder it gave:
 
 | make linearity, model, noise off | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.49 to 0.29 LSB | -0.10 to 0.22 LSB | -0.10 to 0.22 LSB | -0.61 to 0.62 LSB |
-| INL (end points) | -0.56 to 0.56 LSB | -0.23 to 0.23 LSB | -0.18 to 0.18 LSB | -0.68 to 0.68 LSB |
-| missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.02 LSB | -0.22 to 0.10 LSB |
+| INL (end points) | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB |
+| missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 1 |
 
-The DNL and INL at tt and ff are larger than on the last landing (-0.23 to 0.29 LSB at ff), because
-the model now takes its residue fractions from the extrapolated settled values, which carry the top
-plates' drift at tt and the unsettled steps at ff; no code falls at any corner.
+The DNL and INL are a third of what they were before the two mends of the residue, when the model
+took the top plates' drift at tt and the unsettled steps at ff into its residue fractions. At ff the
+1/16-LSB ramp finds one code falling from 512 to 511 at mid-scale, 1/16 LSB wide, where the two
+paths of the first decision meet (`signoff/pending`); the row's 1/8-LSB ramp finds none at any
+corner.
 
 The planted circuit fault `bootstrap_cap_undersized` (a 5 um bootstrap capacitor in place of 9 um)
 takes the SFDR of `model_mismatch` at tt to 65.7 dB and fails the row sfdr_from_block_decks, in one
@@ -225,7 +228,7 @@ its parasitics in OpenSTA, one corner loaded at a time, and lists every path end
 Routing is clean, setup is met (0.12 ns slow, 0.05 ns fast) and so is hold (0.77 ns slow, 0.25 ns
 fast). Routed, VALID to DN takes 0.84 ns at ss_n40C_1v60 and 0.28 ns at ff_100C_1v95 (static
 timing without the derate, `logic/timing.tcl`), against 2.03 ns and 0.64 ns through the first
-flow's buffers and kit latch, and STEP to a timed-out bit's UP leaves 0.47 ns slow and 0.11 ns fast
+flow's buffers and kit latch, and STEP to a timed-out bit's UP leaves 0.75 ns slow and 0.19 ns fast
 under its copy. The converter's `d_cosim` wrapper takes every path delay from the routed netlist
 with its parasitics at the nearest Liberty corner, and the power bench runs the routed netlist as
 kit transistors with each net's routed capacitance. The tool infers no gating check at the set
@@ -266,35 +269,36 @@ timeout through its copy of the path from STEP.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise | 0.74 (0.7) | 1.32 (1.0) | 1.13 (1.0) | 0.54 (0.5) |
-| comparator decision, median (worst) | 0.84 (1.10), budget 0.7 | 1.51 (2.30), budget 1.3 | 1.27 (1.73), budget 1.1 | 0.61 (0.81), budget 0.5 |
+| CLKS falling to the first CLKC rise | 0.74 (0.7) | 1.30 (1.0) | 1.10 (1.0) | 0.54 (0.5) |
+| comparator decision, median (worst) | 0.84 (1.09), budget 0.7 | 1.51 (2.38), budget 1.3 | 1.27 (1.78), budget 1.1 | 0.61 (0.78), budget 0.5 |
 | comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
 | timeout, CLKC high with no decision (clock_timeout bench) | 1.34 | 2.24 | 2.12 | 1.01 |
-| VALID to switch | 0.44 to 0.47 (0.65) | 0.87 to 0.92 (1.35) | 0.84 to 0.89 (1.2) | 0.31 to 0.34 (0.45) |
+| VALID to switch | 0.44 to 0.47 (0.65) | 0.87 to 0.91 (1.35) | 0.84 to 0.89 (1.2) | 0.31 to 0.34 (0.45) |
 | VALID high, median | 0.79 (0.2) | 1.24 (0.3) | 1.18 (0.3) | 0.64 (0.15) |
-| window, least (after comparison 3) | 1.78 (1.90), budget 1.4 | 2.66 (2.91), budget 2.0 | 2.76 (2.88), budget 2.0 | 1.32 (1.40) |
-| window after a timeout, least (timeout_residue bench) | 1.33 | 2.04 | 1.81 | 0.95 |
-| one cycle, CLKC rise to CLKC rise, median | 3.24 (2.95) | 5.53 (4.95) | 5.02 (4.6) | 2.35 (2.6) |
-| conversion, CLKS falling to DONE, longest | 37.0 (35) | 63.3 (59) | 57.9 (55) | 27.1 (31) |
-| end of conversion before the next CLKS rise, DC set | 37.9 (40) | 11.6 (16) | 17.0 (20) | 47.9 (44) |
-| zero input: timeouts, end margin | 0, 38.2 | 1, 10.4 | 0, 17.7 | 0, 48.5 |
+| window, least from comparison 3 on; after the 96C bit | 1.81; 1.91 (1.4) | 2.59; 2.96 (2.0) | 2.77; 2.91 (2.0) | 1.35; 1.41 |
+| window after a timeout, least (timeout_residue bench) | 1.40 | 2.14 | 1.92 | 1.02 |
+| one cycle, CLKC rise to CLKC rise, median | 3.25 (2.95) | 5.55 (4.95) | 5.03 (4.6) | 2.35 (2.6) |
+| conversion, CLKS falling to DONE, longest | 37.1 (35) | 63.6 (59) | 58.1 (55) | 27.1 (31) |
+| end of conversion before the next CLKS rise, DC set | 37.8 (40) | 11.3 (16) | 16.9 (20) | 47.9 (44) |
+| zero input: timeouts, end margin | 0, 38.4 | 1, 10.05 | 0, 17.6 | 0, 48.2 |
 | D settled before DONE rises, least | 0.29 | 0.63 | 0.55 | 0.20 |
 
 The routed decision path is shorter than its budget at every corner, and the comparator and the
 time VALID stays high are longer: VALID falls only after CLKC has fallen through the request, hold,
 busy and clock gates and the comparator has reset, about 1.2 ns at ss -40 C where the budget gives
-0.3, so the cycle there is 0.6 ns over its budget and the end margin 4.4 ns under it. The windows are
-longer than budgeted at both ss corners and shorter at ff, where the residue is missed.
+0.3, so the cycle there is 0.6 ns over its budget and the end margin 4.7 ns under it. The windows are
+longer than budgeted at both ss corners, and at ff they are what the array needs, with the residue
+at 0.45 LSB after a decision and 0.48 LSB after a timeout.
 
 Worst residue at each comparison over the DC set, in LSB, against the value extrapolated from the
 window's tail (comparisons 1 to 3 have redundancy, the row judges 4 to 11):
 
 | Comparison | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.00 | 0.09 | 0.11 | 0.17 | 0.28 | 0.40 | 0.59 | 0.41 | 0.38 | 0.36 | 0.30 |
-| ss -40 C | 0.00 | 0.04 | 0.13 | 0.19 | 0.23 | 0.25 | 0.25 | 0.37 | 0.27 | 0.24 | 0.29 |
-| ss 85 C | 0.00 | 0.03 | 0.09 | 0.23 | 0.18 | 0.29 | 0.31 | 0.34 | 0.33 | 0.28 | 0.30 |
-| ff | 0.01 | 0.29 | 0.26 | 0.47 | 0.81 | 0.96 | 0.86 | 0.52 | 0.45 | 0.38 | 0.34 |
+| tt | 0.00 | 0.05 | 0.04 | 0.09 | 0.12 | 0.08 | 0.05 | 0.03 | 0.02 | 0.04 | 0.01 |
+| ss -40 C | 0.00 | 0.01 | 0.01 | 0.01 | 0.02 | 0.02 | 0.03 | 0.01 | 0.02 | 0.01 | 0.02 |
+| ss 85 C | 0.00 | 0.00 | 0.02 | 0.04 | 0.06 | 0.04 | 0.01 | 0.03 | 0.03 | 0.01 | 0.02 |
+| ff | 0.01 | 0.23 | 0.15 | 0.32 | 0.45 | 0.34 | 0.17 | 0.08 | 0.05 | 0.02 | 0.01 |
 
 DONE rises from a flop on the last step through kept buffers, after the code register, so D can be
 taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which comes
@@ -305,48 +309,48 @@ from a flop of its own on the last step.
 `make crossings` (outside CI) runs each block's shortest bench once at the architecture's crossings:
 ss -40 C at 1.98 V with high rc and ff 85 C at 1.62 V, as the configuration's corners with `--at
 vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its run on
-the tree of the clean-clone CI run gave (schematic blocks, extracted array where the bench holds
-it):
+the circuits and benches of the clean-clone CI run gave (schematic blocks, extracted array where
+the bench holds it):
 
 | Bench: figure (bound) | ss -40 C 1.98 V high rc | ff 85 C 1.62 V | ss -40 C low rc | ff 85 C high rc |
 |---|---|---|---|---|
 | sampler: error_lsb (at most 0.5) | 0.007 | 0.014 | 0.011 | 0.009 |
 | comparator: noise_mv (at most 0.7) | 0.25 | 0.46 | 0.23 | 0.44 |
 | comparator: decision_ns at 1 LSB (printed) | 0.78 | 0.77 | 1.31 | 0.57 |
-| dac_settle: settle_ns (stretch, at most 1.5) | 1.508, missed | 1.22 | 1.34 | 1.35 |
+| dac_settle: settle_ns (stretch, at most 1.5) | 1.510, missed | 1.22 | 1.34 | 1.35 |
 | clock_timeout: step_faults (0) | 0 | 0 | 0 | 0 |
-| clock_timeout: decisions_near_timeout (at least 1) | 9 | 65 | 13 | 60 |
-| timeout_residue: residue_lsb, extrapolated read (at most 0.5) | 0.31 | 0.11 | 0.29 | 0.62, missed |
+| clock_timeout: decisions_near_timeout (at least 1) | 9 | 65 | 13 | 59 |
+| timeout_residue: residue_lsb (at most 0.5) | 0.36 | 0.20 | 0.08 | 0.45 |
 
 At ff 85 C and 1.62 V the first sweep of clock_timeout never reached the timeout, so the sweep now
 ends 0.3 V below the supply and the case is kept as the row timeout_single_step_fast_low_supply. The
-residue after a timeout misses at ff with high rc, as at the ff corner itself, and stands in
-`signoff/pending`.
+co-simulated logic takes its Liberty corner from the kit header's process as well as from the supply
+and temperature, so ff at 1.62 V runs the `ff_100C_1v65` delays and ss at 1.98 V the `ss_n40C_1v76`
+delays; with the supply alone, ff at 1.62 V had run the ss delays, and its timed-out bits switched
+after the next CLKC rise (`doc/failures.rst`).
 
 ## Run time
 
 `.ci/run` on a clean clone of this tree, beside a copy of the project's shared folder (so the lock
-was compared), took 22.5 minutes of wall time on 8 cores and 164.1 CPU minutes (user and system
-time of the whole run, from the shell's `time`), on a machine whose reference deck
-(`host-speed`, run alone just before) took 12.4 s. Scaled to the 17 s machine that the project's
-limits are set for, that is about 31 minutes and 225 CPU minutes, over both limits of 30 minutes and
-200 CPU minutes (`signoff/pending`, converter-run-time). A second clean-clone run, of the last
-code change with these figures in its documents, gave every figure the same in 21.5 minutes and
-154.7 CPU minutes, with the reference deck at 12.9 s just before. The last run, of the final tree
-in a clone beside the project (every core in use), gave every figure the same again in 22.3 minutes
-and 162.9 CPU minutes with the reference deck at 11.7 s, about 32 minutes and 236 CPU minutes at
-17 s, over both limits. The last landing's runs took 46.6
-to 47.2 minutes and 349.5 to 351.3 CPU minutes on a slower machine whose speed was not recorded.
+was compared), took 28.3 minutes of wall time on 8 cores and 209.7 CPU minutes (user and system
+time of the whole run, from `/usr/bin/time`), on a machine whose reference deck (`host-speed`, run
+alone just before) took 12.2 s. Scaled to the 17 s machine that the project's limits are set for,
+that is about 39 minutes and 293 CPU minutes, over both limits of 30 minutes and 200 CPU minutes
+(`signoff/pending`, converter-run-time). The runs of the tree before the residue's mends took 21.5
+to 22.5 minutes and 154.7 to 164.1 CPU minutes with the reference deck at 11.7 to 12.9 s.
 
 `make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
 the array's configuration runs beside the converter's. The twelve converter runs (four corners and
-eight mismatch samples) each took 478 to 546 CPU seconds of ngspice (`converter_cpu_s`, with eight
-runs at once), about 103 CPU minutes in all, and the model's block decks about 0.8 CPU minutes a
+eight mismatch samples) each took 612 to 757 CPU seconds of ngspice (`converter_cpu_s`, with eight
+runs at once), about 136 CPU minutes in all, and the model's block decks about 0.7 CPU minutes a
 run beside them; converter_20m, the power bench at four corners, the short benches, model_mismatch,
-the planted faults, the flow, synthesis and pytest take the rest. The converter deck, at about 11 to
-12.5 CPU minutes a run on the 17 s machine against the architecture's 5, is what keeps CI over its
-limits: its devices are mostly the switch drivers, the clock generator and the kit cells' internal
-nodes, and the time points follow the conversion at a 40 ps step.
+the planted faults, the flow, synthesis and pytest take the rest. Before the residue's mends the
+converter runs took 478 to 546 CPU seconds each; run alone, the tt deck takes 610 CPU s against 570
+s with the switches before their widening and 559 s with the clock generator before its VREF
+filter, and the rest of the rise is the load of eight runs at once. The converter deck, at about
+14 to 18 CPU minutes a run on the 17 s machine against the architecture's 5, is what keeps CI over
+its limits: its devices are mostly the switch drivers, the clock generator and the kit cells'
+internal nodes, and the time points follow the conversion at a 40 ps step.
 
 The converter and power decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to
 0.2 ns elsewhere (0.5 ns in the power deck, which has no `d_cosim`), through a pacer of sources
@@ -366,7 +370,7 @@ and 0.30 ns on the last landing).
 | `flow/` | the OpenROAD flow of the logic (`run.sh`, `config.mk` and hooks), its SDC, the clock generator's copy of the logic path with its timing script, and the flow bench |
 | `model/` | the real-number model (`sar_adc_model.sv`) with its testbench and Icarus runner, the reading of its block decks (`params.py`), the model's part of the converter bench and `model_mismatch` (`bench.py`), the spectrum and linearity measures and `make linearity` |
 | `sizing/` | Python that sizes the comparator and switches from gm/ID and delay tables made in ngspice on the kit |
-| `benches/` | ngspice decks (converter, power, timeout_residue and their generator, sampler, comparator, dac_settle, clock_timeout, the array's weight deck, the model's five block decks), the converter's command bench, the post scripts and the comparison of a converter run with its 10 ps reference |
+| `benches/` | ngspice decks (converter, power, timeout_residue and their generator, sampler, comparator, dac_settle, clock_timeout, the array's weight deck, the model's six block decks), the converter's command bench, the post scripts and the comparison of a converter run with its 10 ps reference |
 | `layout/` | `sar_cdac.py`, the gdstk script that draws the array, and the script that draws its PNG |
 | `crossings/` | the crossing runs of `make crossings`, their configuration and table |
 | `sar/` | the project's measurements: code decoding, best-fit error, function errors, end margin, cycle timing, residues, time by which D settles ahead of DONE, decisions and STEP faults, agreement with a reference run |

@@ -20,8 +20,8 @@ layout of the whole macro.
 - 2.4 Vpp differential input range at a 0.6 V common mode, 1 LSB = 2.34 mV
 - VREF = 1.2 V and VCM = 0.6 V from outside buffers
 - one supply of 1.62 to 1.98 V, -40 to 85 C
-- SNDR near Nyquist 59.2 dB at the worst corner (model)
-- 460 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic), over the specification's 400 uW (open)
+- SNDR near Nyquist 59.7 dB at the worst corner (model)
+- 465 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic), over the specification's 400 uW (open)
 - D[9:0] settled ahead of DONE's rising edge; asynchronous reset RST_N
 
 ## Block diagram
@@ -62,25 +62,25 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Resolution | | | 10 | | bits | |
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
 | Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
-| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.2 | 59.8 | 61.1 | dB | model, converter |
-| SFDR | same | 80.3 | 80.3 | 82.8 | dB | model, converter |
-| SNR | same | 59.2 | 59.9 | 61.1 | dB | model, converter log |
-| THD | same | -81.7 | -80.0 | -78.0 | dBc | model, converter log |
-| DNL | 1/16-LSB ramp, noise off | -0.61 | -0.49 to 0.29 | 0.62 | LSB | model, make linearity |
-| INL, end points | same | -0.68 | -0.56 to 0.56 | 0.68 | LSB | model, make linearity |
-| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.43 | 0.48 | 0.51 | LSB | schematic, converter |
-| same, eight mismatch samples at tt | | 0.48 | | 0.69 | LSB | schematic, converter |
+| SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.7 | 60.6 | 61.3 | dB | model, converter |
+| SFDR | same | 81.4 | 82.1 | 83.4 | dB | model, converter |
+| SNR | same | 59.8 | 60.6 | 61.4 | dB | model, converter log |
+| THD | same | -81.1 | -79.7 | -79.2 | dBc | model, converter log |
+| DNL | 1/16-LSB ramp, noise off | -0.22 | -0.16 to 0.03 | 0.10 | LSB | model, make linearity |
+| INL, end points | same | -0.18 | -0.14 to 0.14 | 0.18 | LSB | model, make linearity |
+| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.42 | 0.42 | 0.51 | LSB | schematic, converter |
+| same, eight mismatch samples at tt | | 0.39 | | 0.57 | LSB | schematic, converter |
 | Gain, code against input | DC set | | 1.029 | | | schematic, converter |
 | Model against transistor codes | DC set, model noise off | 0 | 1 | 1 | LSB | model and schematic, converter |
 | same, eight mismatch samples at tt | | 0 | | 1 | LSB | model and schematic, converter |
 | Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
 | Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.064 | LSB | schematic, sampler |
-| Conversion end before the next CLKS rise | DC set | 11.6 | 37.9 | 47.9 | ns | schematic, converter |
-| same, zero input | warm-up conversion, one timeout at ss -40 C | 10.4 | 38.2 | 48.5 | ns | schematic, converter |
-| Conversion, CLKS falling to DONE | DC set, longest | 27.1 | 37.0 | 63.3 | ns | schematic, converter |
+| Conversion end before the next CLKS rise | DC set | 11.3 | 37.8 | 47.9 | ns | schematic, converter |
+| same, zero input | warm-up conversion, one timeout at ss -40 C | 10.05 | 38.4 | 48.2 | ns | schematic, converter |
+| Conversion, CLKS falling to DONE | DC set, longest | 27.1 | 37.1 | 63.6 | ns | schematic, converter |
 | D settled before DONE rises | DC set, least | 0.20 | 0.29 | 0.63 | ns | schematic, converter |
-| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.44 LSB fit, 0.42 ns to spare | | | schematic, converter_20m |
-| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 375 | 460 | 590 | uW | schematic, power |
+| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.48 LSB fit, 0.34 ns to spare | | | schematic, converter_20m |
+| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 380 | 465 | 598 | uW | schematic, power |
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
 | Temperature | | -40 | 25 | 85 | C | |
 
@@ -100,15 +100,16 @@ end-point INL. It is outside CI.
 
 | make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.49 to 0.29 LSB | -0.10 to 0.22 LSB | -0.10 to 0.22 LSB | -0.61 to 0.62 LSB |
-| INL, end points | -0.56 to 0.56 LSB | -0.23 to 0.23 LSB | -0.18 to 0.18 LSB | -0.68 to 0.68 LSB |
+| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.02 LSB | -0.22 to 0.10 LSB |
+| INL, end points | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB |
 | missing codes | 0 | 0 | 0 | 0 |
-| code reversals | 0 | 0 | 0 | 0 |
+| code reversals | 0 | 0 | 0 | 1, 1/16 LSB wide |
 
 The model takes the top plates' unsettled part at each comparison from its whole-converter run,
-read against the value that the plates settle to in the window. At tt the plates still drift in the
-window's last part, and at ff the last comparisons' steps are not settled, so the DNL and INL there
-are larger than at the ss corners; no code falls at any corner.
+read against the value that the plates settle to in the window, and the comparator's reset kick
+from a block deck of its own. At ff the 1/16-LSB ramp finds one code falling from 512 to 511 at
+mid-scale, 1/16 LSB wide, where the two paths of the first decision meet; the 1/8-LSB ramp of the
+row ramp_reversals finds none at any corner.
 
 ![DNL and INL of the model](linearity.png)
 
@@ -131,9 +132,10 @@ DONE   ___________________________________________________________/‾‾‾‾�
 
 CLKC rises a start delay after CLKS falls, falls when VALID rises, and rises again a settling
 window after the decision's bit has switched. The window is timed through a copy of the logic's
-path to the switch drivers (its set gate and set latch with their loads, and one loaded gate more)
-and scaled copies of the bit driver and the VSS and VREF switches into MIM units, so it follows
-the corner. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
+path to the switch drivers (its set gate and set latch with their loads, and one loaded gate more,
+two on the path from STEP after a timeout) and scaled copies of the bit driver and the VSS and VREF
+switches into MIM units, so it follows the corner. The VREF copy runs from its own filtered node, so
+its charge does not disturb the array's reference. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
 r = 0 position when STEP moves on. D is loaded after the eleventh comparison and DONE rises after
 it, so D can be taken on DONE's rising edge.
 
@@ -141,14 +143,15 @@ Cycle timing from the converter bench over the DC set (schematic, ns):
 
 | Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise | 0.74 | 1.32 | 1.13 | 0.54 |
-| comparator decision, median and worst | 0.84, 1.10 | 1.51, 2.30 | 1.27, 1.73 | 0.61, 0.81 |
+| CLKS falling to the first CLKC rise | 0.74 | 1.30 | 1.10 | 0.54 |
+| comparator decision, median and worst | 0.84, 1.09 | 1.51, 2.38 | 1.27, 1.78 | 0.61, 0.78 |
 | timeout, CLKC high with no decision (clock_timeout) | 1.34 | 2.24 | 2.12 | 1.01 |
-| VALID to UP or DN at the logic's output | 0.44 to 0.47 | 0.87 to 0.92 | 0.84 to 0.89 | 0.31 to 0.34 |
-| settling window after the 96C bit, least | 1.90 | 2.91 | 2.88 | 1.40 |
-| one cycle, median | 3.24 | 5.53 | 5.02 | 2.35 |
-| conversion, CLKS falling to DONE, longest | 37.0 | 63.3 | 57.9 | 27.1 |
-| end of conversion before the next CLKS rise | 37.9 | 11.6 | 17.0 | 47.9 |
+| VALID to UP or DN at the logic's output | 0.44 to 0.47 | 0.87 to 0.91 | 0.84 to 0.89 | 0.31 to 0.34 |
+| settling window after the 96C bit, least | 1.91 | 2.96 | 2.91 | 1.41 |
+| settling window after a timeout, least (timeout_residue) | 1.40 | 2.14 | 1.92 | 1.02 |
+| one cycle, median | 3.25 | 5.55 | 5.03 | 2.35 |
+| conversion, CLKS falling to DONE, longest | 37.1 | 63.6 | 58.1 | 27.1 |
+| end of conversion before the next CLKS rise | 37.8 | 11.3 | 16.9 | 47.9 |
 
 ![Cycle timing per corner](cycle_timing.png)
 
@@ -160,12 +163,12 @@ From the power bench, with the logic's routed netlist as kit transistors and eac
 | Block | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
 | sampling switches | 2.0 | 1.6 | 1.7 | 2.9 |
-| DAC switches and drivers | 49.1 | 36.6 | 40.2 | 66.1 |
-| comparator with its output stages | 84.3 | 64.7 | 68.7 | 109.8 |
-| clock generator with its copies | 148.4 | 113.8 | 117.1 | 207.4 |
-| logic, routed | 77.8 | 58.6 | 61.3 | 106.2 |
-| charge from VREF and VCM | 98.7 | 100.2 | 102.2 | 97.8 |
-| total (the specification's limit is 400 uW at tt) | 460.2 | 375.4 | 391.2 | 590.2 |
+| DAC switches and drivers | 50.6 | 37.7 | 41.5 | 68.1 |
+| comparator with its output stages | 84.3 | 64.7 | 69.1 | 109.8 |
+| clock generator with its copies | 151.9 | 116.6 | 120.2 | 212.9 |
+| logic, routed | 78.0 | 58.6 | 61.5 | 106.3 |
+| charge from VREF and VCM | 98.3 | 100.9 | 103.2 | 97.7 |
+| total (the specification's limit is 400 uW at tt) | 465.2 | 380.1 | 397.2 | 597.7 |
 
 The logic drives the switch drivers directly, and the routed wires of VALID, OUTP and OUTN and the
 estimated wires between the blocks are counted, so the total at tt is over the specification's
@@ -219,9 +222,10 @@ pass in `signoff run signoff/sar_cdac.toml`.
 ## Open items
 
 The items not yet met are listed in `signoff/pending` with their best figures:
-- power at tt, 460 uW against 400 (row `power`), with the routed logic and every wire counted
-- the residue at each comparison from the fourth on, 0.59 LSB at tt and 0.96 LSB at ff against 0.5 (row `settled_residue`), and after a timeout, 0.61 LSB at tt and 0.65 LSB at ff (row `timeout_settled_residue`); the middle bits' switches were sized without the bottom-plate load that the extracted array gives them
-- the comparator's reset kick as a term of the model, and the flow's timing of the set gates' qualifiers against VALID
-- a whole-converter run takes about 11 to 12.5 CPU minutes on the reference machine against its aim of 5, and CI about 225 CPU minutes against 200
-- the residue after a timeout at the crossing of ff with high rc, 0.62 LSB (`make crossings`)
-- the 96C step settles in 1.503 to 1.508 ns at ss -40 C against the stretch row's 1.5 ns
+- power at tt, 465 uW against 400 (row `power`), with the routed logic and every wire counted
+- the flow's timing of the set gates' qualifiers against VALID
+- a whole-converter run takes about 14 to 18 CPU minutes on the reference machine against its aim of 5, and CI about 290 CPU minutes against 200
+- a timed-out bit's window at ff is what its step needs (0.48 LSB left) with no 20% over it
+- one code falling by 1/16 LSB at mid-scale on the model's 1/16-LSB ramp at ff (`make linearity`)
+- the 96C step settles in 1.501 to 1.510 ns at ss -40 C against the stretch row's 1.5 ns
+- the comparator, the bootstrap switches, the switch banks and the clock generator are not drawn, nor is the macro as a whole
