@@ -1,0 +1,97 @@
+"""Known-answer tests of the switch_turn_on measurement in benches/switch_delay.sp."""
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/switch_delay.sp"
+BITS = list(range(9, -1, -1))
+VDD = 1.8
+
+
+def ramp(name, edge, start, stop, width=0.1e-9):
+    return f"v{name} {name} 0 pwl(0 {start} {edge - width / 2:.4e} {start} {edge + width / 2:.4e} {stop} 60n {stop})"
+
+
+def step(name, cross, start, stop):
+    # linear over 1 ns, so it is 10% of the way at 0.1 ns
+    begin = cross - 0.1e-9
+    return f"v{name} {name} 0 pwl(0 {start} {begin:.4e} {start} {begin + 1e-9:.4e} {stop} 60n {stop})"
+
+
+def deck(up, dn, copy, drop_bit=None):
+    lines = ["known answers", f"vvdd vdd 0 {VDD}"]
+    for index, bit in enumerate(BITS):
+        up_edge = (1 + 2 * index) * 1e-9
+        dn_edge = (21 + 2 * index) * 1e-9
+        lines.append(ramp(f"up{bit}", up_edge, 0, VDD))
+        lines.append(ramp(f"dn{bit}", dn_edge, 0, VDD))
+        if bit == drop_bit:
+            lines.append(f"vb{bit} b{bit} 0 0.6")
+            continue
+        lines.append(f"vb{bit} b{bit} 0 pwl(0 0.6 {up_edge + up[bit] - 0.1e-9:.4e} 0.6 {up_edge + up[bit] + 0.9e-9:.4e} 1.2 "
+                     f"{up_edge + 1.2e-9:.4e} 1.2 {up_edge + 1.6e-9:.4e} 0.6 {dn_edge + dn[bit] - 0.1e-9:.4e} 0.6 "
+                     f"{dn_edge + dn[bit] + 0.9e-9:.4e} 0 {dn_edge + 1.2e-9:.4e} 0 {dn_edge + 1.6e-9:.4e} 0.6)")
+    lines.append(ramp("decided", 42e-9, 0, VDD))
+    lines.append(ramp("margin", 42.1e-9, 0, VDD))
+    lines.append(step("sink", 42e-9 + copy, VDD, 0))
+    lines.append(ramp("drive2", 43e-9, VDD, 0))
+    lines.append(step("source", 43.1e-9, 0, 1.2))
+    control = DECK.read_text()
+    control = control[control.index("\n.save"):]
+    return "\n".join(lines) + "\n" + control
+
+
+def run(text, folder):
+    path = folder / "run.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M)}
+    return values, log
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def delays():
+    up = {bit: 0.2e-9 for bit in BITS}
+    dn = {bit: 0.25e-9 for bit in BITS}
+    return up, dn
+
+
+@needs_ngspice
+def test_known_answer(tmp_path):
+    up, dn = delays()
+    up[1] = 0.45e-9
+    dn[3] = 0.35e-9
+    values, log = run(deck(up, dn, 0.3e-9), tmp_path)
+    assert values["copy_ns"] == pytest.approx(0.3, abs=0.01), log[-2000:]
+    assert values["up1_ns"] == pytest.approx(0.45, abs=0.01)
+    assert values["dn3_ns"] == pytest.approx(0.35, abs=0.01)
+    assert values["switch_turn_on"] == pytest.approx(0.15, abs=0.01)
+
+
+@needs_ngspice
+def test_down_direction_counts(tmp_path):
+    up, dn = delays()
+    dn[0] = 0.5e-9
+    values, _ = run(deck(up, dn, 0.3e-9), tmp_path)
+    assert values["switch_turn_on"] == pytest.approx(0.2, abs=0.01)
+
+
+@needs_ngspice
+def test_all_fast_is_negative(tmp_path):
+    up, dn = delays()
+    values, _ = run(deck(up, dn, 0.3e-9), tmp_path)
+    assert values["switch_turn_on"] == pytest.approx(-0.05, abs=0.01)
+
+
+@needs_ngspice
+def test_missing_step_gives_no_figure(tmp_path):
+    up, dn = delays()
+    values, log = run(deck(up, dn, 0.3e-9, drop_bit=4), tmp_path)
+    assert "switch_turn_on" not in values, log[-2000:]
