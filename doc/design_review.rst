@@ -299,3 +299,71 @@ clean-clone CI run recorded in the README unless a row names another.
        after one; three attempts are recorded.
      - ``power`` at tt with the routed netlist and its routed capacitance: missed
        (``doc/failures.rst``, ``signoff/pending``).
+
+Review of the drawn blocks and the macro
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 24 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - abba-row-breaks-mirror
+     - An input pair drawn as one ABBA row on the comparator's axis mirrors A onto A, so the two
+       integration nodes' wiring differs, and tenths of a femtofarad give 1 to 2 mV of offset.
+     - serious
+     - The pair is a cross-coupled quad (A B over B A) with dummies, on the axis, in an n-well of
+       its own on the tail, and every other device and net pair is placed as mirror images; a stub
+       on latchn balances the latch crossings' coupling to reset.
+     - ``signoff run signoff/sar_comparator.toml``: extracted offset 0.35, 0.05 and 0.80 mV at tt,
+       ss -40 C and ff against 1 mV, and the planted fault (about 0.4 fF on one latch node) caught.
+   * - switch-fault-unseen
+     - A long gate wire on one VREF switch slows it through its resistance, which no settling row
+       would see through capacitance alone.
+     - serious
+     - The bank's row is each bit's turn-on delay against the clock generator's copy of the bit
+       driver, with a planted gate-line fault.
+     - ``signoff run signoff/sar_dac_switches.toml``: the row fails on the clean bank by 0.05 to
+       0.14 ns, since the drivers are slower than the copy (``doc/failures.rst``), so the fault
+       cannot be judged yet (``signoff/pending``).
+   * - bootstrap-fault-below-margin
+     - A sampled-error row is 36 times under its limit at ss -40 C and would never see a layout
+       slip on GATE.
+     - serious
+     - The bootstrap's row is the switch's gate drive over VDD while tracking 1.2 V, at least 0.80,
+       at tt, both ss corners and ff.
+     - ``signoff run signoff/sar_bootstrap.toml``: 0.852 to 0.875 drawn, and 0.720 to 0.752 with
+       the planted 20 fF detour on GATE, caught at every corner.
+   * - macro-extraction-swallows-logic
+     - A flat extraction with the routed logic inside would hide the nets that ``d_cosim`` drives.
+     - serious
+     - The macro is to be drawn at two levels, with the logic outside the analog macro.
+     - Later work: the analog macro is not drawn (``signoff/pending``).
+   * - ci-budget-understated
+     - Magic writes one MOSFET a finger, so a drawn bank raises the converter's device count and
+       time by more than its capacitors would.
+     - serious
+     - The converter's CPU time is to be measured under CI's load before and after the drawn blocks
+       enter its benches, with merged fingers where it rises by more than 20%.
+     - Later work: the drawn blocks do not yet enter the converter's benches
+       (``signoff/pending``).
+   * - bank-fan-out
+     - Ten switch columns do not fit the array's narrow track exit.
+     - minor
+     - The bank's columns sit on the array's track pitch and its bit lines fan out on met3 and met4;
+       the script prints each bit line at most 2.65% of its switch's on-resistance.
+     - ``python3 layout/sar_dac_switches.py`` (in ``make gds``).
+   * - schematic-rows-extracted
+     - With the layout keys set, the specification's schematic rows run on extracted blocks.
+     - minor
+     - The results are to say which view each row ran on.
+     - Later work, with the drawn blocks in the converter's benches.
+   * - clockgen-undrawn-in-macro
+     - The macro placed a clock generator with no layout, configuration, row or fault.
+     - minor
+     - The clock generator is to be drawn with the macro.
+     - Later work (``signoff/pending``).

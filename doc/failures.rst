@@ -722,3 +722,30 @@ against the decision while the latch holds, a 0.05 LSB spike 0.2 ns after CLKC f
 LSB toward the decision 1 ns after it; the common mode moves by 4 mV during the evaluation and 0.6
 mV stays. ``model/params.py`` reads it and the model adds the differential, toward the last
 decision, to the next comparison.
+
+The drawn comparator's offset
+-----------------------------
+
+The first drawing of ``sar_comparator`` (``layout/sar_comparator.tcl``) passed DRC and LVS and
+gave an extracted offset of 1.25 mV at tt, 0.65 mV at ss -40 C and 1.95 mV at ff, against the
+row's 1 mV. The twins' total capacitances matched (XP 8.256 and XN 8.262 fF, each latch node
+4.174 fF), but not their coupling to the nets that move as the evaluation starts: the two latch
+nodes cross the axis on met3 at two heights, and latchp's crossing coupled 0.311 fF to the reset
+net against latchn's 0.284 fF. A met3 stub on latchn beside its via to the crossing, sized in four
+runs of the offset deck (0.127, 0.095 and 0.028 fF more to reset gave -6.05, -4.0 and -0.55 mV at
+tt), brings the two to 0.309 fF each and the offset to 0.35, 0.05 and 0.80 mV
+(``signoff run signoff/sar_comparator.toml``, SIGNOFF PASS). The remaining offset at ff comes from
+smaller asymmetries (CLKC, the outputs' risers and the tail), which a drawing with the latch nodes
+crossed on the axis would remove.
+
+The bank's bits against the clock generator's copy
+--------------------------------------------------
+
+The drawn switch bank (``layout/sar_dac_switches.py``) passes DRC and LVS, but its row
+``switch_turn_on`` fails at every corner: from its UP or DN pin to the bit line 10% into its step, the
+slowest bit takes 0.54 ns at tt, 0.84 ns at ss -40 C and 0.45 ns at ff, against 0.44, 0.79 and
+0.31 ns for the clock generator's copy of the bit driver from its latch output through its margin
+gate into its VSS switch copy. The schematic is 0.09 ns late at tt as well, so the cause is the
+circuit: the break-before-make driver (``nor4``, ``inv`` and ``nand2`` before the switch) is slower
+than the copy's two ``nor2_1``. Every window has been that much shorter than its replica meant,
+unseen by any row until now. The copy or the drivers are to change (``signoff/pending``).

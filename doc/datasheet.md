@@ -11,8 +11,9 @@ Every figure below names its view: **model** (the real-number model with its par
 block simulations at the corner), **schematic** (transistor-level blocks with the extracted
 capacitor array) or **logic** (Icarus or OpenSTA). Unless a line says otherwise, figures come from
 the `signoff run signoff/sar_adc.toml` of the clean-clone CI run recorded in the README (the run of
-`make check`). No block but the capacitor array is drawn, and no figure comes from an extracted
-layout of the whole macro.
+`make check`). The converter's benches simulate only the capacitor array from its layout; the
+comparator, bootstrap switch and switch bank are drawn and judged alone (Drawn blocks), and no figure
+comes from an extracted layout of the whole macro.
 
 ## Features
 
@@ -219,6 +220,24 @@ with a ring of dummy units on VSS, TOP on met4 and met5, and each bit's bottom p
 met2 track under met3 VSS shields. Its DRC (Magic and KLayout), LVS (netgen) and bit-weight row
 pass in `signoff run signoff/sar_cdac.toml`.
 
+## Drawn blocks
+
+Besides the array, three blocks are drawn and judged alone, each by its own configuration in
+`make check` (extracted, capacitance only). The converter's benches do not run these extractions
+yet.
+
+| Block | Size | Row on the block alone | Worst figure | Verdict |
+|---|---|---|---|---|
+| comparator | 23.6 x 30.6 um | offset, each input on 5.9 pF (at most 1 mV) | 0.80 mV at ff | SIGNOFF PASS |
+| bootstrap switch | 24.9 x 16.0 um | gate drive over VDD while tracking 1.2 V (at least 0.80) | 0.852 at ff | SIGNOFF PASS |
+| switch bank, one side | 149.6 x 50.6 um | slowest bit's turn-on against the clock generator's copy (at most 0 ns) | +0.14 ns at ff | open |
+
+![sar_comparator layout](sar_comparator_layout.png)
+
+![sar_bootstrap layout](sar_bootstrap_layout.png)
+
+![sar_dac_switches layout](sar_dac_switches_layout.png)
+
 ## Open items
 
 The items not yet met are listed in `signoff/pending` with their best figures:
@@ -228,4 +247,5 @@ The items not yet met are listed in `signoff/pending` with their best figures:
 - a timed-out bit's window at ff is what its step needs (0.48 LSB left) with no 20% over it
 - one code falling by 1/16 LSB at mid-scale on the model's 1/16-LSB ramp at ff (`make linearity`)
 - the 96C step settles in 1.501 to 1.510 ns at ss -40 C against the stretch row's 1.5 ns
-- the comparator, the bootstrap switches, the switch banks and the clock generator are not drawn, nor is the macro as a whole
+- the switch bank's bits turn on up to 0.14 ns later than the clock generator's copy of the bit driver
+- the drawn comparator, bootstrap switch and switch bank are not yet simulated in the converter's benches, and the clock generator and the macro as a whole are not drawn
