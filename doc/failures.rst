@@ -709,7 +709,9 @@ tt and up to 0.38 ns later at ss -40 C, against the bound of 0.2 ns (0.14 and 0.
 landing). The deck's idle step is now 0.2 ns, under the 0.22 ns that ``d_cosim`` adds to each logic
 output, and its paced step is unchanged at 40 ps; the conversion's end comes later with the step,
 as before, and the deck stays as it is until a leaner loop leaves CPU time for a finer step
-(``signoff/pending``, converter-run-time).
+(``signoff/pending``, converter-run-time). After the residue's mends (the clock generator's VREF
+filter, the widened middle bits and the longer copy of the timeout path) the same comparison gave
+equal codes and fit error again, with DONE up to 0.23 ns late at tt and 0.44 ns at ss -40 C.
 
 The comparator's reset kick in the model
 ----------------------------------------

@@ -365,8 +365,13 @@ was compared), took 28.3 minutes of wall time on 8 cores and 209.7 CPU minutes (
 time of the whole run, from `/usr/bin/time`), on a machine whose reference deck (`host-speed`, run
 alone just before) took 12.2 s. Scaled to the 17 s machine that the project's limits are set for,
 that is about 39 minutes and 293 CPU minutes, over both limits of 30 minutes and 200 CPU minutes
-(`signoff/pending`, converter-run-time). The runs of the tree before the residue's mends took 21.5
-to 22.5 minutes and 154.7 to 164.1 CPU minutes with the reference deck at 11.7 to 12.9 s.
+(`signoff/pending`, converter-run-time). The last clean-clone run, of the tree with the drawn
+comparator, bootstrap switch and switch bank judged alone beside it (every figure of
+`signoff/sar_adc.toml` the same), took 24.4 minutes and 174.2 CPU minutes with the reference deck at
+11.9 s, about 35 minutes and 249 CPU minutes at 17 s, with 455 to 579 CPU seconds a converter run:
+the same decks take a fifth more or less CPU time from one run to the next under CI's load. The runs
+of the tree before the residue's mends took 21.5 to 22.5 minutes and 154.7 to 164.1 CPU minutes with
+the reference deck at 11.7 to 12.9 s.
 
 `make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
 the array's configuration runs beside the converter's. The twelve converter runs (four corners and
@@ -385,9 +390,9 @@ The converter and power decks hold a 40 ps step from the last 5 ns of tracking u
 0.2 ns elsewhere (0.5 ns in the power deck, which has no `d_cosim`), through a pacer of sources
 isolated from the circuit (`benches/gen_converter.py`); the idle step stays under the 0.22 ns that
 `d_cosim` adds to each logic output. Against a run at a 10 ps largest step (`make compare`, run on
-this tree outside CI) its codes and fit error are the same at tt and ss -40 C, and its ends of
-conversion come up to 0.32 ns late at tt and 0.38 ns late at ss -40 C, over the 0.2 ns bound (0.14
-and 0.30 ns on the last landing).
+the circuits of the clean-clone CI run outside CI) its codes and fit error are the same at tt and ss
+-40 C, and its ends of conversion come up to 0.23 ns late at tt and 0.44 ns late at ss -40 C, over
+the 0.2 ns bound (0.32 and 0.38 ns before the residue's mends).
 
 ## Layout of the repository
 

@@ -243,7 +243,7 @@ yet.
 The items not yet met are listed in `signoff/pending` with their best figures:
 - power at tt, 465 uW against 400 (row `power`), with the routed logic and every wire counted
 - the flow's timing of the set gates' qualifiers against VALID
-- a whole-converter run takes about 14 to 18 CPU minutes on the reference machine against its aim of 5, and CI about 290 CPU minutes against 200
+- a whole-converter run takes about 11 to 18 CPU minutes on the reference machine against its aim of 5, and CI about 250 to 290 CPU minutes against 200
 - a timed-out bit's window at ff is what its step needs (0.48 LSB left) with no 20% over it
 - one code falling by 1/16 LSB at mid-scale on the model's 1/16-LSB ramp at ff (`make linearity`)
 - the 96C step settles in 1.501 to 1.510 ns at ss -40 C against the stretch row's 1.5 ns
