@@ -38,6 +38,29 @@ VINN -50 ohm-> [sar_bootstrap]--TOPN--+          v             |
 | DONE | out | rises when the conversion ends, falls at the next CLKS rising edge |
 | VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
 
+## Use
+
+The project needs ngspice 45 with `d_cosim`, Icarus Verilog, Yosys with `read_slang`, OpenSTA
+(`sta`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), Magic,
+netgen and KLayout, Python 3 with numpy, gdstk and pytest (matplotlib for `make plots` only), the SKY130 kit under
+`$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off command. Only a `signoff run`
+that ends in SIGNOFF PASS is signed off; today `signoff/sar_cdac.toml`, `signoff/sar_comparator.toml`
+and `signoff/sar_bootstrap.toml` end in SIGNOFF PASS, and `signoff/sar_adc.toml` and
+`signoff/sar_dac_switches.toml` in SIGNOFF OPEN, with every open item in `signoff/pending`.
+
+    make          # builds the logic views and runs the converter bench at tt: codes, figures and the model's
+    make check    # the test command: pytest, the logic bench, signoff run of every configuration, and the pending list
+
+On a machine whose reference deck (`host-speed`) takes 17 s, `make check` takes about 35 minutes on
+8 cores (24.4 minutes at 11.9 s, Run time), and `make` the logic's flow and one converter run at tt,
+whose ngspice took 9.2 CPU minutes in that run (about 13 at 17 s). `make sim BENCH=comparator
+CORNER=ss_1v62_m40c` runs any one bench at any corner.
+
+`make linearity` and `make plots` (outside CI) write the model's DNL and INL and the datasheet's
+plots from the last signoff run.
+
+`.ci/run` installs what these use and runs `make check` from a clean build.
+
 ## Results
 
 Every figure below comes from the `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean
@@ -412,19 +435,3 @@ the 0.2 ns bound (0.32 and 0.38 ns before the residue's mends).
 | `tests/` | pytest for the measurements, the self-checking logic bench around the model with its reset test, test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | the datasheet (`datasheet.md`) with its plots and their script (`plots.py`), the design review (`design_review.rst`) and the design failures met (`failures.rst`) |
 
-## Use
-
-The project needs ngspice 45 with `d_cosim`, Icarus Verilog, Yosys with `read_slang`, OpenSTA
-(`sta`), OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), Magic,
-netgen and KLayout, Python 3 with numpy, gdstk and pytest (matplotlib for `make plots` only), the SKY130 kit under
-`$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off command. Only a `signoff run`
-that ends in SIGNOFF PASS is signed off; today `signoff/sar_cdac.toml` ends in SIGNOFF PASS and
-`signoff/sar_adc.toml` in SIGNOFF OPEN, with every open item in `signoff/pending`.
-
-    make          # builds the logic views and runs the converter bench at tt: codes, figures and the model's
-    make check    # the test command: pytest, the logic bench, signoff run of both configurations, and the pending list
-
-`make linearity` and `make plots` (outside CI) write the model's DNL and INL and the datasheet's
-plots from the last signoff run.
-
-`.ci/run` installs what these use and runs `make check` from a clean build.
