@@ -751,3 +751,15 @@ gate into its VSS switch copy. The schematic is 0.09 ns late at tt as well, so t
 circuit: the break-before-make driver (``nor4``, ``inv`` and ``nand2`` before the switch) is slower
 than the copy's two ``nor2_1``. Every window has been that much shorter than its replica meant,
 unseen by any row until now. The copy or the drivers are to change (``signoff/pending``).
+
+The drawn comparator in the converter
+-------------------------------------
+
+With the layout keys of the drawn comparator and bootstrap switch in ``signoff/sar_adc.toml`` (not
+committed), ``signoff sim signoff/sar_adc.toml converter`` at three corners gave conversion margins of
+35.8 ns at tt and 6.6 ns at ss -40 C (5.6 ns for the zero input, against 10), and at ff a residue of
+0.74 LSB and one reversal on the model's ramp; ``timeout_residue`` and ``sampler`` stayed met. The
+extracted comparator decides about a third slower than its schematic (median 2.02 against 1.51 ns
+at ss -40 C, 0.79 against 0.61 ns at ff): its drawn integration and latch nodes carry more wire than
+the schematic's estimates of 1 and 1.5 fF. The keys went back; the comparator's drawing or sizing
+is to be mended before it enters the converter's benches (``signoff/pending``).
