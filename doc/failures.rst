@@ -760,6 +760,11 @@ committed), ``signoff sim signoff/sar_adc.toml converter`` at three corners gave
 35.8 ns at tt and 6.6 ns at ss -40 C (5.6 ns for the zero input, against 10), and at ff a residue of
 0.74 LSB and one reversal on the model's ramp; ``timeout_residue`` and ``sampler`` stayed met. The
 extracted comparator decides about a third slower than its schematic (median 2.02 against 1.51 ns
-at ss -40 C, 0.79 against 0.61 ns at ff): its drawn integration and latch nodes carry more wire than
-the schematic's estimates of 1 and 1.5 fF. The keys went back; the comparator's drawing or sizing
-is to be mended before it enters the converter's benches (``signoff/pending``).
+at ss -40 C, 0.79 against 0.61 ns at ff). Its extraction puts 8.3 fF of wire on each integration
+node and 4.2 to 4.3 fF on each latch node, against the schematic's estimates of 1 and 1.5 fF, and
+19.1 fF on the tail, which the schematic leaves without an estimate (9.4 fF of it to VSS, where the
+input pair's n-well rides on the tail, and about 2 fF each to the inputs and the integration
+nodes). The keys went
+back; the comparator's drawing or sizing (smaller integration capacitors for the drawn wire, a tail
+switch for the well) is to be mended before it enters the converter's benches
+(``signoff/pending``).
