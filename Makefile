@@ -27,14 +27,10 @@ gds: build/gds/sar_cdac.gds $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spi
 build/gds/sar_cdac.gds: layout/sar_cdac.py cells/sar_dac_switches.spice sizing/kit.py
 	$(PYTHON) layout/sar_cdac.py
 
-build/gds/sar_comparator.gds: layout/sar_comparator.tcl
+# the Magic scripts
+build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
-	$(MAGIC) layout/sar_comparator.tcl > build/gds/sar_comparator.log 2>&1 || { tail -20 build/gds/sar_comparator.log; exit 1; }
-	test -s $@
-
-build/gds/sar_bootstrap.gds: layout/sar_bootstrap.tcl
-	mkdir -p build/gds
-	$(MAGIC) layout/sar_bootstrap.tcl > build/gds/sar_bootstrap.log 2>&1 || { tail -20 build/gds/sar_bootstrap.log; exit 1; }
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	test -s $@
 
 build/gds/sar_dac_switches.gds: layout/sar_dac_switches.py layout/sar_cdac.py cells/sar_dac_switches.spice sizing/kit.py

@@ -19,6 +19,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sar.measure import LSB  # noqa: E402
+
 DECKS = ["weights", "charge_sharing", "sampler", "comparator", "kick", "clock"]
 UNITS = [160, 128, 96, 64, 32, 16, 8, 4, 2, 1]
 BITS = [f"b{bit}" for bit in range(9, -1, -1)]
@@ -33,7 +36,6 @@ SETTLED_V = 20e-6
 # the reset kick is read this long after CLKC falls, under the least time that the loop leaves
 # between a CLKC fall and the next rise (about 1.7 ns at ff)
 KICK_READ = 1e-9
-LSB = 2.4 / 1024
 
 
 class ParamsError(Exception):
@@ -539,7 +541,9 @@ def reset_kick(tables, vdd, input_v):
 
 def measure_kick(runner, env):
     text = deck("kick", env)
-    input_v = deck_parameter(text, "input") * deck_parameter(text, "lsb")
+    if abs(deck_parameter(text, "lsb") - LSB) > 1e-12:
+        raise ParamsError(f"kick: the deck's lsb differs from the converter's {LSB:g} V")
+    input_v = deck_parameter(text, "input") * LSB
     runner.run("kick", text, ["kick_p.txt", "kick_n.txt"])
     names = ["v(topp)", "v(topn)", "v(clkc)", "v(outp)", "v(outn)"]
     tables = {name: read_table(runner.folder / f"kick_{name}.txt", names) for name in ("p", "n")}

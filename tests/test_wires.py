@@ -27,7 +27,8 @@ def test_core_has_one_estimate_a_kind():
 
 
 @pytest.mark.parametrize("deck, kinds", [("sampler", ("top", "bit")), ("dac_settle", ("top", "bit")),
-                                         ("model_charge_sharing", ("top", "bit")), ("model_sampler", ("top",))])
+                                         ("model_charge_sharing", ("top", "bit")), ("model_sampler", ("top",)),
+                                         ("model_kick", ("top", "bit"))])
 def test_block_decks_carry_the_core_wires(deck, kinds):
     found = wires(ROOT / "benches" / f"{deck}.sp")
     for kind in kinds:
