@@ -137,189 +137,27 @@ echo "copy_ns = $&copy_ns"
 echo "copy_gate_ns = $&copy_gate_ns"
 echo "copy_vref_ns = $&copy_vref_ns"
 
-* each bit from its pin to 10% of its 0.6 V step, toward VREF on UP and toward VSS on DN
+* each bit from its pin to 10% of its 0.6 V step, toward VREF on UP and toward VSS on DN; bit k's
+* UP rises at 1 + 2 (9 - k) ns and its DN 20 ns later
 let worst = -1
 let worst_gate = -1
-let up9_s = -1
-meas tran up9_s trig v(up9) val=half rise=1 td=0.5n targ v(b9) val=0.66 rise=1 td=0.5n
-let dn9_s = -1
-meas tran dn9_s trig v(dn9) val=half rise=1 td=20.5n targ v(b9) val=0.54 fall=1 td=20.5n
-let up9_ns = up9_s * 1e9
-if up9_s <= 0
-  let valid = 0
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let after_up = (0.5 + 2 * (9 - $bit)) * 1e-9
+  let after_dn = after_up + 20e-9
+  let up_s = -1
+  meas tran up_s trig v(up$bit) val=half rise=1 td=$&after_up targ v(b$bit) val=0.66 rise=1 td=$&after_up
+  let dn_s = -1
+  meas tran dn_s trig v(dn$bit) val=half rise=1 td=$&after_dn targ v(b$bit) val=0.54 fall=1 td=$&after_dn
+  if up_s <= 0 | dn_s <= 0
+    let valid = 0
+  end
+  let up_ns = up_s * 1e9
+  let dn_ns = dn_s * 1e9
+  echo "up{$bit}_ns = $&up_ns"
+  echo "dn{$bit}_ns = $&dn_ns"
+  let worst = max(worst, max(up_ns, dn_ns) - copy_ns)
+  let worst_gate = max(worst_gate, max(up_ns, dn_ns) - copy_gate_ns)
 end
-echo "up9_ns = $&up9_ns"
-let worst = max(worst, up9_ns - copy_ns)
-let worst_gate = max(worst_gate, up9_ns - copy_gate_ns)
-let dn9_ns = dn9_s * 1e9
-if dn9_s <= 0
-  let valid = 0
-end
-echo "dn9_ns = $&dn9_ns"
-let worst = max(worst, dn9_ns - copy_ns)
-let worst_gate = max(worst_gate, dn9_ns - copy_gate_ns)
-let up8_s = -1
-meas tran up8_s trig v(up8) val=half rise=1 td=2.5n targ v(b8) val=0.66 rise=1 td=2.5n
-let dn8_s = -1
-meas tran dn8_s trig v(dn8) val=half rise=1 td=22.5n targ v(b8) val=0.54 fall=1 td=22.5n
-let up8_ns = up8_s * 1e9
-if up8_s <= 0
-  let valid = 0
-end
-echo "up8_ns = $&up8_ns"
-let worst = max(worst, up8_ns - copy_ns)
-let worst_gate = max(worst_gate, up8_ns - copy_gate_ns)
-let dn8_ns = dn8_s * 1e9
-if dn8_s <= 0
-  let valid = 0
-end
-echo "dn8_ns = $&dn8_ns"
-let worst = max(worst, dn8_ns - copy_ns)
-let worst_gate = max(worst_gate, dn8_ns - copy_gate_ns)
-let up7_s = -1
-meas tran up7_s trig v(up7) val=half rise=1 td=4.5n targ v(b7) val=0.66 rise=1 td=4.5n
-let dn7_s = -1
-meas tran dn7_s trig v(dn7) val=half rise=1 td=24.5n targ v(b7) val=0.54 fall=1 td=24.5n
-let up7_ns = up7_s * 1e9
-if up7_s <= 0
-  let valid = 0
-end
-echo "up7_ns = $&up7_ns"
-let worst = max(worst, up7_ns - copy_ns)
-let worst_gate = max(worst_gate, up7_ns - copy_gate_ns)
-let dn7_ns = dn7_s * 1e9
-if dn7_s <= 0
-  let valid = 0
-end
-echo "dn7_ns = $&dn7_ns"
-let worst = max(worst, dn7_ns - copy_ns)
-let worst_gate = max(worst_gate, dn7_ns - copy_gate_ns)
-let up6_s = -1
-meas tran up6_s trig v(up6) val=half rise=1 td=6.5n targ v(b6) val=0.66 rise=1 td=6.5n
-let dn6_s = -1
-meas tran dn6_s trig v(dn6) val=half rise=1 td=26.5n targ v(b6) val=0.54 fall=1 td=26.5n
-let up6_ns = up6_s * 1e9
-if up6_s <= 0
-  let valid = 0
-end
-echo "up6_ns = $&up6_ns"
-let worst = max(worst, up6_ns - copy_ns)
-let worst_gate = max(worst_gate, up6_ns - copy_gate_ns)
-let dn6_ns = dn6_s * 1e9
-if dn6_s <= 0
-  let valid = 0
-end
-echo "dn6_ns = $&dn6_ns"
-let worst = max(worst, dn6_ns - copy_ns)
-let worst_gate = max(worst_gate, dn6_ns - copy_gate_ns)
-let up5_s = -1
-meas tran up5_s trig v(up5) val=half rise=1 td=8.5n targ v(b5) val=0.66 rise=1 td=8.5n
-let dn5_s = -1
-meas tran dn5_s trig v(dn5) val=half rise=1 td=28.5n targ v(b5) val=0.54 fall=1 td=28.5n
-let up5_ns = up5_s * 1e9
-if up5_s <= 0
-  let valid = 0
-end
-echo "up5_ns = $&up5_ns"
-let worst = max(worst, up5_ns - copy_ns)
-let worst_gate = max(worst_gate, up5_ns - copy_gate_ns)
-let dn5_ns = dn5_s * 1e9
-if dn5_s <= 0
-  let valid = 0
-end
-echo "dn5_ns = $&dn5_ns"
-let worst = max(worst, dn5_ns - copy_ns)
-let worst_gate = max(worst_gate, dn5_ns - copy_gate_ns)
-let up4_s = -1
-meas tran up4_s trig v(up4) val=half rise=1 td=10.5n targ v(b4) val=0.66 rise=1 td=10.5n
-let dn4_s = -1
-meas tran dn4_s trig v(dn4) val=half rise=1 td=30.5n targ v(b4) val=0.54 fall=1 td=30.5n
-let up4_ns = up4_s * 1e9
-if up4_s <= 0
-  let valid = 0
-end
-echo "up4_ns = $&up4_ns"
-let worst = max(worst, up4_ns - copy_ns)
-let worst_gate = max(worst_gate, up4_ns - copy_gate_ns)
-let dn4_ns = dn4_s * 1e9
-if dn4_s <= 0
-  let valid = 0
-end
-echo "dn4_ns = $&dn4_ns"
-let worst = max(worst, dn4_ns - copy_ns)
-let worst_gate = max(worst_gate, dn4_ns - copy_gate_ns)
-let up3_s = -1
-meas tran up3_s trig v(up3) val=half rise=1 td=12.5n targ v(b3) val=0.66 rise=1 td=12.5n
-let dn3_s = -1
-meas tran dn3_s trig v(dn3) val=half rise=1 td=32.5n targ v(b3) val=0.54 fall=1 td=32.5n
-let up3_ns = up3_s * 1e9
-if up3_s <= 0
-  let valid = 0
-end
-echo "up3_ns = $&up3_ns"
-let worst = max(worst, up3_ns - copy_ns)
-let worst_gate = max(worst_gate, up3_ns - copy_gate_ns)
-let dn3_ns = dn3_s * 1e9
-if dn3_s <= 0
-  let valid = 0
-end
-echo "dn3_ns = $&dn3_ns"
-let worst = max(worst, dn3_ns - copy_ns)
-let worst_gate = max(worst_gate, dn3_ns - copy_gate_ns)
-let up2_s = -1
-meas tran up2_s trig v(up2) val=half rise=1 td=14.5n targ v(b2) val=0.66 rise=1 td=14.5n
-let dn2_s = -1
-meas tran dn2_s trig v(dn2) val=half rise=1 td=34.5n targ v(b2) val=0.54 fall=1 td=34.5n
-let up2_ns = up2_s * 1e9
-if up2_s <= 0
-  let valid = 0
-end
-echo "up2_ns = $&up2_ns"
-let worst = max(worst, up2_ns - copy_ns)
-let worst_gate = max(worst_gate, up2_ns - copy_gate_ns)
-let dn2_ns = dn2_s * 1e9
-if dn2_s <= 0
-  let valid = 0
-end
-echo "dn2_ns = $&dn2_ns"
-let worst = max(worst, dn2_ns - copy_ns)
-let worst_gate = max(worst_gate, dn2_ns - copy_gate_ns)
-let up1_s = -1
-meas tran up1_s trig v(up1) val=half rise=1 td=16.5n targ v(b1) val=0.66 rise=1 td=16.5n
-let dn1_s = -1
-meas tran dn1_s trig v(dn1) val=half rise=1 td=36.5n targ v(b1) val=0.54 fall=1 td=36.5n
-let up1_ns = up1_s * 1e9
-if up1_s <= 0
-  let valid = 0
-end
-echo "up1_ns = $&up1_ns"
-let worst = max(worst, up1_ns - copy_ns)
-let worst_gate = max(worst_gate, up1_ns - copy_gate_ns)
-let dn1_ns = dn1_s * 1e9
-if dn1_s <= 0
-  let valid = 0
-end
-echo "dn1_ns = $&dn1_ns"
-let worst = max(worst, dn1_ns - copy_ns)
-let worst_gate = max(worst_gate, dn1_ns - copy_gate_ns)
-let up0_s = -1
-meas tran up0_s trig v(up0) val=half rise=1 td=18.5n targ v(b0) val=0.66 rise=1 td=18.5n
-let dn0_s = -1
-meas tran dn0_s trig v(dn0) val=half rise=1 td=38.5n targ v(b0) val=0.54 fall=1 td=38.5n
-let up0_ns = up0_s * 1e9
-if up0_s <= 0
-  let valid = 0
-end
-echo "up0_ns = $&up0_ns"
-let worst = max(worst, up0_ns - copy_ns)
-let worst_gate = max(worst_gate, up0_ns - copy_gate_ns)
-let dn0_ns = dn0_s * 1e9
-if dn0_s <= 0
-  let valid = 0
-end
-echo "dn0_ns = $&dn0_ns"
-let worst = max(worst, dn0_ns - copy_ns)
-let worst_gate = max(worst_gate, dn0_ns - copy_gate_ns)
 
 echo "after_margin_gate_ns = $&worst_gate"
 * a measure that found nothing leaves its -1, and then no figure is printed

@@ -1,7 +1,6 @@
 """Known-answer tests of the switch_turn_on measurement in benches/switch_delay.sp."""
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -54,16 +53,12 @@ def run(text, folder):
     return values, log
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
 def delays():
     up = {bit: 0.2e-9 for bit in BITS}
     dn = {bit: 0.25e-9 for bit in BITS}
     return up, dn
 
 
-@needs_ngspice
 def test_known_answer(tmp_path):
     up, dn = delays()
     up[1] = 0.45e-9
@@ -75,7 +70,6 @@ def test_known_answer(tmp_path):
     assert values["switch_turn_on"] == pytest.approx(0.15, abs=0.01)
 
 
-@needs_ngspice
 def test_down_direction_counts(tmp_path):
     up, dn = delays()
     dn[0] = 0.5e-9
@@ -83,15 +77,37 @@ def test_down_direction_counts(tmp_path):
     assert values["switch_turn_on"] == pytest.approx(0.2, abs=0.01)
 
 
-@needs_ngspice
 def test_all_fast_is_negative(tmp_path):
     up, dn = delays()
     values, _ = run(deck(up, dn, 0.3e-9), tmp_path)
     assert values["switch_turn_on"] == pytest.approx(-0.05, abs=0.01)
 
 
-@needs_ngspice
 def test_missing_step_gives_no_figure(tmp_path):
     up, dn = delays()
     values, log = run(deck(up, dn, 0.3e-9, drop_bit=4), tmp_path)
     assert "switch_turn_on" not in values, log[-2000:]
+
+
+def instances(text, tied=()):
+    """Instance lines by lower-case name, with the supply names and end-of-line comments normalised
+    and the nets in tied taken as ground."""
+    names = {"vss": "0", "vdd": "vdd", "vref": "vref", **{net: "0" for net in tied}}
+    found = {}
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0].lower() == "x":
+            found[fields[0].lower()] = [names.get(field.lower(), field.lower()) for field in fields[1:]]
+    return found
+
+
+def test_the_deck_copy_is_the_clock_generators():
+    deck = DECK.read_text()
+    copy = instances(deck[deck.index("* the clock generator's copy"):deck.index("\n.save")])
+    # the loop is enabled throughout, so the deck ties enable_n low
+    clockgen = instances((ROOT / "cells/sar_clockgen.spice").read_text(), tied=("enable_n",))
+    # the bench drives the request, restart and set nets through buffers of its own
+    shared = sorted(set(copy) - {"xrequest", "xrestart", "xset"})
+    assert len(shared) >= 20
+    for name in shared:
+        assert copy[name] == clockgen.get(name), name
