@@ -52,7 +52,7 @@ and `signoff/sar_bootstrap.toml` end in SIGNOFF PASS, and `signoff/sar_adc.toml`
     make check    # the test command: pytest, the logic bench, signoff run of every configuration, and the pending list
 
 On a machine whose reference deck (`host-speed`) takes 17 s, `make check` takes about 35 minutes on
-8 cores (24.4 minutes at 11.9 s, Run time), and `make` the logic's flow and one converter run at tt,
+8 cores (26.1 minutes at 12.6 s in the last run, Run time), and `make` the logic's flow and one converter run at tt,
 whose ngspice took 9.2 CPU minutes in that run (about 13 at 17 s). `make sim BENCH=comparator
 CORNER=ss_1v62_m40c` runs any one bench at any corner.
 
@@ -388,11 +388,15 @@ was compared), took 28.3 minutes of wall time on 8 cores and 209.7 CPU minutes (
 time of the whole run, from `/usr/bin/time`), on a machine whose reference deck (`host-speed`, run
 alone just before) took 12.2 s. Scaled to the 17 s machine that the project's limits are set for,
 that is about 39 minutes and 293 CPU minutes, over both limits of 30 minutes and 200 CPU minutes
-(`signoff/pending`, converter-run-time). The last clean-clone run, of the tree with the drawn
+(`signoff/pending`, converter-run-time). The next clean-clone run, of the tree with the drawn
 comparator, bootstrap switch and switch bank judged alone beside it (every figure of
 `signoff/sar_adc.toml` the same), took 24.4 minutes and 174.2 CPU minutes with the reference deck at
 11.9 s, about 35 minutes and 249 CPU minutes at 17 s, with 455 to 579 CPU seconds a converter run:
-the same decks take a fifth more or less CPU time from one run to the next under CI's load. The runs
+the same decks take a fifth more or less CPU time from one run to the next under CI's load. The last
+clean-clone run, of the final tree, beside the project (every core in use, every figure the same
+again), took 26.1 minutes and 188.3 CPU minutes with the reference deck at 12.6 s run alone just
+before (it read 14.4 and 15.8 s in two runs a few minutes earlier), about 35 minutes and 255 CPU
+minutes at 17 s, over both limits, with 509 to 655 CPU seconds a converter run. The runs
 of the tree before the residue's mends took 21.5 to 22.5 minutes and 154.7 to 164.1 CPU minutes with
 the reference deck at 11.7 to 12.9 s.
 
