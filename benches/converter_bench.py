@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench of the whole converter: benches/converter.sp through this corner's header and
 netlist, the converter's figures from its waveforms, then the real-number model on that same run."""
-import os
 import pathlib
 import re
 import sys
@@ -19,32 +18,25 @@ INCLUDED = [ROOT / "cells" / "sar_adc_core.spice", ROOT / "build" / "logic" / "s
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 
-def kit_cells(netlist, folder):
-    """The kit cells that the deck's own includes name and signoff's netlist, which holds only the
-    listed blocks' kit cells, lacks: their definitions from the kit, in the run folder."""
-    defined = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", pathlib.Path(netlist).read_text(), re.M | re.I))
+def check_kit_cells(netlist):
+    """Every kit cell that the deck and its includes name must come with signoff's netlist, extracted
+    from its layout (signoff/sar_adc.toml lists them), so that none falls back to the kit's plain
+    netlist, which has no junction areas."""
+    path = pathlib.Path(netlist)
+    if not path.is_file():
+        raise SystemExit(f"converter: missing {path}")
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", path.read_text(), re.M | re.I)}
     named = set()
-    for path in [DECK, *INCLUDED]:
-        if not path.is_file():
-            raise SystemExit(f"converter: missing {path}")
-        named |= set(KIT_CELL.findall(path.read_text()))
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    library = kit.read_text()
-    blocks = []
-    for cell in sorted(named - defined):
-        found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b.*?$", library, re.M | re.S | re.I)
-        if not found:
-            raise SystemExit(f"converter: {cell} is not in {kit}")
-        blocks.append(found.group(0))
-    path = folder / "kit_cells.spice"
-    folder.mkdir(parents=True, exist_ok=True)
-    path.write_text("* kit cells of the core and the logic's bridges, from the kit's netlist\n" + "\n".join(blocks) + "\n")
-    return path
+    for source in [DECK, *INCLUDED]:
+        if not source.is_file():
+            raise SystemExit(f"converter: missing {source}")
+        named |= {name.lower() for name in KIT_CELL.findall(source.read_text())}
+    if missing := sorted(named - defined):
+        raise SystemExit(f"converter: signoff's netlist lacks the kit cells {', '.join(missing)}; list them in the bench's cell")
 
 
-def converter_deck(header, netlist, cells):
-    title, _, body = with_header(DECK.read_text(), header, netlist).partition("\n")
-    return f"{title}\n.include {cells}\n{body}"
+def converter_deck(header, netlist):
+    return with_header(DECK.read_text(), header, netlist)
 
 
 def main():
@@ -54,8 +46,8 @@ def main():
 
     runner = Runner(folder / "converter")
     try:
-        cells = kit_cells(netlist, runner.folder)
-        runner.run("converter", converter_deck(header, netlist, cells), outputs=("converter.txt",))
+        check_kit_cells(netlist)
+        runner.run("converter", converter_deck(header, netlist), outputs=("converter.txt",))
         time, waves = measure.load(runner.folder / "converter.txt", measure.CONVERTER_COLUMNS)
     except (ParamsError, ValueError) as error:
         raise SystemExit(f"converter: {error}")

@@ -15,24 +15,34 @@ def converter_bench():
 
 def test_deck_is_the_committed_deck_behind_the_header_and_netlist():
     committed = (ROOT / "benches" / "converter.sp").read_text().splitlines()
-    deck = converter_bench().converter_deck("/h/header.spice", "/n/cells.spice", "/k/kit_cells.spice").splitlines()
+    deck = converter_bench().converter_deck("/h/header.spice", "/n/cells.spice").splitlines()
     assert deck[0] == committed[0]
-    assert deck[1:4] == [".include /k/kit_cells.spice", ".include /h/header.spice", ".include /n/cells.spice"]
-    assert len(deck) == len(committed) + 3
+    assert deck[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    assert len(deck) == len(committed) + 2
     assert not any("$ROOT" in line for line in deck)
     assert f".include {ROOT}/cells/sar_adc_core.spice" in deck
-    assert [line.replace(str(ROOT), "$ROOT") for line in deck[4:]] == committed[1:]
+    assert [line.replace(str(ROOT), "$ROOT") for line in deck[3:]] == committed[1:]
 
 
-def test_kit_cells_fill_in_only_what_the_netlist_lacks(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\n.ends\n")
-    written = converter_bench().kit_cells(netlist, tmp_path / "run").read_text()
-    defined = [line.split()[1] for line in written.splitlines() if line.lower().startswith(".subckt")]
-    assert "sky130_fd_sc_hd__buf_4" in defined
-    assert "sky130_fd_sc_hd__buf_8" not in defined
-    assert len(defined) == len(set(defined))
-    assert written.lower().count(".ends") == len(defined)
+def kit_netlist(path, cells):
+    path.write_text("".join(f".subckt sky130_fd_sc_hd__{cell} A VGND VNB VPB VPWR X\n.ends\n" for cell in cells))
+    return path
+
+
+def test_kit_cells_pass_when_the_netlist_holds_every_one(tmp_path):
+    cells = ["buf_2", "buf_4", "buf_8", "inv_1", "inv_2", "inv_4", "inv_8"]
+    converter_bench().check_kit_cells(kit_netlist(tmp_path / "cells.spice", cells))
+
+
+def test_kit_cells_missing_from_the_netlist_fail(tmp_path):
+    netlist = kit_netlist(tmp_path / "cells.spice", ["buf_2", "buf_8", "inv_1", "inv_2", "inv_4", "inv_8"])
+    with pytest.raises(SystemExit, match="sky130_fd_sc_hd__buf_4"):
+        converter_bench().check_kit_cells(netlist)
+
+
+def test_kit_cells_without_a_netlist_fail(tmp_path):
+    with pytest.raises(SystemExit, match="missing"):
+        converter_bench().check_kit_cells(tmp_path / "absent.spice")
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
