@@ -64,8 +64,9 @@ cb0 b0 top 9.7f
 
 xdut b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vref vcm vdd 0 sar_dac_switches
 
-* the clock generator's copy of the bit driver, as sar_clockgen holds it: the request falls at 41 ns
-* and releases the replica, the decision sets the latch at 42 ns
+* the clock generator's copy of the bit driver, as sar_clockgen holds it, with the driver gates of its
+* file: the request discharges the replica until 41 ns, the decision sets the latch at 42 ns
+.include $ROOT/cells/sar_clockgen.spice
 vrequest request_in 0 pulse({vdd} 0 41n 100p 100p 10n 100n)
 xrequest request_in 0 0 vdd vdd request sky130_fd_sc_hd__buf_1
 vrestart restart_in 0 pulse(0 {vdd} 0.5n 100p 100p 100n 200n)
@@ -82,26 +83,36 @@ xdriver2 decided 0 0 vdd vdd driver2 sky130_fd_sc_hd__inv_6
 xmargin decided 0 0 vdd vdd margin sky130_fd_sc_hd__buf_1
 xmargin_load margin 0 0 vdd vdd margin_out sky130_fd_sc_hd__inv_4
 xgo margin 0 0 0 vdd vdd go_n sky130_fd_sc_hd__nor2_1
+xgo_n go_n 0 0 vdd vdd go sky130_fd_sc_hd__inv_1
 xgate request 0 0 vdd vdd gate_copy sky130_fd_sc_hd__buf_1
-xprecharge gate_copy 0 0 vdd vdd precharge_n sky130_fd_sc_hd__inv_1
-xdrive1 go_n gate_copy 0 0 vdd vdd drive1 sky130_fd_sc_hd__nor2_1
+xgmcopy margin 0 pon_copy 0 gm_copy vdd 0 sar_clockgen_nor4 n=1
+xmoffcopy gm_copy moff_copy vdd 0 sar_clockgen_inv n=1
+xgpcopy moff_copy go gp_copy vdd 0 sar_clockgen_nand2 n=1
+xponcopy gp_copy pon_copy vdd 0 sar_clockgen_inv n=1
+xgnbcopy moff_copy go gnb_copy vdd 0 sar_clockgen_nand2 n=1
+xgncopy gnb_copy gn_copy vdd 0 sar_clockgen_inv n=1
+xpgate vref_copy gp_copy vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=7.9 l=0.35 nf=2 ad=2.291 as=2.291 pd=16.96 ps=16.96
+xngate 0 gn_copy 0 0 sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xmgate 0 gm_copy 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+cwgpcopy gp_copy 0 2.4f
+cwgmcopy gm_copy 0 2.4f
+cwgncopy gn_copy 0 2.2f
 xrcopy vref vref_copy 0 sky130_fd_pr__res_high_po w=1.41 l=1
 xccopy 0 vref_copy 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 m=22
-xppre1 sink precharge_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsw1 sink drive1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpsw2 source gp_copy vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnpre2 source gp_copy discharge 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnpre3 discharge gate_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcs2_0 source 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcs2_1 source 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcs2_2 source 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xnsw sink gn_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs1_0 sink 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcs1_1 sink 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcs1_2 sink 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsense1 sink 0 0 vdd vdd sensed1 sky130_fd_sc_hd__inv_1
-xdrive2 sensed1 0 0 vdd vdd drive2 sky130_fd_sc_hd__inv_1
-xpsw2 source drive2 vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnpre2 source drive2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcs2_0 source 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcs2_1 source 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xpsense2 settled source vref_copy vref_copy sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnsense2 settled source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpsense settled source vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xnsense settled source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
-.save v(vdd) v(decided) v(margin) v(sink) v(drive2) v(source)
+.save v(vdd) v(decided) v(margin) v(gp_copy) v(source)
 .save v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .save v(up9) v(up8) v(up7) v(up6) v(up5) v(up4) v(up3) v(up2) v(up1) v(up0)
 .save v(dn9) v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
@@ -111,16 +122,16 @@ tran 20p 45n
 let valid = 1
 let supply = v(vdd)
 let half = supply[0] / 2
-let sink_mark = 0.9 * supply[0]
 
-* the copy: from the decision and from the margin gate's output to the sink 10% down, and the
-* vref side from drive2 to the source 10% up
+* the copy: from the decision and from the margin gate's output to the source 10% up, and its vref
+* switch alone from its gate to the same point
+let source_mark = 0.12
 let copy_s = -1
-meas tran copy_s trig v(decided) val=half rise=1 td=41n targ v(sink) val=sink_mark fall=1 td=41n
+meas tran copy_s trig v(decided) val=half rise=1 td=41n targ v(source) val=source_mark rise=1 td=41n
 let copy_gate_s = -1
-meas tran copy_gate_s trig v(margin) val=half rise=1 td=41n targ v(sink) val=sink_mark fall=1 td=41n
+meas tran copy_gate_s trig v(margin) val=half rise=1 td=41n targ v(source) val=source_mark rise=1 td=41n
 let copy_vref_s = -1
-meas tran copy_vref_s trig v(drive2) val=half fall=1 td=41n targ v(source) val=0.12 rise=1 td=41n
+meas tran copy_vref_s trig v(gp_copy) val=half fall=1 td=41n targ v(source) val=source_mark rise=1 td=41n
 let copy_ns = copy_s * 1e9
 if copy_s <= 0
   let valid = 0
@@ -135,7 +146,7 @@ if copy_vref_s <= 0
 end
 echo "copy_ns = $&copy_ns"
 echo "copy_gate_ns = $&copy_gate_ns"
-echo "copy_vref_ns = $&copy_vref_ns"
+echo "copy_vref_ns = $&copy_vref_ns
 
 * each bit from its pin to 10% of its 0.6 V step, toward VREF on UP and toward VSS on DN; bit k's
 * UP rises at 1 + 2 (9 - k) ns and its DN 20 ns later

@@ -36,9 +36,8 @@ def deck(up, dn, copy, drop_bit=None):
                      f"{dn_edge + dn[bit] + 0.9e-9:.4e} 0 {dn_edge + 1.2e-9:.4e} 0 {dn_edge + 1.6e-9:.4e} 0.6)")
     lines.append(ramp("decided", 42e-9, 0, VDD))
     lines.append(ramp("margin", 42.1e-9, 0, VDD))
-    lines.append(step("sink", 42e-9 + copy, VDD, 0))
-    lines.append(ramp("drive2", 43e-9, VDD, 0))
-    lines.append(step("source", 43.1e-9, 0, 1.2))
+    lines.append(ramp("gp_copy", 42e-9 + copy - 0.1e-9, VDD, 0))
+    lines.append(step("source", 42e-9 + copy, 0, 1.2))
     control = DECK.read_text()
     control = control[control.index("\n.save"):]
     return "\n".join(lines) + "\n" + control
@@ -96,8 +95,9 @@ def instances(text, tied=()):
     found = {}
     for line in text.splitlines():
         fields = line.split("$")[0].split()
-        if fields and fields[0][0].lower() == "x":
-            found[fields[0].lower()] = [names.get(field.lower(), field.lower()) for field in fields[1:]]
+        if fields and fields[0][0].lower() in "xc":
+            found[fields[0].lower()] = [names.get(field.lower(), field.lower()).replace("sar_clockgen_", "sar_dac_switches_")
+                                        for field in fields[1:]]
     return found
 
 
@@ -111,3 +111,16 @@ def test_the_deck_copy_is_the_clock_generators():
     assert len(shared) >= 20
     for name in shared:
         assert copy[name] == clockgen.get(name), name
+
+
+def gate_bodies(text, prefix):
+    return {name: body.replace(prefix, "") for name, body in
+            re.findall(rf"^\.subckt {prefix}(\w+)(.*?)^\.ends", text, re.S | re.M)}
+
+
+def test_the_clock_generators_driver_gates_are_the_banks():
+    bank = gate_bodies((ROOT / "cells/sar_dac_switches.spice").read_text(), "sar_dac_switches_")
+    copy = gate_bodies((ROOT / "cells/sar_clockgen.spice").read_text(), "sar_clockgen_")
+    assert sorted(copy) == ["inv", "nand2", "nor4"]
+    for name, body in copy.items():
+        assert body == bank[name], name
