@@ -146,7 +146,7 @@ if copy_vref_s <= 0
 end
 echo "copy_ns = $&copy_ns"
 echo "copy_gate_ns = $&copy_gate_ns"
-echo "copy_vref_ns = $&copy_vref_ns
+echo "copy_vref_ns = $&copy_vref_ns"
 
 * each bit from its pin to 10% of its 0.6 V step, toward VREF on UP and toward VSS on DN; bit k's
 * UP rises at 1 + 2 (9 - k) ns and its DN 20 ns later
