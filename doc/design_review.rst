@@ -105,9 +105,9 @@ Each case below held for the plan as written; the last column says what answers 
        next bit's latch took the same decision and a second STEP skipped a comparison: a code 64
        LSB off at comparison 4.
      - serious
-     - Already in the clock generator: STEP is the settling window gated by no request, where the
-       request is VALID or the timeout, so there is one STEP, and only once VALID has fallen,
-       whichever ends the comparison.
+     - Already in the clock generator: STEP is given while the loop is busy with neither VALID nor
+       the timeout high, so there is one STEP, and only once VALID has fallen, whichever ends the
+       comparison.
      - ``clock_timeout``: the comparator and clock generator with the decision time swept across
        the timeout by the input common mode; rows ``timeout_single_step`` and
        ``timeout_sweep_reached`` at every corner.
@@ -116,8 +116,8 @@ Each case below held for the plan as written; the last column says what answers 
        for the latches of real cells at ss and -40 C, and the converter bench's co-simulated
        latches take any pulse.
      - serious
-     - The clock generator holds CLKC high for two buffer delays after the request, so VALID lasts
-       at least that long plus the comparator's reset.
+     - VALID drops CLKC through one inverter and the clock gate, so VALID lasts that long plus the
+       comparator's reset (0.52 to 1.03 ns in the converter bench).
      - ``power`` runs the logic as kit transistors at every corner and counts bits left at VCM or
        set both ways (row ``valid_sets_latches``), and prints the narrowest VALID pulse.
    * - reversal-row

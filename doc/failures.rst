@@ -768,3 +768,82 @@ nodes). The keys went
 back; the comparator's drawing or sizing (smaller integration capacitors for the drawn wire, a tail
 switch for the well) is to be mended before it enters the converter's benches
 (``signoff/pending``).
+
+The loop with the kit cells' layout capacitance
+-----------------------------------------------
+
+Every bench had simulated the ``sky130_fd_sc_hd`` cells from the kit's netlists, which carry no
+junction areas and no wiring. With each kit cell extracted from its own layout (capacitance only,
+``parasitics = "c"`` in ``signoff/sar_adc.toml``), a deck of four conversions
+(``signoff sim`` at ss -40 C) raised no DONE: one comparison took 6.6 to 7.3 ns against 5.55 ns,
+since the clock generator's window from the bit's switch change to the next CLKC rise grew from
+3.2 to 4.3 ns and its start delay from 1.33 to 1.85 ns. Three kit inverters in a row took 152 ps
+extracted against 108 ps plain at ss -40 C. The window at ss -40 C was already 2.3 times the one at
+ff while the array's settling hardly moves between the two, because the replica waited for the
+request to fall, that is for the comparator's reset and VALID's fall through kit gates, and then
+ran a VSS switch copy, two kit inverters and a VREF switch copy in series.
+
+Attempts, each on the comparator and clock generator alone (a free-running loop deck with the
+cells extracted, least window after a decision, in ns) and then, where named, with
+``signoff sim signoff/sar_adc.toml converter --corner CORNER --samples 0`` at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss -40 C
+     - ss 85 C
+     - ff
+     - Converter
+   * - 0: as it was, cells extracted
+     - 2.53
+     - 4.22
+     - 3.85
+     - 1.81
+     - no DONE at ss -40 C
+   * - 1: replica from the copy of the logic path with VALID still high, VREF copy sensed at half of
+       VDD, three gates from the replica to CLKC
+     - not run
+     - 2.64
+     - not run
+     - 1.24
+     - twelve comparisons a conversion at every corner
+   * - 2: attempt 1 with VALID dropping CLKC and STEP given as VALID falls
+     - 1.66
+     - 2.69
+     - 2.40
+     - 1.26
+     - end margin 11.8 ns at ss -40 C, residue 1.19 LSB at ff, a reversal on the model's ramp at
+       ss 85 C
+   * - 3: attempt 2 with the VREF copy alone, from a copy of the bank's B3 driver
+     - 1.78
+     - 2.72
+     - 2.45
+     - 1.41
+     - residue 0.56 LSB at ff, a reversal at ss 85 C
+   * - 4: attempt 3 with a VSS copy beside it and the VREF copy sensed by a wider pmos
+     - 1.82
+     - 2.76
+     - 2.59
+     - 1.48
+     - every row met
+
+In attempt 1 LAST, which the logic raises a flop after STEP, came after the next CLKC rise, since
+STEP still waited for the request to fall while the window had shortened. More units on the VREF
+copy lengthen the window 2.3 times as much at ss -40 C as at ff, so they could not restore ff
+without costing the end margin at ss -40 C. The copy of the bit driver had been two ``nor2_1``;
+the bank's own gates in their place, with B3's switch gates as their load, lengthen the window at
+ff by 0.15 ns and at ss -40 C by 0.03 ns. A VSS switch copy in series, as before, added as much at
+ss -40 C as at ss 85 C; beside the VREF copy, through the hold gate, it sets CLKC only where it is the
+slower one, at ss 85 C. Sensed by a pmos of 2 um in place of 1 um, the VREF copy charges closer to
+VREF at high supply, which adds 0.06 ns at ff and 0.03 ns at ss -40 C. The fourth attempt stands: end
+margins of 37.1, 10.8, 17.1 and 45.9 ns (zero input 37.7, 10.2, 17.8 and 46.5 ns) and residues of
+0.19, 0.03, 0.18 and 0.35 LSB at tt, ss -40 C, ss 85 C and ff. With the copy holding the bank's
+driver, the drawn bank's row ``switch_turn_on`` is met too (every bit 0.25 to 0.50 ns ahead of the
+copy), and its planted fault is no longer caught (``signoff/pending``).
+
+The same extraction raised the power bench's figure at tt from 465 to 546 uW, most of it the
+routed logic (78 to 135 uW), and a converter run's CPU time under CI's load from 612 to 757 s to
+1141 to 1274 s. The timeout line of fourteen ``and2_0`` now holds CLKC high 4.6 ns at ss -40 C in
+the model's clock deck, twice its budget; no comparison of the converter's runs reaches it.

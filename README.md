@@ -45,15 +45,15 @@ The project needs ngspice 45 with `d_cosim`, Icarus Verilog, Yosys with `read_sl
 netgen and KLayout, Python 3 with numpy, gdstk and pytest (matplotlib for `make plots` only), the SKY130 kit under
 `$PDK_ROOT` (default `/opt/pdk`) and `signoff`, the project's sign-off command. Only a `signoff run`
 that ends in SIGNOFF PASS is signed off; today `signoff/sar_cdac.toml`, `signoff/sar_comparator.toml`
-and `signoff/sar_bootstrap.toml` end in SIGNOFF PASS, and `signoff/sar_adc.toml` and
-`signoff/sar_dac_switches.toml` in SIGNOFF OPEN, with every open item in `signoff/pending`.
+and `signoff/sar_bootstrap.toml` end in SIGNOFF PASS, and `signoff/sar_adc.toml` (power) and
+`signoff/sar_dac_switches.toml` (its planted fault) in SIGNOFF OPEN, with every open item in `signoff/pending`.
 
     make          # builds the logic views and runs the converter bench at tt: codes, figures and the model's
     make check    # the test command: pytest, the logic bench, signoff run of every configuration, and the pending list
 
-On a machine whose reference deck (`host-speed`) takes 17 s, `make check` takes about 35 minutes on
-8 cores (26.1 minutes at 12.6 s in the last run, Run time), and `make` the logic's flow and one converter run at tt,
-whose ngspice took 9.2 CPU minutes in that run (about 13 at 17 s). `make sim BENCH=comparator
+On a machine whose reference deck (`host-speed`) takes 17 s, `make check` takes about 52 minutes on
+8 cores (54.9 minutes at 17.9 s in the last run, Run time), and `make` the logic's flow and one converter run at tt,
+whose ngspice took 19.7 CPU minutes in that run under CI's load. `make sim BENCH=comparator
 CORNER=ss_1v62_m40c` runs any one bench at any corner.
 
 `make linearity` and `make plots` (outside CI) write the model's DNL and INL and the datasheet's
@@ -67,25 +67,29 @@ Every figure below comes from the `signoff run signoff/sar_adc.toml` that `.ci/r
 clone of this tree (the run of `make check`), unless a line names another run. The capacitor array
 is its extraction from `layout/sar_cdac.py` (capacitance only); every other block is its schematic,
 the wires between blocks not yet drawn carry their estimated loads (`cells/sar_adc_core.spice`), and no mismatch sample
-is drawn unless a row says so. The converter benches co-simulate the logic
+is drawn unless a row says so. Every `sky130_fd_sc_hd` cell of the converter and model_mismatch
+benches, and every kit cell that a deck names itself, is its own layout extracted with its
+capacitance (`parasitics = "c"` in `signoff/sar_adc.toml`), since the kit's netlists carry no
+junction areas; inside the clock generator and the comparator the other decks still run the kit's
+plain netlists, which signoff gives a listed block (`signoff/pending`, kit-cells-in-deck-benches). The converter benches co-simulate the logic
 through `d_cosim` with path delays from static timing of the routed netlist with its parasitics;
-the power bench runs the routed netlist as kit transistors with each net's routed capacitance. The model's figures are the real-number model's,
+the power bench runs the routed netlist as extracted kit cells with each net's routed capacitance. The model's figures are the real-number model's,
 which the converter bench runs after its transistor run at the same corner and sample, with every
 parameter from block decks on the same views and the residues, loop timing and codes of that run.
 
 | Row (specification's limit) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | function_typical, function: conversions with a missed DONE, a DAC move while CLKS is high or a falling code (0) | 0 | 0 | 0 | 0 | converter |
-| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 37.8 ns | 11.3 ns | 16.9 ns | 47.9 ns | converter |
-| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.42 LSB | 0.43 LSB | 0.43 LSB | 0.51 LSB | converter |
-| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.57 LSB (samples 0.39 to 0.57) | | | | converter |
-| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.064 LSB | 0.017 LSB | sampler |
+| conversion_margin: end of conversion before the next CLKS rise (at least 10 ns) | 37.1 ns | 10.8 ns | 17.1 ns | 45.9 ns | converter |
+| dc_linearity: 16 DC inputs from a best-fit line (at most 2 LSB) | 0.42 LSB | 0.46 LSB | 0.43 LSB | 0.49 LSB | converter |
+| dc_linearity_mismatch: the same, worst of eight fixed-seed samples (at most 2 LSB) | worst 0.56 LSB (samples 0.39 to 0.56) | | | | converter |
+| sampled_error: after a full-scale step tracked for 25 ns (at most 0.5 LSB at ss -40 C) | 0.010 LSB | 0.007 LSB | 0.063 LSB | 0.016 LSB | sampler |
 | comparator_noise: input-referred, .noise at the evaluation start (at most 0.7 mV) | 0.36 mV | 0.21 mV | 0.36 mV | 0.49 mV | comparator |
-| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 465 uW, missed | 380 uW | 397 uW | 598 uW | power |
-| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.48 LSB, end margin 0.34 ns | | | | converter_20m |
-| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.55 dB | 61.30 dB | 60.50 dB | 59.72 dB | converter |
-| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 1 LSB | 0 LSB | 0 LSB | 1 LSB | converter |
-| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 82.1 dB | 81.4 dB | 81.5 dB | 83.4 dB | converter |
+| power at 10 MS/s with VREF and VCM charge (at most 400 uW at tt) | 546 uW, missed | 449 uW | 467 uW | 715 uW | power |
+| rate_20msps (stretch): function errors at 20 MS/s | 0 errors, fit 0.42 LSB, end margin 2.85 ns | | | | converter_20m |
+| sndr_nyquist: SNDR near Nyquist, -0.5 dBFS, 4096 points (at least 55 dB, model) | 60.55 dB | 61.28 dB | 60.52 dB | 59.71 dB | converter |
+| model_agreement: model against transistor codes of the DC set, noise off (at most 1 LSB) | 1 LSB | 1 LSB | 0 LSB | 0 LSB | converter |
+| sfdr_nyquist (stretch): SFDR near Nyquist (at least 68 dB, model) | 81.0 dB | 81.4 dB | 82.8 dB | 83.4 dB | converter |
 | logic_route: violations after routing (0) | 0 | | | | flow |
 | logic setup slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.12 ns slow, 0.05 ns fast | | | | flow |
 | logic hold slack with a 5% derate, slow and fast Liberty corners (at least 0) | 0.77 ns slow, 0.25 ns fast | | | | flow |
@@ -95,8 +99,8 @@ sampler, dac_settle and timeout_residue benches, and schematics alone for compar
 clock_timeout. The codes of the DC set run from 11 to 1012 at tt (ideal 25 to 998): the gain is
 about 2.9% high, and the fit error is what the row judges. The power row holds at tt only, and is
 missed there (`signoff/pending`): with the routed wires, the core's estimated wires and the routed
-logic as transistors the converter takes 465 uW, where the landing before the re-timed loop counted
-391 uW without the wires.
+logic as extracted kit cells the converter takes 546 uW, against 465 uW with the kit's plain
+netlists and 391 uW on the landing before the re-timed loop, which left out the wires.
 
 Under each of the eight mismatch samples at tt the converter bench runs the model on that sample's
 transistor run, with the array weights and the comparator offset from block decks that draw the
@@ -105,32 +109,32 @@ in both):
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| fit_error_lsb (dc_linearity_mismatch) | 0.42 | 0.39 | 0.50 | 0.49 | 0.44 | 0.57 | 0.51 | 0.51 |
-| comparator offset, model's deck (mV) | -0.23 | -6.25 | 4.84 | -3.09 | -1.29 | 11.88 | -3.28 | -12.85 |
+| fit_error_lsb (dc_linearity_mismatch) | 0.42 | 0.39 | 0.49 | 0.52 | 0.44 | 0.56 | 0.44 | 0.51 |
+| comparator offset, model's deck (mV) | -0.23 | -6.29 | 4.84 | -3.28 | -1.33 | 11.99 | -3.48 | -12.93 |
 | agreement_lsb, model against transistor codes | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| sndr_db, model | 60.56 | 60.58 | 60.62 | 60.47 | 60.47 | 60.46 | 60.52 | 60.48 |
-| sfdr_db, model | 81.5 | 84.4 | 84.9 | 82.7 | 82.9 | 80.7 | 82.7 | 81.5 |
-| residue_lsb, from comparison 4 | 0.12 | 0.12 | 0.11 | 0.12 | 0.13 | 0.11 | 0.16 | 0.14 |
+| sndr_db, model | 60.52 | 60.56 | 60.59 | 60.49 | 60.45 | 60.44 | 60.45 | 60.50 |
+| sfdr_db, model | 80.7 | 82.9 | 85.0 | 81.7 | 81.9 | 79.9 | 82.0 | 80.5 |
+| residue_lsb, from comparison 4 | 0.19 | 0.15 | 0.20 | 0.15 | 0.15 | 0.18 | 0.21 | 0.24 |
 
 model_agreement is the specification's row at the corners alone; under the samples it is printed,
 and no row judges it there. The project's own rows (`signoff/sar_adc.toml`) add:
 
 | Project row | tt | ss -40 C | ss 85 C | ff 85 C | Bench |
 |---|---|---|---|---|---|
-| settled_residue: top plates' residue at a CLKC rise from comparison 4, against the value extrapolated from the window's tail (at most 0.5 LSB) | 0.12 LSB | 0.03 LSB | 0.06 LSB | 0.45 LSB | converter |
-| zero_input_margin: end of the zero-input warm-up conversion before the next CLKS rise (at least 10 ns) | 38.4 ns, no timeout | 10.05 ns, one timeout | 17.6 ns, no timeout | 48.2 ns, no timeout | converter |
+| settled_residue: top plates' residue at a CLKC rise from comparison 4, against the value extrapolated from the window's tail (at most 0.5 LSB) | 0.19 LSB | 0.03 LSB | 0.18 LSB | 0.35 LSB | converter |
+| zero_input_margin: end of the zero-input warm-up conversion before the next CLKS rise (at least 10 ns) | 37.7 ns, no timeout | 10.24 ns, no timeout | 17.8 ns, no timeout | 46.5 ns, no timeout | converter |
 | code_before_done: time by which D settles ahead of DONE (at least 0.1 ns) | 0.29 ns | 0.63 ns | 0.55 ns | 0.20 ns | converter |
-| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB) | 0.29 LSB | 0.07 LSB | 0.01 LSB | 0.48 LSB | timeout_residue |
+| timeout_settled_residue: residue after a timeout, from comparison 4 (at most 0.5 LSB), kit's plain netlists inside the clock generator | 0.11 LSB | 0.04 LSB | 0.12 LSB | 0.08 LSB | timeout_residue |
 | VCM switches' share of the tracking time constant (printed) | 5.6% | 9.4% | 8.2% | 1.1% | sampler |
 | valid_sets_latches: bits left at VCM or set both ways before the last step, logic as kit transistors (0) | 0 | 0 | 0 | 0 | power |
-| narrowest VALID pulse (printed) | 0.81 ns | 0.88 ns | 1.11 ns | 0.66 ns | power |
+| narrowest VALID pulse (printed) | 0.58 ns | 0.88 ns | 0.86 ns | 0.47 ns | power |
 | timeout_single_step: comparisons not ending in one STEP with VALID low (0) | 0 | 0 | 0 | 0, and 0 at 1.62 V | clock_timeout |
-| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 33 | 10 | 25 | 74 | clock_timeout |
+| timeout_sweep_reached: decisions within 1 ns of the timeout (at least 1) | 29 | 8 | 25 | 62 | clock_timeout |
 | timeout_copy_slow, timeout_copy_fast: 0.95 of the copy of STEP to a timed-out bit's UP, less that routed path with the derate (at least 0) | 0.75 ns slow, 0.19 ns fast | | | | flow |
-| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.501 ns at 1.62 V, 1.510 ns at 1.98 V, missed | | | dac_settle |
+| switch_overdrive (stretch): 96C step settled to 0.5 LSB at ss -40 C, 1.62 and 1.98 V (at most 1.5 ns) | | 1.506 ns at 1.62 V, 1.512 ns at 1.98 V, missed | | | dac_settle |
 | ramp_reversals: code reversals on the model's noiseless ramp in eighth-LSB steps (0) | 0 | 0 | 0 | 0 | converter |
 | ramp_reversals_mismatch: the same on each of eight mismatch samples at tt (0) | 0 in every sample | | | | model_mismatch |
-| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.2 dB | | | | model_mismatch |
+| sfdr_from_block_decks: SFDR of the model from the block decks alone, settled DAC (at least 68 dB) | 81.1 dB | | | | model_mismatch |
 | logic_bench, logic_reset: failed checks and unknown outputs in Icarus, RTL and gates (0) | 0, 0 | | | | logic |
 
 The four planted faults, each a patch that `signoff` applies to a copy, are caught in the same run:
@@ -146,19 +150,22 @@ them there from 0.59 and 0.96 LSB at tt and ff: the clock generator's settling r
 VREF copy's charge through its own 500 ohm and 5 pF filter, where it had dipped the array's
 reference by about 1 mV as each comparison started, and the VREF and VSS switches of the bits below
 the 96C bit are widened for the bottom-plate load that the extracted array gives them (B6 1.10 to
-B0 2.47 times). A timed-out bit's window at ff is what its step needs and no more (0.48 LSB,
-`signoff/pending`). The settling deck's 96C step takes 1.50 and 1.51 ns at ss -40 C at 1.62 and
-1.98 V, 1 to 10 ps over the budget of the stretch row. The attempts are in `doc/failures.rst`.
+B0 2.47 times). With the kit cells extracted and the clock generator re-timed for them, the worst
+residue is 0.35 LSB at ff and 0.18 LSB at ss 85 C, where the VSS switch copy sets the window. The
+residue after a timeout is read by a deck that runs the clock generator's kit cells from the kit's
+plain netlists (`signoff/pending`). The settling deck's 96C step takes 1.51 ns at ss -40 C at 1.62
+and 1.98 V, 6 to 12 ps over the budget of the stretch row. The attempts are in `doc/failures.rst`.
 
 Power at tt by block (power bench, tt), against the architecture's budget: sampling switches 2.0
-uW (5), DAC switches and drivers 50.6 uW (55), comparator with its output stages 84.3 uW (60),
-clock generator with its copies 151.9 uW (90), logic 78.0 uW (65), and charge from VREF and VCM
-98.3 uW (100), 465.2 uW in all (375). The comparator's stages now drive the routed VALID, OUTP and
-OUTN nets and their estimated wires (VALID alone switches about 85 fF a comparison), the clock
-generator's copy carries the latch's loads, and a deck of the timeout line alone gave 18 uW for
-its fourteen `and2_0` and 10 uW for the CLKC buffer that drives them. The widened switches and the
-longer copy of the timeout path added 5 uW to the 460 uW of the run before them. Three attempts are
-recorded in `doc/failures.rst`.
+uW (5), DAC switches and drivers 50.6 uW (55), comparator with its output stages 92.6 uW (60),
+clock generator with its copies 165.5 uW (90), logic 135.1 uW (65), and charge from VREF and VCM
+100.3 uW (100), 546.2 uW in all (375). The routed logic now runs as extracted kit cells, which
+added 57 uW to its 78 uW on the kit's plain netlists, and the comparator's kit output stages 8 uW;
+inside the clock generator the power deck still runs the kit's plain netlists
+(`signoff/pending`). The comparator's stages drive the routed VALID, OUTP and OUTN nets and their
+estimated wires (VALID alone switches about 85 fF a comparison), and a deck of the timeout line
+alone gave 18 uW for its fourteen `and2_0` and 10 uW for the CLKC buffer that drives them. Three
+attempts are recorded in `doc/failures.rst`.
 
 ## Real-number model
 
@@ -191,16 +198,16 @@ signals of known answer.
 
 | Model in the converter bench, clean-clone run | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| SNDR near Nyquist | 60.55 dB | 61.30 dB | 60.50 dB | 59.72 dB |
-| SFDR | 82.1 dB | 81.4 dB | 81.5 dB | 83.4 dB |
-| SNR, THD (log) | 60.60 dB, -79.7 dBc | 61.35 dB, -80.4 dBc | 60.56 dB, -79.2 dBc | 59.75 dB, -81.1 dBc |
+| SNDR near Nyquist | 60.55 dB | 61.28 dB | 60.52 dB | 59.71 dB |
+| SFDR | 81.0 dB | 81.4 dB | 82.8 dB | 83.4 dB |
+| SNR, THD (log) | 60.61 dB, -78.8 dBc | 61.34 dB, -80.2 dBc | 60.57 dB, -80.1 dBc | 59.74 dB, -81.1 dBc |
 | reset kick left 1 ns after CLKC falls, toward the decision (kick deck) | 0.001 LSB | 0.003 LSB | 0.001 LSB | -0.002 LSB |
 | DAC-to-input gain (charge sharing, P side) | 0.9701 | 0.9747 | 0.9747 | 0.9642 |
-| codes against transistors, DC set | 1 LSB | 0 LSB | 0 LSB | 1 LSB |
+| codes against transistors, DC set | 1 LSB | 1 LSB | 0 LSB | 0 LSB |
 | reversals on the eighth-LSB ramp | 0 | 0 | 0 | 0 |
 
-`model_mismatch` gave SNDR 60.46 to 60.62 dB, SFDR 80.7 to 85.0 dB and no reversal in any sample,
-with comparator offsets of -12.9 to 11.9 mV between samples, which move the codes but not the
+`model_mismatch` gave SNDR 60.44 to 60.61 dB, SFDR 79.7 to 84.9 dB and no reversal in any sample,
+with comparator offsets of -12.9 to 12.0 mV between samples, which move the codes but not the
 linearity. The first model runs found a code falling by one at mid-scale, because B9 came out 0.12
 LSB over its correction weight; two B9 units are now drawn 1.9 um square (`doc/failures.rst`).
 `make linearity` (outside CI) runs the model's full-code DNL and INL on a 1/16-LSB ramp with the
@@ -208,8 +215,8 @@ parameters of a signoff run; run on the clean-clone CI run's folder it gave:
 
 | make linearity, model, noise off | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.02 LSB | -0.22 to 0.10 LSB |
-| INL (end points) | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB |
+| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.09 LSB | -0.22 to 0.10 LSB |
+| INL (end points) | -0.15 to 0.15 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB | -0.19 to 0.19 LSB |
 | missing codes, reversals | 0, 0 | 0, 0 | 0, 0 | 0, 1 |
 
 The DNL and INL are a third of what they were before the two mends of the residue, when the model
@@ -255,7 +262,7 @@ timing without the derate, `logic/timing.tcl`), against 2.03 ns and 0.64 ns thro
 flow's buffers and kit latch, and STEP to a timed-out bit's UP leaves 0.75 ns slow and 0.19 ns fast
 under its copy. The converter's `d_cosim` wrapper takes every path delay from the routed netlist
 with its parasitics at the nearest Liberty corner, and the power bench runs the routed netlist as
-kit transistors with each net's routed capacitance. The tool infers no gating check at the set
+extracted kit cells with each net's routed capacitance. The tool infers no gating check at the set
 gates, so the comparator outputs' and the pointer's arrival ahead of VALID there is covered by the
 logic bench and the converter runs, not by the flow bench (`signoff/pending`). The logic bench also
 runs on the routed netlist in `make logic-test`.
@@ -292,7 +299,7 @@ not run their extractions yet: they still use the schematics with the estimated 
 |---|---|---|---|---|---|---|---|---|---|
 | sar_comparator | `layout/sar_comparator.tcl` (Magic) | 23.6 x 30.6 um | extracted offset, bisection with each input on 5.9 pF (at most 1 mV) | 0.35 mV | 0.05 mV | | 0.80 mV | about 0.4 fF of met3 on one latch node: 2.7 to 11.9 mV, caught | SIGNOFF PASS |
 | sar_bootstrap | `layout/sar_bootstrap.tcl` (Magic) | 24.9 x 16.0 um | gate-to-source voltage over VDD halfway through tracking 1.2 V (at least 0.80) | 0.865 | 0.875 | 0.873 | 0.852 | about 20 fF of detour on GATE: 0.72 to 0.75, caught | SIGNOFF PASS |
-| sar_dac_switches | `layout/sar_dac_switches.py` (gdstk) | 149.6 x 50.6 um | slowest bit's turn-on against the clock generator's copy of the bit driver (at most 0 ns) | +0.10 ns | +0.05 ns | | +0.14 ns | about 11 fF on B1's VREF gate line: not judged while the row fails | SIGNOFF FAIL (open) |
+| sar_dac_switches | `layout/sar_dac_switches.py` (gdstk) | 149.6 x 50.6 um | slowest bit's turn-on against the clock generator's copy of the bit driver (at most 0 ns) | -0.35 ns | -0.50 ns | | -0.25 ns | about 11 fF on B1's VREF gate line: B1 0.08 to 0.13 ns later, not caught | SIGNOFF OPEN |
 
 The comparator is drawn about one vertical axis with its input pair as a cross-coupled quad
 (A B over B A) with dummies, in an n-well of its own on the tail; its two latch nodes cross the axis
@@ -301,8 +308,10 @@ on met3 at two heights, and a small stub on latchn balances the crossings' coupl
 rides on the capacitor's top plate has an n-well of its own. The switch bank has one column a bit
 on the array's track pitch, its bit lines on met3 and met4 at most 2.65% of their switch's
 on-resistance, the VREF switches in one n-well on VREF and the drivers from kit cells. Its row
-shows that every bit turns on 0.05 to 0.14 ns later than the clock generator's copy of the bit
-driver, on the schematic too, so the copy or the drivers must change (`signoff/pending`).
+is met now that the clock generator's copy of the bit driver holds the bank's own driver gates:
+every bit turns on 0.25 to 0.50 ns ahead of the copy, and 0.07 to 0.11 ns ahead of it from the
+copy's margin gate. The planted fault turns B1 on 0.08 to 0.13 ns later and is no longer caught
+(`signoff/pending`).
 
 ![sar_comparator layout](doc/sar_comparator_layout.png)
 ![sar_bootstrap layout](doc/sar_bootstrap_layout.png)
@@ -314,43 +323,48 @@ From the waveforms of the clean-clone CI run's converter bench at each corner, o
 conversions of the DC set, against the architecture's budget in parentheses. Decision is CLKC
 rising to VALID rising; VALID to switch is VALID rising to the UP or DN that the decision sets, at
 the logic's output (the routed path's static-timing delay in `d_cosim`); VALID high covers CLKC
-falling, the comparator's reset and the handover to the settling replica; the window is the time
-from the switch change to the next CLKC rise, in which the DAC settles. The clock generator starts
-the window's replica when VALID has fallen and its copy of the logic path has switched, and after a
-timeout through its copy of the path from STEP.
+falling and the comparator's reset; the window is the time from the switch change to the next CLKC
+rise, in which the DAC settles. The clock generator starts its settling replicas as soon as its
+copy of the logic path has switched, with VALID still high, through a copy of the switch bank's
+own driver of B3, and after a timeout through its copy of the path from STEP. CLKC rises once both
+the VREF switch copy (three units, sensed a little over half of VDD) and the VSS switch copy (three
+units through a long switch) have settled: the first sets the window at tt, ss -40 C and ff, the
+second at ss 85 C.
 
 | Timing (ns) | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise | 0.74 (0.7) | 1.30 (1.0) | 1.10 (1.0) | 0.54 (0.5) |
-| comparator decision, median (worst) | 0.84 (1.09), budget 0.7 | 1.51 (2.38), budget 1.3 | 1.27 (1.78), budget 1.1 | 0.61 (0.78), budget 0.5 |
-| comparator decision at 1 LSB (comparator bench) | 0.77 | 1.41 | 1.19 | 0.53 |
-| timeout, CLKC high with no decision (clock_timeout bench) | 1.34 | 2.24 | 2.12 | 1.01 |
-| VALID to switch | 0.44 to 0.47 (0.65) | 0.87 to 0.91 (1.35) | 0.84 to 0.89 (1.2) | 0.31 to 0.34 (0.45) |
-| VALID high, median | 0.79 (0.2) | 1.24 (0.3) | 1.18 (0.3) | 0.64 (0.15) |
-| window, least from comparison 3 on; after the 96C bit | 1.81; 1.91 (1.4) | 2.59; 2.96 (2.0) | 2.77; 2.91 (2.0) | 1.35; 1.41 |
-| window after a timeout, least (timeout_residue bench) | 1.40 | 2.14 | 1.92 | 1.02 |
-| one cycle, CLKC rise to CLKC rise, median | 3.25 (2.95) | 5.55 (4.95) | 5.03 (4.6) | 2.35 (2.6) |
-| conversion, CLKS falling to DONE, longest | 37.1 (35) | 63.6 (59) | 58.1 (55) | 27.1 (31) |
-| end of conversion before the next CLKS rise, DC set | 37.8 (40) | 11.3 (16) | 16.9 (20) | 47.9 (44) |
-| zero input: timeouts, end margin | 0, 38.4 | 1, 10.05 | 0, 17.6 | 0, 48.2 |
+| CLKS falling to the first CLKC rise | 1.09 (0.7) | 2.03 (1.0) | 1.68 (1.0) | 0.77 (0.5) |
+| comparator decision, median (worst) | 0.98 (1.27), budget 0.7 | 1.78 (3.51), budget 1.3 | 1.49 (2.13), budget 1.1 | 0.70 (0.88), budget 0.5 |
+| comparator decision at 1 LSB (comparator bench, kit's plain netlists inside) | 0.79 | 1.44 | 1.22 | 0.54 |
+| timeout, CLKC high with no decision: model's clock deck; clock_timeout bench (kit's plain netlists inside) | 2.61; 1.27 | 4.62; 2.13 | 4.25; 2.02 | 1.86; 0.95 |
+| VALID to switch | 0.44 to 0.48 (0.65) | 0.87 to 0.92 (1.35) | 0.84 to 0.89 (1.2) | 0.31 to 0.34 (0.45) |
+| VALID high, median | 0.65 (0.2) | 1.02 (0.3) | 0.98 (0.3) | 0.52 (0.15) |
+| window, least from comparison 3 on; after the 96C bit | 1.81; 1.81 (1.4) | 2.70; 2.73 (2.0) | 2.55; 2.55 (2.0) | 1.46; 1.47 |
+| window after a timeout, least (timeout_residue bench, kit's plain netlists inside) | 1.76 | 2.45 | 2.20 | 1.51 |
+| one cycle, CLKC rise to CLKC rise, median | 3.27 (2.95) | 5.40 (4.95) | 4.94 (4.6) | 2.51 (2.6) |
+| conversion, CLKS falling to DONE, longest | 37.9 (35) | 64.1 (59) | 57.8 (55) | 29.1 (31) |
+| end of conversion before the next CLKS rise, DC set | 37.1 (40) | 10.8 (16) | 17.1 (20) | 45.9 (44) |
+| zero input: timeouts, end margin | 0, 37.7 | 0, 10.24 | 0, 17.8 | 0, 46.5 |
 | D settled before DONE rises, least | 0.29 | 0.63 | 0.55 | 0.20 |
 
-The routed decision path is shorter than its budget at every corner, and the comparator and the
-time VALID stays high are longer: VALID falls only after CLKC has fallen through the request, hold,
-busy and clock gates and the comparator has reset, about 1.2 ns at ss -40 C where the budget gives
-0.3, so the cycle there is 0.6 ns over its budget and the end margin 4.7 ns under it. The windows are
-longer than budgeted at both ss corners, and at ff they are what the array needs, with the residue
-at 0.45 LSB after a decision and 0.48 LSB after a timeout.
+With every kit cell extracted, the comparator's decision is about 0.2 ns longer at ss -40 C than on
+the kit's plain netlists, and the start delay 0.7 ns. The clock generator starts its replicas while
+VALID is still high, so VALID's fall is no longer part of the window, and VALID drops CLKC itself,
+so VALID stays high about 1.0 ns at ss -40 C, where the budget gives 0.3. The window at ss -40 C is
+still 0.7 ns longer than its budget, since the replica's kit gates slow 2.3 times from ff to
+ss -40 C and the array hardly at all, and the end margin there is 10.8 ns against the budget's 16.
+The windows at ff and ss 85 C are what the array needs with some margin, 0.35 and 0.18 LSB left.
+Extracted, the timeout line takes about twice as long as on the plain netlists (`signoff/pending`).
 
 Worst residue at each comparison over the DC set, in LSB, against the value extrapolated from the
 window's tail (comparisons 1 to 3 have redundancy, the row judges 4 to 11):
 
 | Comparison | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.00 | 0.05 | 0.04 | 0.09 | 0.12 | 0.08 | 0.05 | 0.03 | 0.02 | 0.04 | 0.01 |
-| ss -40 C | 0.00 | 0.01 | 0.01 | 0.01 | 0.02 | 0.02 | 0.03 | 0.01 | 0.02 | 0.01 | 0.02 |
-| ss 85 C | 0.00 | 0.00 | 0.02 | 0.04 | 0.06 | 0.04 | 0.01 | 0.03 | 0.03 | 0.01 | 0.02 |
-| ff | 0.01 | 0.23 | 0.15 | 0.32 | 0.45 | 0.34 | 0.17 | 0.08 | 0.05 | 0.02 | 0.01 |
+| tt | 0.01 | 0.10 | 0.06 | 0.13 | 0.19 | 0.12 | 0.06 | 0.03 | 0.02 | 0.01 | 0.02 |
+| ss -40 C | 0.00 | 0.07 | 0.01 | 0.02 | 0.03 | 0.03 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| ss 85 C | 0.00 | 0.01 | 0.09 | 0.10 | 0.18 | 0.10 | 0.04 | 0.03 | 0.03 | 0.04 | 0.01 |
+| ff | 0.01 | 0.19 | 0.12 | 0.24 | 0.35 | 0.21 | 0.14 | 0.06 | 0.03 | 0.02 | 0.02 |
 
 DONE rises from a flop on the last step through kept buffers, after the code register, so D can be
 taken on DONE's rising edge. The clock generator is stopped by the logic's LAST output, which comes
@@ -362,17 +376,18 @@ from a flop of its own on the last step.
 ss -40 C at 1.98 V with high rc and ff 85 C at 1.62 V, as the configuration's corners with `--at
 vdd=`, and ss with low rc and ff with high rc from `crossings/sar_adc_crossings.toml`. Its run on
 the circuits and benches of the clean-clone CI run gave (schematic blocks, extracted array where
-the bench holds it):
+the bench holds it; these decks run the kit's plain netlists inside the clock generator and the
+comparator, and the two rc crossings run every kit cell from them, `signoff/pending`):
 
 | Bench: figure (bound) | ss -40 C 1.98 V high rc | ff 85 C 1.62 V | ss -40 C low rc | ff 85 C high rc |
 |---|---|---|---|---|
 | sampler: error_lsb (at most 0.5) | 0.007 | 0.014 | 0.011 | 0.009 |
 | comparator: noise_mv (at most 0.7) | 0.25 | 0.46 | 0.23 | 0.44 |
-| comparator: decision_ns at 1 LSB (printed) | 0.78 | 0.77 | 1.31 | 0.57 |
-| dac_settle: settle_ns (stretch, at most 1.5) | 1.510, missed | 1.22 | 1.34 | 1.35 |
+| comparator: decision_ns at 1 LSB (printed) | 0.79 | 0.78 | 1.31 | 0.57 |
+| dac_settle: settle_ns (stretch, at most 1.5) | 1.512, missed | 1.22 | 1.34 | 1.35 |
 | clock_timeout: step_faults (0) | 0 | 0 | 0 | 0 |
-| clock_timeout: decisions_near_timeout (at least 1) | 9 | 65 | 13 | 59 |
-| timeout_residue: residue_lsb (at most 0.5) | 0.36 | 0.20 | 0.08 | 0.45 |
+| clock_timeout: decisions_near_timeout (at least 1) | 5 | 60 | 11 | 48 |
+| timeout_residue: residue_lsb (at most 0.5) | 0.05 | 0.06 | 0.06 | 0.10 |
 
 At ff 85 C and 1.62 V the first sweep of clock_timeout never reached the timeout, so the sweep now
 ends 0.3 V below the supply and the case is kept as the row timeout_single_step_fast_low_supply. The
@@ -384,34 +399,25 @@ after the next CLKC rise (`doc/failures.rst`).
 ## Run time
 
 `.ci/run` on a clean clone of this tree, beside a copy of the project's shared folder (so the lock
-was compared), took 28.3 minutes of wall time on 8 cores and 209.7 CPU minutes (user and system
-time of the whole run, from `/usr/bin/time`), on a machine whose reference deck (`host-speed`, run
-alone just before) took 12.2 s. Scaled to the 17 s machine that the project's limits are set for,
-that is about 39 minutes and 293 CPU minutes, over both limits of 30 minutes and 200 CPU minutes
-(`signoff/pending`, converter-run-time). The next clean-clone run, of the tree with the drawn
-comparator, bootstrap switch and switch bank judged alone beside it (every figure of
-`signoff/sar_adc.toml` the same), took 24.4 minutes and 174.2 CPU minutes with the reference deck at
-11.9 s, about 35 minutes and 249 CPU minutes at 17 s, with 455 to 579 CPU seconds a converter run:
-the same decks take a fifth more or less CPU time from one run to the next under CI's load. The last
-clean-clone run, of the final tree, beside the project (every core in use, every figure the same
-again), took 26.1 minutes and 188.3 CPU minutes with the reference deck at 12.6 s run alone just
-before (it read 14.4 and 15.8 s in two runs a few minutes earlier), about 35 minutes and 255 CPU
-minutes at 17 s, over both limits, with 509 to 655 CPU seconds a converter run. The runs
-of the tree before the residue's mends took 21.5 to 22.5 minutes and 154.7 to 164.1 CPU minutes with
-the reference deck at 11.7 to 12.9 s.
+was compared) and with every core in use, took 54.9 minutes of wall time on 8 cores and 398.7 CPU
+minutes (user and system time of the whole run, from `/usr/bin/time`), on a machine whose
+reference deck (`host-speed`, run alone just before) took 17.9 s. Scaled to the 17 s machine that
+the project's limits are set for, that is about 52 minutes and 379 CPU minutes, over both limits of
+30 minutes and 200 CPU minutes (`signoff/pending`, converter-run-time). On a machine of 2 cores it
+would take about 190 minutes, over the 120 that CI allows. The clean-clone runs of the tree before
+the kit cells were extracted took 24.4 to 28.3 minutes and 174.2 to 209.7 CPU minutes with the
+reference deck at 11.9 to 12.6 s, about 35 to 39 minutes and 249 to 293 CPU minutes at 17 s.
 
 `make check` runs as many benches at once as the machine has cores (`JOBS` in the Makefile), and
-the array's configuration runs beside the converter's. The twelve converter runs (four corners and
-eight mismatch samples) each took 612 to 757 CPU seconds of ngspice (`converter_cpu_s`, with eight
-runs at once), about 136 CPU minutes in all, and the model's block decks about 0.7 CPU minutes a
-run beside them; converter_20m, the power bench at four corners, the short benches, model_mismatch,
-the planted faults, the flow, synthesis and pytest take the rest. Before the residue's mends the
-converter runs took 478 to 546 CPU seconds each; run alone, the tt deck takes 610 CPU s against 570
-s with the switches before their widening and 559 s with the clock generator before its VREF
-filter, and the rest of the rise is the load of eight runs at once. The converter deck, at about
-14 to 18 CPU minutes a run on the 17 s machine against the architecture's 5, is what keeps CI over
-its limits: its devices are mostly the switch drivers, the clock generator and the kit cells'
-internal nodes, and the time points follow the conversion at a 40 ps step.
+the drawn blocks' configurations run beside the converter's. The twelve converter runs (four
+corners and eight mismatch samples) each took 1141 to 1274 CPU seconds of ngspice
+(`converter_cpu_s`, with eight runs at once), about 237 CPU minutes in all, against 612 to 757 CPU
+seconds on the kit's plain netlists: the extracted kit cells carry junction areas and their
+wiring's capacitance, which ngspice evaluates at every time point, and the converter deck holds
+74 kit cells. Converter_20m, the power bench at four corners (the routed logic as extracted
+kit cells), the short benches, model_mismatch, the planted faults, the flow, synthesis and pytest
+take the rest. The converter deck, at about 18 to 20 CPU minutes a run on the 17 s machine against
+the architecture's 5, is what keeps CI over its limits.
 
 The converter and power decks hold a 40 ps step from the last 5 ns of tracking until DONE and up to
 0.2 ns elsewhere (0.5 ns in the power deck, which has no `d_cosim`), through a pacer of sources

@@ -11,9 +11,10 @@ Every figure below names its view: **model** (the real-number model with its par
 block simulations at the corner), **schematic** (transistor-level blocks with the extracted
 capacitor array) or **logic** (Icarus or OpenSTA). Unless a line says otherwise, figures come from
 the `signoff run signoff/sar_adc.toml` of the clean-clone CI run recorded in the README (the run of
-`make check`). The converter's benches simulate only the capacitor array from its layout; the
-comparator, bootstrap switch and switch bank are drawn and judged alone (Drawn blocks), and no figure
-comes from an extracted layout of the whole macro.
+`make check`). The converter's benches simulate the capacitor array and the kit's logic cells from
+their layouts (the cells inside the clock generator and the comparator in the converter and
+model benches only); the comparator, bootstrap switch and switch bank are drawn and judged alone
+(Drawn blocks), and no figure comes from an extracted layout of the whole macro.
 
 ## Features
 
@@ -22,7 +23,7 @@ comes from an extracted layout of the whole macro.
 - VREF = 1.2 V and VCM = 0.6 V from outside buffers
 - one supply of 1.62 to 1.98 V, -40 to 85 C
 - SNDR near Nyquist 59.7 dB at the worst corner (model)
-- 465 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic), over the specification's 400 uW (open)
+- 546 uW at tt and 10 MS/s, with the charge from VREF and VCM (schematic), over the specification's 400 uW (open)
 - D[9:0] settled ahead of DONE's rising edge; asynchronous reset RST_N
 
 ## Block diagram
@@ -64,24 +65,24 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
 | Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
 | SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.7 | 60.6 | 61.3 | dB | model, converter |
-| SFDR | same | 81.4 | 82.1 | 83.4 | dB | model, converter |
-| SNR | same | 59.8 | 60.6 | 61.4 | dB | model, converter log |
-| THD | same | -81.1 | -79.7 | -79.2 | dBc | model, converter log |
+| SFDR | same | 81.0 | 81.0 | 83.4 | dB | model, converter |
+| SNR | same | 59.7 | 60.6 | 61.3 | dB | model, converter log |
+| THD | same | -81.1 | -78.8 | -78.8 | dBc | model, converter log |
 | DNL | 1/16-LSB ramp, noise off | -0.22 | -0.16 to 0.03 | 0.10 | LSB | model, make linearity |
-| INL, end points | same | -0.18 | -0.14 to 0.14 | 0.18 | LSB | model, make linearity |
-| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.42 | 0.42 | 0.51 | LSB | schematic, converter |
-| same, eight mismatch samples at tt | | 0.39 | | 0.57 | LSB | schematic, converter |
+| INL, end points | same | -0.19 | -0.15 to 0.15 | 0.19 | LSB | model, make linearity |
+| DC codes from a best-fit line | 16 inputs across +-95% of full scale | 0.42 | 0.42 | 0.49 | LSB | schematic, converter |
+| same, eight mismatch samples at tt | | 0.39 | | 0.56 | LSB | schematic, converter |
 | Gain, code against input | DC set | | 1.029 | | | schematic, converter |
 | Model against transistor codes | DC set, model noise off | 0 | 1 | 1 | LSB | model and schematic, converter |
 | same, eight mismatch samples at tt | | 0 | | 1 | LSB | model and schematic, converter |
 | Comparator input-referred noise | .noise estimate at evaluation start | 0.21 | 0.36 | 0.49 | mV rms | schematic, comparator |
-| Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.064 | LSB | schematic, sampler |
-| Conversion end before the next CLKS rise | DC set | 11.3 | 37.8 | 47.9 | ns | schematic, converter |
-| same, zero input | warm-up conversion, one timeout at ss -40 C | 10.05 | 38.4 | 48.2 | ns | schematic, converter |
-| Conversion, CLKS falling to DONE | DC set, longest | 27.1 | 37.1 | 63.6 | ns | schematic, converter |
+| Sampled-value error | full-scale step, 25 ns tracking | 0.007 | 0.010 | 0.063 | LSB | schematic, sampler |
+| Conversion end before the next CLKS rise | DC set | 10.8 | 37.1 | 45.9 | ns | schematic, converter |
+| same, zero input | warm-up conversion, no timeout | 10.24 | 37.7 | 46.5 | ns | schematic, converter |
+| Conversion, CLKS falling to DONE | DC set, longest | 29.1 | 37.9 | 64.1 | ns | schematic, converter |
 | D settled before DONE rises | DC set, least | 0.20 | 0.29 | 0.63 | ns | schematic, converter |
-| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.48 LSB fit, 0.34 ns to spare | | | schematic, converter_20m |
-| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 380 | 465 | 598 | uW | schematic, power |
+| 20 MS/s, CLKS 12.5 ns high | DC set at tt | | 0 errors, 0.42 LSB fit, 2.85 ns to spare | | | schematic, converter_20m |
+| Power, VDD with VREF and VCM charge | 10 MS/s, four conversions | 449 | 546 | 715 | uW | schematic, power |
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
 | Temperature | | -40 | 25 | 85 | C | |
 
@@ -101,8 +102,8 @@ end-point INL. It is outside CI.
 
 | make linearity, model | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
-| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.02 LSB | -0.22 to 0.10 LSB |
-| INL, end points | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB |
+| DNL | -0.16 to 0.03 LSB | -0.17 to 0.02 LSB | -0.17 to 0.09 LSB | -0.22 to 0.10 LSB |
+| INL, end points | -0.15 to 0.15 LSB | -0.14 to 0.14 LSB | -0.18 to 0.18 LSB | -0.19 to 0.19 LSB |
 | missing codes | 0 | 0 | 0 | 0 |
 | code reversals | 0 | 0 | 0 | 1, 1/16 LSB wide |
 
@@ -134,42 +135,44 @@ DONE   ___________________________________________________________/‾‾‾‾�
 CLKC rises a start delay after CLKS falls, falls when VALID rises, and rises again a settling
 window after the decision's bit has switched. The window is timed through a copy of the logic's
 path to the switch drivers (its set gate and set latch with their loads, and one loaded gate more,
-two on the path from STEP after a timeout) and scaled copies of the bit driver and the VSS and VREF
-switches into MIM units, so it follows the corner. The VREF copy runs from its own filtered node, so
-its charge does not disturb the array's reference. A comparison that reaches the timeout counts as r = 0 and its bit goes to the
-r = 0 position when STEP moves on. D is loaded after the eleventh comparison and DONE rises after
+two on the path from STEP after a timeout), a copy of the switch bank's own break-before-make
+driver, and copies of the VREF and VSS switches into MIM units, the slower of which sets CLKC, so
+it follows the corner. The copies start as soon as the copy of the logic path has switched, while
+VALID is still high, and STEP is given as VALID falls. The VREF copy runs from its own filtered
+node, so its charge does not disturb the array's reference. A comparison that reaches the timeout
+counts as r = 0 and its bit goes to the r = 0 position when STEP moves on. D is loaded after the eleventh comparison and DONE rises after
 it, so D can be taken on DONE's rising edge.
 
 Cycle timing from the converter bench over the DC set (schematic, ns):
 
 | Timing | tt 1.80 V 25 C | ss 1.62 V -40 C | ss 1.62 V 85 C | ff 1.98 V 85 C |
 |---|---|---|---|---|
-| CLKS falling to the first CLKC rise | 0.74 | 1.30 | 1.10 | 0.54 |
-| comparator decision, median and worst | 0.84, 1.09 | 1.51, 2.38 | 1.27, 1.78 | 0.61, 0.78 |
-| timeout, CLKC high with no decision (clock_timeout) | 1.34 | 2.24 | 2.12 | 1.01 |
-| VALID to UP or DN at the logic's output | 0.44 to 0.47 | 0.87 to 0.91 | 0.84 to 0.89 | 0.31 to 0.34 |
-| settling window after the 96C bit, least | 1.91 | 2.96 | 2.91 | 1.41 |
-| settling window after a timeout, least (timeout_residue) | 1.40 | 2.14 | 1.92 | 1.02 |
-| one cycle, median | 3.25 | 5.55 | 5.03 | 2.35 |
-| conversion, CLKS falling to DONE, longest | 37.1 | 63.6 | 58.1 | 27.1 |
-| end of conversion before the next CLKS rise | 37.8 | 11.3 | 16.9 | 47.9 |
+| CLKS falling to the first CLKC rise | 1.09 | 2.03 | 1.68 | 0.77 |
+| comparator decision, median and worst | 0.98, 1.27 | 1.78, 3.51 | 1.49, 2.13 | 0.70, 0.88 |
+| timeout, CLKC high with no decision (the model's clock deck) | 2.61 | 4.62 | 4.25 | 1.86 |
+| VALID to UP or DN at the logic's output | 0.44 to 0.48 | 0.87 to 0.92 | 0.84 to 0.89 | 0.31 to 0.34 |
+| settling window after the 96C bit, least | 1.81 | 2.73 | 2.55 | 1.47 |
+| settling window after a timeout, least (timeout_residue, kit's plain netlists inside) | 1.76 | 2.45 | 2.20 | 1.51 |
+| one cycle, median | 3.27 | 5.40 | 4.94 | 2.51 |
+| conversion, CLKS falling to DONE, longest | 37.9 | 64.1 | 57.8 | 29.1 |
+| end of conversion before the next CLKS rise | 37.1 | 10.8 | 17.1 | 45.9 |
 
 ![Cycle timing per corner](cycle_timing.png)
 
 ## Power by block
 
-From the power bench, with the logic's routed netlist as kit transistors and each net's routed capacitance, four conversions at
+From the power bench, with the logic's routed netlist as extracted kit cells and each net's routed capacitance, four conversions at
 -75, -25, 25 and 75% of full scale at 10 MS/s (schematic, uW):
 
 | Block | tt | ss -40 C | ss 85 C | ff 85 C |
 |---|---|---|---|---|
 | sampling switches | 2.0 | 1.6 | 1.7 | 2.9 |
 | DAC switches and drivers | 50.6 | 37.7 | 41.5 | 68.1 |
-| comparator with its output stages | 84.3 | 64.7 | 69.1 | 109.8 |
-| clock generator with its copies | 151.9 | 116.6 | 120.2 | 212.9 |
-| logic, routed | 78.0 | 58.6 | 61.5 | 106.3 |
-| charge from VREF and VCM | 98.3 | 100.9 | 103.2 | 97.7 |
-| total (the specification's limit is 400 uW at tt) | 465.2 | 380.1 | 397.2 | 597.7 |
+| comparator with its output stages | 92.6 | 71.5 | 76.5 | 121.0 |
+| clock generator with its copies | 165.5 | 128.7 | 132.8 | 249.3 |
+| logic, routed | 135.1 | 106.4 | 109.4 | 175.3 |
+| charge from VREF and VCM | 100.3 | 103.1 | 104.8 | 98.7 |
+| total (the specification's limit is 400 uW at tt) | 546.2 | 448.9 | 466.8 | 715.2 |
 
 The logic drives the switch drivers directly, and the routed wires of VALID, OUTP and OUTN and the
 estimated wires between the blocks are counted, so the total at tt is over the specification's
@@ -185,9 +188,9 @@ things differ.
 
 **Sample rate.** The reference converts at 100 MS/s from a 1 V supply in a 40 nm process. Here
 the devices are SKY130's 1.8 V transistors and `sky130_fd_sc_hd` cells, and the converter must
-work from 1.62 V at ss and -40 C. One comparison there takes about 5.5 ns (a decision of 1.5 ns,
-0.9 ns from VALID through the set gate and latch to the switch, and a settling window of 2.7 to
-3.2 ns), so eleven comparisons and the return to VCM take about 63 ns. At 10 MS/s with 25 ns of
+work from 1.62 V at ss and -40 C. One comparison there takes about 5.4 ns (a decision of 1.8 ns,
+0.9 ns from VALID through the set gate and latch to the switch, and a settling window of about
+2.7 ns), so eleven comparisons and the return to VCM take about 64 ns. At 10 MS/s with 25 ns of
 tracking the conversion has 75 ns, which leaves the specification's 10 ns of margin at that corner. The clock generator is self-timed, where the reference's is
 synchronous, so each comparison takes only as long as its corner needs and CLKS is the only clock.
 
@@ -230,7 +233,7 @@ yet.
 |---|---|---|---|---|
 | comparator | 23.6 x 30.6 um | offset, each input on 5.9 pF (at most 1 mV) | 0.80 mV at ff | SIGNOFF PASS |
 | bootstrap switch | 24.9 x 16.0 um | gate drive over VDD while tracking 1.2 V (at least 0.80) | 0.852 at ff | SIGNOFF PASS |
-| switch bank, one side | 149.6 x 50.6 um | slowest bit's turn-on against the clock generator's copy (at most 0 ns) | +0.14 ns at ff | open |
+| switch bank, one side | 149.6 x 50.6 um | slowest bit's turn-on against the clock generator's copy (at most 0 ns) | -0.25 ns at ff | open (its planted fault is not caught) |
 
 ![sar_comparator layout](sar_comparator_layout.png)
 
@@ -241,11 +244,11 @@ yet.
 ## Open items
 
 The items not yet met are listed in `signoff/pending` with their best figures:
-- power at tt, 465 uW against 400 (row `power`), with the routed logic and every wire counted
+- power at tt, 546 uW against 400 (row `power`), with the routed logic as extracted kit cells and every wire counted
 - the flow's timing of the set gates' qualifiers against VALID
-- a whole-converter run takes about 11 to 18 CPU minutes on the reference machine against its aim of 5, and CI about 250 to 290 CPU minutes against 200
-- a timed-out bit's window at ff is what its step needs (0.48 LSB left) with no 20% over it
+- a whole-converter run takes about 18 to 20 CPU minutes on the reference machine against its aim of 5, and CI about 380 CPU minutes against 200
+- the window after a timeout is measured with the clock generator's kit cells from the kit's plain netlists, and the extracted timeout line is about twice its budget
 - one code falling by 1/16 LSB at mid-scale on the model's 1/16-LSB ramp at ff (`make linearity`)
 - the 96C step settles in 1.501 to 1.510 ns at ss -40 C against the stretch row's 1.5 ns
-- the switch bank's bits turn on up to 0.14 ns later than the clock generator's copy of the bit driver
+- the switch bank's planted fault is not caught by its row
 - the drawn comparator, bootstrap switch and switch bank are not yet simulated in the converter's benches, and the clock generator and the macro as a whole are not drawn
