@@ -367,3 +367,9 @@ Review of the drawn blocks and the macro
      - minor
      - The clock generator is to be drawn with the macro.
      - Later work (``signoff/pending``).
+   * - datasheet-span-and-distortion
+     - The datasheet gave -1.2 to 1.2 V as the coded span and model SFDR and THD as the converter's.
+     - minor
+     - It states the coded span of about +-1.17 V (gain 1.029) and that the model's sampler leaves
+       out part of the switch's distortion.
+     - Documents only.

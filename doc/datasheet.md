@@ -19,7 +19,9 @@ model benches only); the comparator, bootstrap switch and switch bank are drawn 
 ## Features
 
 - 10 bits, 10 MS/s, one CLKS clock: high tracks, the falling edge samples and starts the conversion
-- 2.4 Vpp differential input range at a 0.6 V common mode, 1 LSB = 2.34 mV
+- 2.4 Vpp differential input range at a 0.6 V common mode, 1 LSB = 2.34 mV; the codes span about
+  +-1.17 V (gain 1.029, from the top plate's parasitic), one code about 2.28 mV, and inputs beyond
+  give 0 or 1023
 - VREF = 1.2 V and VCM = 0.6 V from outside buffers
 - one supply of 1.62 to 1.98 V, -40 to 85 C
 - SNDR near Nyquist 59.7 dB at the worst corner (model)
@@ -63,7 +65,7 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 |---|---|---|---|---|---|---|
 | Resolution | | | 10 | | bits | |
 | Sample rate | CLKS 25 ns high | | 10 | | MS/s | schematic, converter |
-| Input range, differential | VINP - VINN | -1.2 | | 1.2 | V | |
+| Input range, differential | VINP - VINN; codes 0 to 1023 span about -1.17 to 1.17 V, one code about 2.28 mV, and inputs beyond give 0 or 1023 | -1.2 | | 1.2 | V | schematic, converter (gain 1.029) |
 | SNDR | 4.97 MHz, -0.5 dBFS, 4096 points | 59.7 | 60.6 | 61.3 | dB | model, converter |
 | SFDR | same | 81.0 | 81.0 | 83.4 | dB | model, converter |
 | SNR | same | 59.7 | 60.6 | 61.3 | dB | model, converter log |
@@ -86,7 +88,9 @@ Corners: tt 1.80 V 25 C, ss 1.62 V -40 C, ss 1.62 V 85 C (high resistance and ca
 | Supply | | 1.62 | 1.80 | 1.98 | V | |
 | Temperature | | -40 | 25 | 85 | C | |
 
-SNR and THD come from the converter bench's log. The comparator's noise is an estimate from `.noise`
+SNR and THD come from the converter bench's log. The model's sampler is fitted on small steps and
+leaves out part of the switch's distortion on a full-scale input, so the SFDR and THD rows are the
+model's and not a transistor figure. The comparator's noise is an estimate from `.noise`
 at the evaluation-start bias point, because ngspice has no periodic noise analysis and its devices
 are silent in transient, and the model draws it as a seeded normal value at each decision.
 
