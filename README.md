@@ -52,7 +52,7 @@ and `signoff/sar_bootstrap.toml` end in SIGNOFF PASS, and `signoff/sar_adc.toml`
     make check    # the test command: pytest, the logic bench, signoff run of every configuration, and the pending list
 
 On a machine whose reference deck (`host-speed`) takes 17 s, `make check` takes about 52 minutes on
-8 cores (54.9 minutes at 17.9 s in the last run, Run time), and `make` the logic's flow and one converter run at tt,
+8 cores (54.1 minutes at 20.8 s in the last run, Run time), and `make` the logic's flow and one converter run at tt,
 whose ngspice took 19.7 CPU minutes in that run under CI's load. `make sim BENCH=comparator
 CORNER=ss_1v62_m40c` runs any one bench at any corner.
 
@@ -404,7 +404,11 @@ minutes (user and system time of the whole run, from `/usr/bin/time`), on a mach
 reference deck (`host-speed`, run alone just before) took 17.9 s. Scaled to the 17 s machine that
 the project's limits are set for, that is about 52 minutes and 379 CPU minutes, over both limits of
 30 minutes and 200 CPU minutes (`signoff/pending`, converter-run-time). On a machine of 2 cores it
-would take about 190 minutes, over the 120 that CI allows. The clean-clone runs of the tree before
+would take about 190 minutes, over the 120 that CI allows. A second clean-clone run, of the final
+tree with this section's first figures, gave every figure the same in 54.1 minutes and 391.5 CPU
+minutes, with the reference deck at 20.8 s run alone just before (about 44 minutes and 320 CPU
+minutes at 17 s) and 970 to 1423 CPU seconds a converter run: this machine's speed moved by a
+sixth between the two runs. The clean-clone runs of the tree before
 the kit cells were extracted took 24.4 to 28.3 minutes and 174.2 to 209.7 CPU minutes with the
 reference deck at 11.9 to 12.6 s, about 35 to 39 minutes and 249 to 293 CPU minutes at 17 s.
 
